@@ -1,0 +1,40 @@
+# VIBFA build and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/vibfa.toml
+COSIM := build/rtl/vibfa_encoder_cosim.vvp
+
+.PHONY: all rtl sine test crossings-corners clean
+
+all: sine
+
+rtl: $(COSIM)
+
+# The wrapper comes first, so the encoder takes its timescale.
+$(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s vibfa_encoder_cosim -o $@ $^
+
+# fs/8 sine at typical: SNDR and its spectrum
+sine: rtl
+	$(SIGNOFF) sim $(CONFIG) sine --corner typical
+	$(PYTHON) -m vibfa.plot $$(ls -d build/signoff/vibfa/spec/sine/*typical*/ | head -n 1)spectrum.txt build/sine_spectrum.png
+	@echo "spectrum: build/sine_spectrum.png"
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
+	done
+	@echo "--- signoff/pending"; cat signoff/pending
+
+# Nominal crossings at the three corners, for the design review's systematic errors
+crossings-corners:
+	for corner in typical slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* VIBFA power: active power with the fs/8 sine
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2 dvdd=1.2
+.include ../spice/vibfa_core.sp
+.include fixture.inc
+.include encoder.inc
+
+* clock and power-down, 50 ps edges through 50 Ohm
+* A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from
+* a long power-down is the wake bench's case.
+Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
+Rclk clk_src clk 50
+Vpd pd_src 0 PWL(0 0 0.2n 0 0.25n {dvdd} 0.5n {dvdd} 0.55n 0)
+Rpd pd_src pd 50
+
+Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
+
+* mean power over 40 clocks after a 50 ns lead-in
+.meas tran avdd_a avg i(Vavdd) from=50n to=250n
+.meas tran dvdd_a avg i(Vdvdd) from=50n to=250n
+.meas tran vrefp_a avg i(Vrefp) from=50n to=250n
+.meas tran vrefn_a avg i(Vrefn) from=50n to=250n
+.meas tran ibias_v avg v(ibias) from=50n to=250n
+.meas tran ibias_a avg i(Vibias_sense) from=50n to=250n
+.meas tran avdd_mw param='-avdd_a*vdd*1e3'
+.meas tran dvdd_mw param='-dvdd_a*dvdd*1e3'
+.meas tran reference_mw param='-(vrefp_a*(vcm+0.2)+vrefn_a*(vcm-0.2))*1e3'
+* IBIAS is DC, so the product of the means is its power
+.meas tran ibias_mw param='ibias_v*ibias_a*1e3'
+.meas tran total_mw param='avdd_mw+dvdd_mw+reference_mw+ibias_mw'
+
+.tran 0.5n 250n
+.end

@@ -1,0 +1,27 @@
+* VIBFA wake: power-down release with the clock running
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2 dvdd=1.2
+.include ../spice/vibfa_core.sp
+.include fixture.inc
+.include encoder.inc
+
+* clock, and PD released mid-period at 100 ns
+Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
+Rclk clk_src clk 50
+Vpd pd_src 0 PWL(0 {dvdd} 99.975n {dvdd} 100.025n 0)
+Rpd pd_src pd 50
+
+* DC input in the middle of code 40
+Vx x 0 40.5
+
+.control
+save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.bias_pre) v(xcore.bias_fold)
+tran 0.5n 500n
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+wrdata bias.txt v(pd) v(xcore.bias_pre) v(xcore.bias_fold)
+.endc
+.end

@@ -1,0 +1,27 @@
+* VIBFA reference ladder
+.subckt vibfa_ladder vrefp vrefn pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ tap11 tap12 tap13 tap14 tap15 tap16 avdd avss
+
+* power-down switch
+* Ron about 4 Ohm at slow_cold with VREFP at 1.0 V, about 0.4% of the string
+XMsw tap16 pd vrefp avdd sg13_lv_pmos w=200u l=0.13u ng=20
+
+* string, 16 equal segments of about 59 Ohm (944 Ohm in all)
+* w=10u keeps the contact share small and the segment match well under 0.1%
+XR16 tap16 tap15 avss rppd w=10u l=2u b=0
+XR15 tap15 tap14 avss rppd w=10u l=2u b=0
+XR14 tap14 tap13 avss rppd w=10u l=2u b=0
+XR13 tap13 tap12 avss rppd w=10u l=2u b=0
+XR12 tap12 tap11 avss rppd w=10u l=2u b=0
+XR11 tap11 tap10 avss rppd w=10u l=2u b=0
+XR10 tap10 tap9 avss rppd w=10u l=2u b=0
+XR9 tap9 tap8 avss rppd w=10u l=2u b=0
+XR8 tap8 tap7 avss rppd w=10u l=2u b=0
+XR7 tap7 tap6 avss rppd w=10u l=2u b=0
+XR6 tap6 tap5 avss rppd w=10u l=2u b=0
+XR5 tap5 tap4 avss rppd w=10u l=2u b=0
+XR4 tap4 tap3 avss rppd w=10u l=2u b=0
+XR3 tap3 tap2 avss rppd w=10u l=2u b=0
+XR2 tap2 tap1 avss rppd w=10u l=2u b=0
+XR1 tap1 vrefn avss rppd w=10u l=2u b=0
+.ends vibfa_ladder

@@ -1,0 +1,1 @@
+"""Measurements on VIBFA's simulated records."""
