@@ -18,8 +18,8 @@ $(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
 
 # fs/8 sine at typical: SNDR and its spectrum
 sine: rtl
-	$(SIGNOFF) sim $(CONFIG) sine --corner typical
-	$(PYTHON) -m vibfa.plot $$(ls -d build/signoff/vibfa/spec/sine/*typical*/ | head -n 1)spectrum.txt build/sine_spectrum.png
+	$(SIGNOFF) sim $(CONFIG) sine --corner typical --out build/sine
+	$(PYTHON) -m vibfa.plot build/sine/spec/sine/typical/spectrum.txt build/sine_spectrum.png
 	@echo "spectrum: build/sine_spectrum.png"
 
 test: rtl
@@ -33,7 +33,7 @@ test: rtl
 # Nominal crossings at the three corners, for the design review's systematic errors
 crossings-corners:
 	for corner in typical slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || exit 1; \
 	done
 
 clean:

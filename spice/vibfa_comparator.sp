@@ -1,40 +1,37 @@
-* Double-tail latch comparator with NAND set-reset latch
+* StrongARM latch with NOR set-reset latch
 .subckt vibfa_comparator inp inn clk outp outn avdd dvdd avss
 
-* first stage, integrates the input on dp and dn
-XMT1 tail clk avss avss sg13_lv_nmos w=0.4u l=0.13u $ small current, slow integration gives the first stage its gain
-XM1 dp inp tail avss sg13_lv_nmos w=8u l=0.25u ng=4 $ 2 um^2 for offset, wide for gm per current
-XM2 dn inn tail avss sg13_lv_nmos w=8u l=0.25u ng=4 $ matches XM1
-XM3 dp clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ precharge well inside half a period
-XM4 dn clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ matches XM3
+* tail and input pair
+XMT tail clk avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ minimum length for a fast first phase, the only device between AVDD and AVSS with CLK low
+XM1 sp inp tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ 3 um^2 for offset, about the most gate the 40 fF input budget allows
+XM2 sn inn tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ matches XM1
 
-* local inverted clock for the second stage tail
-XM5 clkb clk avss avss sg13_lv_nmos w=0.5u l=0.13u $ drives one tail gate only
-XM6 clkb clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ on AVDD so the tail gate sits at its source when off
+* cross-coupled pairs
+XM3 xn xp sp avss sg13_lv_nmos w=10u l=0.4u ng=4 $ 4 um^2, its offset reaches the input at a gain of about 1.4
+XM4 xp xn sn avss sg13_lv_nmos w=10u l=0.4u ng=4 $ matches XM3
+XM5 xn xp avdd avdd sg13_lv_pmos w=8u l=0.25u ng=4 $ 2 um^2, short so the losing node recovers fast and releases its NOR input
+XM6 xp xn avdd avdd sg13_lv_pmos w=8u l=0.25u ng=4 $ matches XM5
 
-* second stage latch, outputs held low while dp and dn are high
-XMT2 top clkb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=2 $ regeneration current for the slow_cold delay, minimum length
-XM7 lp ln top avdd sg13_lv_pmos w=2u l=0.4u $ 0.8 um^2, this pair sees the least first stage gain
-XM8 ln lp top avdd sg13_lv_pmos w=2u l=0.4u $ matches XM7
-XM9 lp ln avss avss sg13_lv_nmos w=1u l=0.2u $ small, its offset is divided by about 20
-XM10 ln lp avss avss sg13_lv_nmos w=1u l=0.2u $ matches XM9
-XM11 lp dp avss avss sg13_lv_nmos w=2u l=0.4u $ releases lp first when inp is higher, 0.8 um^2 for offset
-XM12 ln dn avss avss sg13_lv_nmos w=2u l=0.4u $ matches XM11
+* precharge while CLK is low
+XM7 xn clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ resets the output node well inside half a period
+XM8 xp clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ matches XM7
+XM9 sp clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ clears the pair's drain so no decision carries over
+XM10 sn clk avdd avdd sg13_lv_pmos w=1u l=0.13u $ matches XM9
 
 * buffers, so the latch nodes see the same load whatever the held state
-XM13 bp lp avss avss sg13_lv_nmos w=0.4u l=0.13u $ weak, trips only once lp is well up
-XM14 bp lp dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ strong against XM13 for a high threshold
-XM15 bn ln avss avss sg13_lv_nmos w=0.4u l=0.13u $ mirror of XM13
-XM16 bn ln dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ mirror of XM14
+XM11 an xn avss avss sg13_lv_nmos w=0.5u l=0.13u $ small load on the latch node
+XM12 an xn dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ weak against the NMOS, so the common dip of xn does not trip it
+XM13 ap xp avss avss sg13_lv_nmos w=0.5u l=0.13u $ mirror of XM11
+XM14 ap xp dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ mirror of XM12
 
-* set-reset latch of NAND gates
-XM17 outp bp dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ pulls outp up as soon as bp falls
-XM18 outp outn dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ holding device, same as XM17
-XM19 outp outn sp avss sg13_lv_nmos w=1u l=0.13u $ two in series, wide enough for the output load
-XM20 sp bp avss avss sg13_lv_nmos w=1u l=0.13u $ same as XM19
-XM21 outn bn dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ mirror of XM17
-XM22 outn outp dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ mirror of XM18
-XM23 outn outp sn avss sg13_lv_nmos w=1u l=0.13u $ mirror of XM19
-XM24 sn bn avss avss sg13_lv_nmos w=1u l=0.13u $ mirror of XM20
+* set-reset latch of NOR gates
+XM15 outn an avss avss sg13_lv_nmos w=0.6u l=0.13u $ pulls outn down as soon as the buffer rises
+XM16 outn outp avss avss sg13_lv_nmos w=0.6u l=0.13u $ holding device, same as XM15
+XM17 outn outp qn dvdd sg13_lv_pmos w=1.5u l=0.13u $ two in series, wide enough to drive the output load
+XM18 qn an dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u $ same as XM17
+XM19 outp ap avss avss sg13_lv_nmos w=0.6u l=0.13u $ mirror of XM15
+XM20 outp outn avss avss sg13_lv_nmos w=0.6u l=0.13u $ mirror of XM16
+XM21 outp outn qp dvdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of XM17
+XM22 qp ap dvdd dvdd sg13_lv_pmos w=1.5u l=0.13u $ mirror of XM18
 
 .ends vibfa_comparator

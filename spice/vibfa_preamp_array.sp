@@ -64,7 +64,7 @@ XRtp outp0 outn16 avss rppd w=2u l=140u b=0
 XRtn outn0 outp16 avss rppd w=2u l=140u b=0
 
 * shared footer, 5 mA at under 10 mV
-XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20
+XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20 $ 25 uA/um like every footer, about 12 mV at 5 mA
 
 * bias pull-down in power-down
 XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u

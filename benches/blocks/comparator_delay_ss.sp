@@ -3,7 +3,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
 .temp -20
-.param vdd=1.08 vcm=0.75 vid=1m rsrc=3k
+.param vdd=1.08 vcm=0.75 vid=1m rsrc=2k
 .include ../../spice/vibfa_comparator.sp
 .include ../../spice/vibfa_clock.sp
 
@@ -66,6 +66,6 @@ foreach v 1m 10m 100m
   meas tran iavdd avg i(vavdd) from=7.5n to=27.5n
   meas tran idvdd avg i(vdvdd) from=7.5n to=27.5n
 end
-wrdata delay_ss.txt v(clk) v(clkc) v(outp) v(outn) v(xdut.xcomparator.lp) v(xdut.xcomparator.ln) v(xdut.inp) v(xdut.inn)
+wrdata delay_ss.txt v(clk) v(clkc) v(outp) v(outn) v(xdut.xcomparator.xp) v(xdut.xcomparator.xn) v(xdut.xcomparator.sp) v(xdut.xcomparator.sn) v(xdut.inp) v(xdut.inn)
 .endc
 .end

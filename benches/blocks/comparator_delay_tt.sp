@@ -3,7 +3,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
-.param vdd=1.2 vcm=1.05 vid=1m rsrc=3k
+.param vdd=1.2 vcm=1.05 vid=1m rsrc=2k
 .include ../../spice/vibfa_comparator.sp
 .include ../../spice/vibfa_clock.sp
 
@@ -66,6 +66,6 @@ foreach v 1m 10m 100m
   meas tran iavdd avg i(vavdd) from=7.5n to=27.5n
   meas tran idvdd avg i(vdvdd) from=7.5n to=27.5n
 end
-wrdata delay_tt.txt v(clk) v(clkc) v(outp) v(outn) v(xdut.xcomparator.lp) v(xdut.xcomparator.ln) v(xdut.inp) v(xdut.inn)
+wrdata delay_tt.txt v(clk) v(clkc) v(outp) v(outn) v(xdut.xcomparator.xp) v(xdut.xcomparator.xn) v(xdut.xcomparator.sp) v(xdut.xcomparator.sn) v(xdut.inp) v(xdut.inn)
 .endc
 .end

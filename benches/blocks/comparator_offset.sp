@@ -3,8 +3,9 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
+* one run a seed, 1 to 20
 .option seed=1
-.param vdd=1.2 vcm=1.05 rsrc=3k vstart=-16m vstep=0.25m
+.param vdd=1.2 vcm=1.05 rsrc=2k vstart=-20m vstep=0.25m
 .include ../../spice/vibfa_comparator.sp
 .include ../../spice/vibfa_clock.sp
 
@@ -17,8 +18,8 @@ vclk clk_src 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 xclock clk clkc dvdd 0 vibfa_clock
 
-* the other 16 clock inputs and the wire, lumped
-cload clkc 0 340f
+* the other 16 clock inputs at 7.5 fF each and the wire, lumped
+cload clkc 0 220f
 
 * one input step each period, taken early in reset
 vcm cm 0 {vcm}
@@ -33,10 +34,10 @@ cop outp 0 10f
 con outn 0 10f
 
 .control
-tran 10p 655n
+tran 10p 805n
 meas tran tflip when v(outp)=0.6 rise=1 td=10n
 let sample = floor((tflip - 2.5e-9) / 5e-9)
-let offset = -16e-3 + 0.25e-3 * sample
+let offset = -20e-3 + 0.25e-3 * sample
 print offset
 .endc
 .end

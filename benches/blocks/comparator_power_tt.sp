@@ -3,7 +3,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
-.param vdd=1.2 vcm=1.05 vid=10m rsrc=3k
+.param vdd=1.2 vcm=1.05 vid=10m rsrc=2k
 .include ../../spice/vibfa_comparator.sp
 .include ../../spice/vibfa_clock.sp
 

@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing up the converter, with its cause and
+the fix that is now in the design.
+
+Folds that cancel
+-----------------
+
+The first folder pairs (6u/0.5u, gm/Id about 10) gave folds of only 10 mV
+amplitude, and most fine crossings were missing in the typical crossing sweep.
+The preamps stay nearly linear over the whole input range, because each of
+their pairs sees only half the input difference. A folder pair then switched
+over about 30 LSB, so the alternating pairs of a folder cancelled each other.
+The folder pairs are now 20u/0.25u in weak inversion and switch within about
+six LSB, which gives folds of about 40 mV amplitude and near-sinusoidal shape.
+
+End crossings pulled out by the closure
+---------------------------------------
+
+With the crossed closure at 0.8 times the averaging resistor, preamp 0 never
+crossed zero and the first and last fine crossings were missing. The closure
+ties outp0 to the inverted output of preamp 16, which is correct only for
+preamps that saturate within a few LSB of their crossing. Ours do not, so at
+x = 0 the closure pulled preamp 0 by several LSB. The closure is now 18 kOhm,
+5.4 times the averaging resistor. The end folds still carry 0.23 LSB of
+systematic error at typical and up to 0.52 LSB at fast_hot, which is open
+against the 0.05 LSB budget.
+
+Interpolation curvature
+-----------------------
+
+Equal ring resistors put the first and third node of each span 0.07 to
+0.1 LSB toward the folder outputs, as expected for folds that are close to
+sine waves 60 degrees apart. The span is now split 0.268, 0.232, 0.232, 0.268,
+which brought the crossings from x = 12 to 51 within 0.055 LSB in that sweep
+(0.04 LSB with the present bias).
+
+Undriven power-down complement
+------------------------------
+
+The first converter run gave code 5 for every input. The blocks take pdb for
+their footers, but nothing drove it, and it floated at 0.37 V. The footers
+were nearly off, every fine node sat at AVDD, and every comparator saw a zero
+input. An inverter in the bias generator now drives pdb from PD.
+
+Sweep columns read by position
+------------------------------
+
+A crossing script that read the DC sweep's columns by position put every
+crossing one LSB early, because ngspice's wrdata writes the sweep scale ahead
+of the saved vectors. The measurement module finds columns by name.
+
+Measure that fails on its second evaluation
+-------------------------------------------
+
+A ``.meas param`` with ``abs()`` in the wake deck printed its value and then
+``failed`` on a second evaluation, so the bias-line errors came out empty. The
+wake bench now writes the bias lines to a file, and the measurement module
+computes their errors.
+
+Timestep too small in the power bench
+-------------------------------------
+
+The first power deck stopped with "timestep too small" at 1.2 ns. It was the
+only deck with a ``par()`` expression in a ``.meas``, which ngspice turns into a
+behavioural source on the circuit. The IBIAS power is now the product of the
+mean pin voltage and the mean current, which is exact for a DC current, and
+the deck runs through.
+
+Tail currents away from their ratio
+-----------------------------------
+
+The first bias generator held the reference's drain at 0.12 V with a
+self-biased cascode, while the tails sit at 0.43 to 0.68 V. The L = 1 um
+devices in moderate inversion have enough DIBL that the preamp tails ran 19%
+and the folder tails 26% above their ratio, and the converter drew 14 mW. A
+plain diode at 0.46 V then gave 18% too little, because the weak-inversion
+tails sit 12 mV above AVSS on their footers and the reference did not. The
+reference is now a plain diode with a footer of its own at the footers'
+current density (25 uA/um). In the typical operating point at x = 30 the
+preamp tails carry 137 uA against 147 uA planned and the folder tails 155 uA
+against 157 uA. The fixed pair's tail carries 0.3% more than a switched
+pair's.
+
+The lower currents also lowered the preamps' gain, and the end-fold crossing
+errors grew from 0.235 to 0.30 LSB at typical and from 0.52 to 0.71 LSB at
+fast_hot (nominal crossing sweeps, schematic). A stronger closure does not
+help: at 100 kOhm or less the crossing at x = 0 leaves the range. This stays
+open against the 0.05 LSB budget.

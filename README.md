@@ -1,0 +1,98 @@
+# VIBFA
+
+VIBFA is a 6-bit, 200 MS/s fractional folding-and-interpolating ADC hard macro
+on IHP SG13G2, built from sg13_lv devices and rppd resistors. It sits in the
+baseband of a burst-mode UWB receiver, which powers it down between bursts. It
+runs from 1.08 to 1.32 V and -20 to 85 C. Full scale is 0.8 V differential, so
+1 LSB is 12.5 mV.
+
+Seventeen double-differential preamplifiers compare the input with a 16-segment
+reference ladder. Their outputs are averaged on both sides, and the averaging
+chain is closed end to end with crossed polarity, which the odd count makes
+symmetric without dummy amplifiers. Three folders take every third preamp, and
+a ring of 24 resistors interpolates their outputs by four into twelve fine
+signals. Five preamp outputs feed the coarse comparators through a
+delay-matched stage. Twelve fine and five coarse comparators sample on the
+rising clock edge, and a ROM-and-adder encoder turns the circular fine code and
+the coarse count into the binary code.
+
+```
+VINP/VINN --> 17 preamps --> 3 folders --> interpolation ring --> 12 fine comparators --+
+VREFP/VREFN -> ladder --'   (averaged)     (x4, rppd)                                    +--> encoder --> CODE[5:0], VALID
+   preamps 3, 6, 9, 12, 15 --> coarse delay stage --> 5 coarse comparators -------------+    (ROM + adder)
+IBIAS --> bias generator --> every tail    CLK --> clock buffer --> 17 comparators    PD --> tails, ladder, logic
+```
+
+## Results
+
+All figures come from the schematic: hand-written SPICE blocks with the kit's
+devices, junction areas and estimated wire loads, simulated in ngspice by
+`signoff run signoff/vibfa.toml`. Nothing is drawn or extracted yet, and the
+model does not exist yet. Transient SNDR contains no device noise, because
+ngspice's devices are silent in transient analysis.
+
+RESULTS_TABLE
+
+The rows whose bench or part does not exist yet, and every unmet figure, are
+listed with their reasons in `signoff/pending`, which CI prints.
+
+## Using it
+
+On a fresh machine of this project's kind:
+
+    make          # fs/8 sine at typical: prints SNDR, writes build/sine_spectrum.png
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+`signoff` is a tool the project needs; it is installed on the machine and is
+not part of this repository. The last line of `signoff run` gives the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+`make crossings-corners` runs the nominal crossing sweep at the three corners
+for the design review's systematic-error figures.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, common mode 0.8 V |
+| VREFP, VREFN | in | references, 1.0 V and 0.6 V, from a buffered source |
+| IBIAS | in | 100 uA bias current into the pin; compliance to AVDD |
+| CLK | in | 200 MHz clock; the rising edge is the sampling instant |
+| PD | in | power-down, active high |
+| CODE[5:0] | out | output code, 0 in power-down |
+| VALID | out | high once the converter has woken up |
+| AVDD, DVDD, AVSS | supply | analog supply, clock and latch supply, ground |
+
+CODE changes after the falling edge of CLK. The code of the sample taken at
+rising edge k is stable at rising edge k + 2 (latency two clocks). PD resets
+the encoder at once and is released through a two-flop synchroniser. VALID
+rises 24 clocks after the release of the reset, about 128 ns after PD falls.
+
+With PD high the bias generator cuts its reference, so the IBIAS pin rises to
+the supply of the current source. The benches feed IBIAS from a PMOS mirror on
+its own supply at AVDD's voltage for that reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file, hand-written SPICE subcircuits; vibfa_core wires them |
+| rtl/ | the encoder in SystemVerilog |
+| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds design benches run by hand |
+| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) |
+| tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py |
+| signoff/ | vibfa.toml, the locked limits and the pending list |
+| doc/ | design review and design failures |
+
+The block table of the plan is followed, with two differences in ports. Tap 0
+of the ladder is VREFN itself, so the ladder has no tap0 port, and the
+interpolation ring has no separate folder ports, because the folders drive
+ring nodes 0, 4 and 8 of each side directly. The ladder also has an AVSS port
+for the substrate terminal of its resistors.
+
+## Tools
+
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the encoder runs
+inside ngspice through d_cosim), Yosys with read_slang, Python 3.11 with NumPy,
+pytest and matplotlib, and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
