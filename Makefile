@@ -24,11 +24,11 @@ sine: rtl
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+	@echo "--- signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
 	done
-	@echo "--- signoff/pending"; cat signoff/pending
 
 # Nominal crossings at the three corners, for the design review's systematic errors
 crossings-corners:

@@ -16,6 +16,12 @@ Rpd pd_src pd 50
 * DC input in the middle of code 40
 Vx x 0 40.5
 
+* Gear integration for this bench
+* In power-down every fine node sits at AVDD, so each comparator sees exactly
+* equal inputs and regenerates from its balance point at every clock edge. The
+* trapezoidal rule stopped there with "timestep too small" at slow_cold.
+.option method=gear
+
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.bias_pre) v(xcore.bias_fold)
 tran 0.5n 500n

@@ -78,13 +78,14 @@ Findings of the first review
      - A gate pull-down per block on its bias line, and the bias generator
        cuts its reference in power-down.
      - ``wake_up`` at every corner, with each bias line's error 100 ns after
-       release.
+       release: at most 0.0003% at the three corners (``signoff sim ... wake``,
+       schematic).
    * - R9
      - Tails that are only gated off leak more than 5 uA at fast_hot.
      - serious
      - Every block's tails share a minimum-length footer. The clock tree and SR
        latches are on DVDD.
-     - ``pd_current``: 0.67 uA at fast_hot (``signoff sim ... pd``, schematic).
+     - ``pd_current``: 0.56 uA at fast_hot (``signoff run``, schematic).
    * - R10
      - An unsigned fold or a six-entry ROM turns the ends non-monotonic.
      - serious
@@ -145,8 +146,8 @@ Cases of the second review
    * - C3
      - VALID and the wake-up figure can accept a code that has not settled.
      - serious
-     - VALID rises 24 clocks after the synchroniser releases the reset (about
-       128 ns after PD falls). ``wake.settle_ns`` is the time from release to
+     - VALID rises 24 clocks after the synchroniser releases the reset (125 ns
+       after PD falls in the wake bench). ``wake.settle_ns`` is the time from release to
        the arrival of the code from which on VALID is high and every later code
        stays within 1 LSB of the settled code.
      - ``wake_up``; ``tests/test_measure.py`` has a record whose codes hit the

@@ -88,3 +88,30 @@ errors grew from 0.235 to 0.30 LSB at typical and from 0.52 to 0.71 LSB at
 fast_hot (nominal crossing sweeps, schematic). A stronger closure does not
 help: at 100 kOhm or less the crossing at x = 0 leaves the range. This stays
 open against the 0.05 LSB budget.
+
+Comparator offset
+-----------------
+
+The first StrongARM (input pair 2 um^2, cross-coupled devices 0.3 to 0.4 um^2)
+showed about 10 mV of offset sigma over 10 mismatch seeds at typical. Its input
+pair enters triode within about 50 ps of the clock edge, so the cross-coupled
+pairs' offsets reach the input at a gain near one. A double-tail latch brought
+the offset to 4.0 mV sigma over 20 seeds, but the specification asks for
+StrongARM comparators, so it was not kept. The StrongARM now has a 3 um^2 input
+pair, 4 um^2 cross-coupled NMOS and 2 um^2 cross-coupled PMOS, and gives
+6.8 mV sigma over seeds 1 to 20 (comparator offset bench, typical). With a fine
+signal slope of about 6.6 mV/LSB that is about 1 LSB of sigma at the converter
+input, ten times the 0.1 LSB budget, so the comparator needs gain ahead of it or
+a larger front-end slope. This stays open.
+
+Timestep too small in power-down
+--------------------------------
+
+The wake bench at slow_cold stopped with "timestep too small" about 1 ns after
+a clock edge while the converter was still powered down. In power-down every
+fine node sits at AVDD, so each comparator sees exactly equal inputs and
+regenerates from its balance point at every edge. Raising gmin to 1e-11 S only
+moved the stop from 48 ns to 98 ns. With Gear integration the deck ran past
+both points, so the wake deck now sets Gear integration for itself. A chip's
+mismatch and noise break the tie, and the encoder holds CODE and VALID at 0
+during power-down whatever the comparators decide.

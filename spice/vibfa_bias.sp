@@ -2,12 +2,12 @@
 .subckt vibfa_bias ibias pd pdb bias_pre bias_fold avdd avss
 
 * power-down inverter
-XMinv_n pdb pd avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ pdb drives about 0.8 pF of footer gates within 1 ns
+XMinv_n pdb pd avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives about 0.7 pF of footer gates
 XMinv_p pdb pd avdd avdd sg13_lv_pmos w=8u l=0.13u ng=4 $ twice the NMOS
 
 * preamp reference from IBIAS
-* The reference is a plain diode. Its VDS equals its VGS, about 0.52 V at
-* typical, which lies inside the tails' 0.43 to 0.68 V. A cascode would hold it
+* The reference is a plain diode. Its VDS equals its VGS, about 0.48 V at
+* typical, which lies inside the tails' 0.45 to 0.70 V. A cascode would hold it
 * lower than the tails, where the L=1u devices' DIBL gave 20% more tail current.
 XMsw ibias pdb bias_pre avss sg13_lv_nmos w=10u l=0.13u $ cuts the reference in power-down, sits above the gate node so only the pin sees its drop
 XMref bias_pre bias_pre ref_foot avss sg13_lv_nmos w=10u l=1u $ unit of the preamp tails, 100 uA, L=1u for output resistance and matching

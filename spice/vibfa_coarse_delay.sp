@@ -6,7 +6,7 @@
 XMa1 outn1 inp1 s1 avss sg13_lv_nmos w=6u l=0.5u ng=2 $ moderate inversion, gain near one, small load on the preamp
 XMb1 outp1 inn1 s1 avss sg13_lv_nmos w=6u l=0.5u ng=2 $ as XMa1
 XMt1 s1 bias foot avss sg13_lv_nmos w=7.85u l=1u $ half a folder tail, 78 uA
-XRp1 avdd outp1 avss rppd w=2u l=6.6u b=0 $ 890 Ohm, about 50 ps with the comparator and wire, close to the fine path
+XRp1 avdd outp1 avss rppd w=2u l=6.6u b=0 $ 890 Ohm, an estimated 50 ps with the comparator and wire, near the fine path
 XRn1 avdd outn1 avss rppd w=2u l=6.6u b=0 $ as XRp1
 
 * channel 2

@@ -31,7 +31,7 @@ XMt5 s5 bias foot avss sg13_lv_nmos w=15.7u l=1u ng=2 $ as XMt0
 XMt6 s6 bias foot avss sg13_lv_nmos w=15.7u l=1u ng=2 $ as XMt0
 
 * loads
-XRp avdd outp avss rppd w=4u l=6.6u b=0 $ 450 Ohm, 0.25 V drop at 550 uA, under the 0.3 V budget at slow_cold
+XRp avdd outp avss rppd w=4u l=6.6u b=0 $ 450 Ohm, about 0.23 V drop at typical, under the 0.3 V budget
 XRn avdd outn avss rppd w=4u l=6.6u b=0 $ as XRp
 
 * footer and power-down

@@ -3,11 +3,10 @@
 + tap11 tap12 tap13 tap14 tap15 tap16 avdd avss
 
 * power-down switch
-* Ron about 4 Ohm at slow_cold with VREFP at 1.0 V, about 0.4% of the string
-XMsw tap16 pd vrefp avdd sg13_lv_pmos w=200u l=0.13u ng=20
+XMsw tap16 pd vrefp avdd sg13_lv_pmos w=400u l=0.13u ng=40 $ 7.8 Ohm at slow_cold with VREFP at 1.0 V, under the 10 Ohm budget
 
-* string, 16 equal segments of about 59 Ohm (944 Ohm in all)
-* w=10u keeps the contact share small and the segment match well under 0.1%
+* string, 16 equal segments of about 59 Ohm (948 Ohm in all at typical)
+* w=10u keeps the contact share small and the segments well matched
 XR16 tap16 tap15 avss rppd w=10u l=2u b=0
 XR15 tap15 tap14 avss rppd w=10u l=2u b=0
 XR14 tap14 tap13 avss rppd w=10u l=2u b=0

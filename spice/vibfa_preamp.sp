@@ -2,8 +2,8 @@
 .subckt vibfa_preamp inp inn refp refn outp outn bias foot avdd avss
 
 * pair A, input against tap k
-* 40u/0.35u sits near weak inversion at 74 uA for the sharpest transition,
-* and 14 um^2 keeps the pair's offset near 1 mV
+* 40u/0.35u sits near weak inversion at 70 uA for the sharpest transition,
+* and 14 um^2 puts each device's VT sigma near 1 mV
 XM1 outn inp tailA avss sg13_lv_nmos w=40u l=0.35u ng=4
 XM2 outp refp tailA avss sg13_lv_nmos w=40u l=0.35u ng=4
 
@@ -11,12 +11,12 @@ XM2 outp refp tailA avss sg13_lv_nmos w=40u l=0.35u ng=4
 XM3 outp inn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
 XM4 outn refn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
 
-* tails, 147 uA each from the 100 uA reference
+* tails, 147 uA nominal each from the 100 uA reference
 * L=1u as in the reference device, so the ratio holds at the tail's VDS
 XM5 tailA bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
 XM6 tailB bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
 
-* loads, 1.7 kOhm: 0.25 V drop at 147 uA
+* loads, 1.7 kOhm, about 0.24 V drop at typical
 XR1 avdd outp avss rppd w=2u l=12.9u b=0
 XR2 avdd outn avss rppd w=2u l=12.9u b=0
 .ends vibfa_preamp

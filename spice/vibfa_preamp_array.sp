@@ -59,12 +59,12 @@ XRan15 outn15 outn16 avss rppd w=2u l=25.8u b=0
 * crossed closure, end to end
 * 18 kOhm. Our preamps stay linear over most of the range, so a closure as
 * strong as the averaging pulls the end crossings outward by several LSB.
-* 18 kOhm left 0.23 LSB at the ends in the typical crossing sweep.
+* 18 kOhm leaves 0.3 LSB at the ends in the nominal typical crossing sweep.
 XRtp outp0 outn16 avss rppd w=2u l=140u b=0
 XRtn outn0 outp16 avss rppd w=2u l=140u b=0
 
 * shared footer, 5 mA at under 10 mV
-XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20 $ 25 uA/um like every footer, about 12 mV at 5 mA
+XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20 $ 25 uA/um like every footer, about 14 mV at typical
 
 * bias pull-down in power-down
 XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u

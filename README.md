@@ -31,7 +31,36 @@ devices, junction areas and estimated wire loads, simulated in ngspice by
 model does not exist yet. Transient SNDR contains no device noise, because
 ngspice's devices are silent in transient analysis.
 
-RESULTS_TABLE
+| row | limit | figure | corners | from |
+|---|---|---|---|---|
+| convert_typical | 0 code errors | 0 of 23 steps | typical | schematic |
+| convert_corners | 0 code errors | 0 at each corner | typical, slow_cold, fast_hot | schematic |
+| sndr_fs8 | at least 34 dB | 37.2 dB (SFDR 46.6 dB, ENOB 5.88) | typical | schematic |
+| ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot | schematic, array not yet extracted |
+| ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot | schematic, array not yet extracted |
+| zero_crossings | yield at least 0.9 | 0 of 40 (worst errors 0.30 to 0.92 LSB) | slow_cold | schematic, array not yet extracted |
+| wake_up | at most 150 ns | 127.5 ns at each corner | typical, slow_cold, fast_hot | schematic |
+| pd_current | at most 5 uA | 0.56 uA | fast_hot | schematic |
+| active_power | at most 16 mW | 11.5 mW | typical | schematic |
+| model_agreement | within 1.5 dB | not built | typical | model |
+| model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
+| model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
+| logic rows | bench, reset, slack, routing | not built | | logic |
+
+Every figure except wake_up comes from `signoff run signoff/vibfa.toml -j 8`
+on 2026-12-19. The wake_up figures come from `signoff sim signoff/vibfa.toml
+wake` at the three corners on the same day, after the wake bench had been set
+to Gear integration (see doc/failures.rst). The corners are typical (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high rppd and capacitance) and
+fast_hot (ff, 1.32 V, 85 C, low rppd and capacitance).
+
+The wake-up figure is set by VALID, which rises 24 clocks after the reset is
+released. The codes themselves are within 1 LSB of their settled value 17.5 to
+22.5 ns after PD falls, and both bias lines are within 0.0003% of their final
+value 100 ns after it. In power-down the IBIAS pin rises to 1.317 V at fast_hot
+and takes 1.35 uA, which is the testbench's own 1 MOhm. DVDD draws 0.35 uA in
+power-down at fast_hot. Active power splits into 11.10 mW from AVDD, 0.22 mW
+from DVDD, 0.17 mW from the references and 0.05 mW from IBIAS.
 
 The rows whose bench or part does not exist yet, and every unmet figure, are
 listed with their reasons in `signoff/pending`, which CI prints.
@@ -51,6 +80,15 @@ failed is on the pending list.
 `make crossings-corners` runs the nominal crossing sweep at the three corners
 for the design review's systematic-error figures.
 
+## Run times
+
+In the signoff run above, with eight benches at a time on eight cores, ngspice
+took 215 s for convert, 349 s for sine, 570 s for ramp, 123 s for power at
+typical, and 6 s for pd at fast_hot. The ramp took 637 s at slow_cold and 760 s
+at fast_hot, over the 10 minutes planned for a bench. A crossing sample takes
+about 36 s. The wake bench took 348 to 393 s a corner with three corners at a
+time. The whole spec check took 761 s.
+
 ## Pins
 
 | pin | direction | function |
@@ -67,7 +105,8 @@ for the design review's systematic-error figures.
 CODE changes after the falling edge of CLK. The code of the sample taken at
 rising edge k is stable at rising edge k + 2 (latency two clocks). PD resets
 the encoder at once and is released through a two-flop synchroniser. VALID
-rises 24 clocks after the release of the reset, about 128 ns after PD falls.
+rises 24 clocks after the release of the reset, 125 ns after PD falls in the
+wake bench.
 
 With PD high the bias generator cuts its reference, so the IBIAS pin rises to
 the supply of the current source. The benches feed IBIAS from a PMOS mirror on
