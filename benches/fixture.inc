@@ -1,4 +1,4 @@
-* VIBFA testbench fixture: sources, the core and the encoder
+* VIBFA testbench fixture: sources and the core
 * The bench supplies v(x), the input position in LSB, and the CLK and PD sources.
 
 .param vcm=0.8 ibias_ua=100

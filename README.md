@@ -47,10 +47,8 @@ ngspice's devices are silent in transient analysis.
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
 | logic rows | bench, reset, slack, routing | not built | | logic |
 
-Every figure except wake_up comes from `signoff run signoff/vibfa.toml -j 8`
-on 2026-12-19. The wake_up figures come from `signoff sim signoff/vibfa.toml
-wake` at the three corners on the same day, after the wake bench had been set
-to Gear integration (see doc/failures.rst). The corners are typical (tt,
+Every figure comes from one `signoff run signoff/vibfa.toml -j 8` on
+2026-12-19, which ended SIGNOFF OPEN. The corners are typical (tt,
 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high rppd and capacitance) and
 fast_hot (ff, 1.32 V, 85 C, low rppd and capacitance).
 
@@ -83,11 +81,10 @@ for the design review's systematic-error figures.
 ## Run times
 
 In the signoff run above, with eight benches at a time on eight cores, ngspice
-took 215 s for convert, 349 s for sine, 570 s for ramp, 123 s for power at
-typical, and 6 s for pd at fast_hot. The ramp took 637 s at slow_cold and 760 s
-at fast_hot, over the 10 minutes planned for a bench. A crossing sample takes
-about 36 s. The wake bench took 348 to 393 s a corner with three corners at a
-time. The whole spec check took 761 s.
+took 237 s for convert, 372 s for sine, 625 s for ramp, 287 s for wake and
+143 s for power at typical, and 11 s for pd at fast_hot. The ramp took 686 s
+at slow_cold and 811 s at fast_hot, over the 10 minutes planned for a bench. A
+crossing sample takes about 42 s. The whole spec check took 812 s.
 
 ## Pins
 
