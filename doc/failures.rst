@@ -23,9 +23,10 @@ crossed zero and the first and last fine crossings were missing. The closure
 ties outp0 to the inverted output of preamp 16, which is correct only for
 preamps that saturate within a few LSB of their crossing. Ours do not, so at
 x = 0 the closure pulled preamp 0 by several LSB. The closure is now 18 kOhm,
-5.4 times the averaging resistor. The end folds still carry 0.23 LSB of
-systematic error at typical and up to 0.52 LSB at fast_hot, which is open
-against the 0.05 LSB budget.
+5.4 times the averaging resistor. With the first bias generator the end folds
+still carried 0.23 LSB of systematic error at typical and up to 0.52 LSB at
+fast_hot (nominal crossing sweeps, schematic). The present figures are in the
+next entries, and this stays open against the 0.05 LSB budget.
 
 Interpolation curvature
 -----------------------
@@ -88,6 +89,14 @@ errors grew from 0.235 to 0.30 LSB at typical and from 0.52 to 0.71 LSB at
 fast_hot (nominal crossing sweeps, schematic). A stronger closure does not
 help: at 100 kOhm or less the crossing at x = 0 leaves the range. This stays
 open against the 0.05 LSB budget.
+
+Ladder switch above its budget
+------------------------------
+
+The first power-down switch at VREFP (200 um wide) measured 15.6 Ohm at
+slow_cold with VREFP at 1.0 V, in an operating point of the core, against the
+10 Ohm budget. A 1.0 V gate drive on a 1.08 V supply with body at AVDD leaves
+little overdrive at ss and -20 C. At 400 um it measures 7.8 Ohm there.
 
 Comparator offset
 -----------------

@@ -11,11 +11,11 @@ XMinv_p pdb pd avdd avdd sg13_lv_pmos w=8u l=0.13u ng=4 $ twice the NMOS
 * lower than the tails, where the L=1u devices' DIBL gave 20% more tail current.
 XMsw ibias pdb bias_pre avss sg13_lv_nmos w=10u l=0.13u $ cuts the reference in power-down, sits above the gate node so only the pin sees its drop
 XMref bias_pre bias_pre ref_foot avss sg13_lv_nmos w=10u l=1u $ unit of the preamp tails, 100 uA, L=1u for output resistance and matching
-XMref_foot ref_foot pdb avss avss sg13_lv_nmos w=4u l=0.13u $ 25 uA/um, the footers' drop, which moves a weak-inversion tail by 30%
+XMref_foot ref_foot pdb avss avss sg13_lv_nmos w=4u l=0.13u $ 25 uA/um, so the reference sees the tails' footer drop; without it they ran 18% low
 XMpre_off bias_pre pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the line to AVSS in power-down against nothing but the diode
 
 * copy to the fold branch through a PMOS mirror
-XMcopy pgate bias_pre copy_foot avss sg13_lv_nmos w=15u l=1u ng=2 $ 150 uA
+XMcopy pgate bias_pre copy_foot avss sg13_lv_nmos w=15u l=1u ng=2 $ 150 uA nominal, 1.5 times the reference
 XMcopy_foot copy_foot pdb avss avss sg13_lv_nmos w=6u l=0.13u $ 25 uA/um, as XMref_foot
 XMp1 pgate pgate avdd avdd sg13_lv_pmos w=20u l=1u ng=2 $ long for mirror accuracy, VSG about 0.6 V
 XMp2 bias_fold pgate avdd avdd sg13_lv_pmos w=20u l=1u ng=2 $ as XMp1

@@ -7,7 +7,7 @@ XMN2 c2 c1 avss avss sg13_lv_nmos w=1.5u l=0.13u $ taper of three
 XMP2 c2 c1 dvdd dvdd sg13_lv_pmos w=3u l=0.13u ng=2 $ twice the NMOS
 XMN3 c3 c2 avss avss sg13_lv_nmos w=4.5u l=0.13u ng=2 $ taper of three
 XMP3 c3 c2 dvdd dvdd sg13_lv_pmos w=9u l=0.13u ng=4 $ twice the NMOS
-XMN4 clkc c3 avss avss sg13_lv_nmos w=12u l=0.13u ng=6 $ 50 to 80 ps edges into about 230 fF of clock inputs and wire
+XMN4 clkc c3 avss avss sg13_lv_nmos w=12u l=0.13u ng=6 $ drives the 17 comparators' clock inputs and the wire on one net
 XMP4 clkc c3 dvdd dvdd sg13_lv_pmos w=24u l=0.13u ng=12 $ twice the NMOS
 
 .ends vibfa_clock

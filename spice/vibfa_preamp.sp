@@ -12,7 +12,7 @@ XM3 outp inn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
 XM4 outn refn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
 
 * tails, 147 uA nominal each from the 100 uA reference
-* L=1u as in the reference device, so the ratio holds at the tail's VDS
+* L=1u as in the reference diode, so the ratio holds
 XM5 tailA bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
 XM6 tailB bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
 

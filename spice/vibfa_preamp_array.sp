@@ -63,9 +63,9 @@ XRan15 outn15 outn16 avss rppd w=2u l=25.8u b=0
 XRtp outp0 outn16 avss rppd w=2u l=140u b=0
 XRtn outn0 outp16 avss rppd w=2u l=140u b=0
 
-* shared footer, 5 mA at under 10 mV
+* shared footer
 XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20 $ 25 uA/um like every footer, about 14 mV at typical
 
 * bias pull-down in power-down
-XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u
+XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
 .ends vibfa_preamp_array

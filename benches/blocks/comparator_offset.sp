@@ -18,7 +18,9 @@ vclk clk_src 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 rclk clk_src clk 50
 xclock clk clkc dvdd 0 vibfa_clock
 
-* the other 16 clock inputs at 7.5 fF each and the wire, lumped
+* the other 16 clock inputs and the wire, lumped
+* Sized for 7.5 fF clock inputs. The StrongARM's are larger, so this edge is
+* faster than the core's.
 cload clkc 0 220f
 
 * one input step each period, taken early in reset
