@@ -9,7 +9,7 @@ XMinv_p pdb pd avdd avdd sg13_lv_pmos w=8u l=0.13u ng=4 $ twice the NMOS
 * The reference is a plain diode. Its VDS equals its VGS, about 0.48 V at
 * typical, which lies inside the tails' 0.45 to 0.70 V. A cascode would hold it
 * lower than the tails, where the L=1u devices' DIBL gave 20% more tail current.
-XMsw ibias pdb bias_pre avss sg13_lv_nmos w=10u l=0.13u $ cuts the reference in power-down, sits above the gate node so only the pin sees its drop
+XMsw ibias pdb bias_pre avss sg13_lv_nmos w=100u l=0.13u ng=4 $ cuts the reference in power-down, sits above the gate node so only the pin sees its drop. 23 mV at slow_cold, where its VGS is only 0.55 V
 XMref bias_pre bias_pre ref_foot avss sg13_lv_nmos w=10u l=1u $ unit of the preamp tails, 100 uA, L=1u for output resistance and matching
 XMref_foot ref_foot pdb avss avss sg13_lv_nmos w=4u l=0.13u $ 25 uA/um, so the reference sees the tails' footer drop; without it they ran 18% low
 XMpre_off bias_pre pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the line to AVSS in power-down against nothing but the diode
@@ -22,7 +22,7 @@ XMp2 bias_fold pgate avdd avdd sg13_lv_pmos w=20u l=1u ng=2 $ as XMp1
 XMp_off pgate pdb avdd avdd sg13_lv_pmos w=2u l=0.13u $ turns the PMOS mirror off in power-down
 
 * fold reference
-XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=15u l=1u ng=2 $ unit of the folder and coarse tails, 150 uA
+XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=15u l=4u ng=2 $ unit of the folder and coarse tails, 150 uA, L=4u as theirs
 XMfold_foot fold_foot pdb avss avss sg13_lv_nmos w=6u l=0.13u $ 25 uA/um, as XMref_foot
 XMfold_off bias_fold pd avss avss sg13_lv_nmos w=2u l=0.13u $ as XMpre_off
 .ends vibfa_bias

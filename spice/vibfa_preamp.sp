@@ -2,14 +2,15 @@
 .subckt vibfa_preamp inp inn refp refn outp outn bias foot avdd avss
 
 * pair A, input against tap k
-* 40u/0.35u sits near weak inversion at 70 uA for the sharpest transition,
-* and 14 um^2 puts each device's VT sigma near 1 mV
-XM1 outn inp tailA avss sg13_lv_nmos w=40u l=0.35u ng=4
-XM2 outp refp tailA avss sg13_lv_nmos w=40u l=0.35u ng=4
+* 160u/0.5u is deep in weak inversion at 70 uA, for the most gain the load
+* drop allows. 80 um^2 puts each device's VT sigma at 0.44 mV, which the
+* slow_cold sensitivity runs need (pairs under 0.05 LSB after averaging).
+XM1 outn inp tailA avss sg13_lv_nmos w=160u l=0.5u ng=16
+XM2 outp refp tailA avss sg13_lv_nmos w=160u l=0.5u ng=16
 
 * pair B, tap 16-k against the other input
-XM3 outp inn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
-XM4 outn refn tailB avss sg13_lv_nmos w=40u l=0.35u ng=4
+XM3 outp inn tailB avss sg13_lv_nmos w=160u l=0.5u ng=16
+XM4 outn refn tailB avss sg13_lv_nmos w=160u l=0.5u ng=16
 
 * tails, 147 uA nominal each from the 100 uA reference
 * L=1u as in the reference diode, so the ratio holds

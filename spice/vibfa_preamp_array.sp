@@ -57,11 +57,13 @@ XRap15 outp15 outp16 avss rppd w=2u l=25.8u b=0
 XRan15 outn15 outn16 avss rppd w=2u l=25.8u b=0
 
 * crossed closure, end to end
-* 18 kOhm. Our preamps stay linear over most of the range, so a closure as
-* strong as the averaging pulls the end crossings outward by several LSB.
-* 18 kOhm leaves 0.3 LSB at the ends in the nominal typical crossing sweep.
-XRtp outp0 outn16 avss rppd w=2u l=140u b=0
-XRtn outn0 outp16 avss rppd w=2u l=140u b=0
+* 16 kOhm of rsil, not rppd. The current that the missing neighbours would
+* carry scales with the preamps' slope, which falls as 1/T in weak
+* inversion. rsil's +3100 ppm/K makes the closure follow it, so the end
+* preamps cross within 0.12 LSB of x = 0 and 64 at the three corners in the
+* nominal sweeps. 12 segments of 96.5 um.
+XRtp outp0 outn16 avss rsil w=0.5u l=96.5u b=11
+XRtn outn0 outp16 avss rsil w=0.5u l=96.5u b=11
 
 * shared footer
 XMfoot foot pdb avss avss sg13_lv_nmos w=200u l=0.13u ng=20 $ 25 uA/um like every footer, about 14 mV at typical
