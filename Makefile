@@ -5,11 +5,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl sine test crossings-corners clean
+.PHONY: all rtl layout sine test crossings-corners clean
 
 all: sine
 
 rtl: $(COSIM)
+
+# The kit's PCells need its KLayout path and run one at a time.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vibfa_preamp_array.py
 
 # The wrapper comes first, so the encoder takes its timescale.
 $(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
@@ -22,7 +26,7 @@ sine: rtl
 	$(PYTHON) -m vibfa.plot build/sine/spec/sine/typical/spectrum.txt build/sine_spectrum.png
 	@echo "spectrum: build/sine_spectrum.png"
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "--- signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
