@@ -25,9 +25,10 @@ IBIAS --> bias generator --> every tail    CLK --> clock buffer --> 17 comparato
 
 ## Results
 
-All figures come from the schematic: hand-written SPICE blocks with the kit's
-devices, junction areas and estimated wire loads, simulated in ngspice by
-`signoff run signoff/vibfa.toml`. Nothing is drawn or extracted yet, and the
+The converter's figures come from the schematic: hand-written SPICE blocks with
+the kit's devices, junction areas and estimated wire loads, simulated in ngspice
+by `signoff run signoff/vibfa.toml`. The preamp array is drawn and has its own
+sign-off (below), but the converter still simulates its schematic, and the
 model does not exist yet. Transient SNDR contains no device noise, because
 ngspice's devices are silent in transient analysis.
 
@@ -60,6 +61,17 @@ and takes 1.35 uA, which is the testbench's own 1 MOhm. DVDD draws 0.35 uA in
 power-down at fast_hot. Active power splits into 11.10 mW from AVDD, 0.22 mW
 from DVDD, 0.17 mW from the references and 0.05 mW from IBIAS.
 
+The drawn preamp array is signed off by `signoff run
+signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS: no DRC error, an
+LVS match of 172 devices and 58 ports, and its own bandwidth row on the
+extracted netlist. doc/preamp_array_layout.rst describes the layout.
+
+| row | limit | figure | corners | from |
+|---|---|---|---|---|
+| preamp_bandwidth | at least 200 MHz | 677, 640, 716 MHz | typical, slow_cold, fast_hot | extracted array |
+| area | | 333.6 x 82.9 um | | layout |
+| wiring | | 1910 fF | | extracted array |
+
 The rows whose bench or part does not exist yet, and every unmet figure, are
 listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -68,7 +80,7 @@ listed with their reasons in `signoff/pending`, which CI prints.
 On a fresh machine of this project's kind:
 
     make          # fs/8 sine at typical: prints SNDR, writes build/sine_spectrum.png
-    make test     # pytest, then signoff run on every configuration in signoff/
+    make test     # pytest, the array layout, then signoff run on every configuration in signoff/
 
 `signoff` is a tool the project needs; it is installed on the machine and is
 not part of this repository. The last line of `signoff run` gives the verdict,
@@ -117,9 +129,10 @@ its own supply at AVDD's voltage for that reason.
 | rtl/ | the encoder in SystemVerilog |
 | benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds design benches run by hand |
 | vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) |
-| tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py |
-| signoff/ | vibfa.toml, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py, faults/ the planted faults |
+| layout/ | the KLayout script that draws the preamp array (`make layout`) |
+| signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
+| doc/ | design review, design failures, the preamp array's layout |
 
 The block table of the plan is followed, with two differences in ports. Tap 0
 of the ladder is VREFN itself, so the ladder has no tap0 port, and the
@@ -131,4 +144,5 @@ for the substrate terminal of its resistors.
 
 ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the encoder runs
 inside ngspice through d_cosim), Yosys with read_slang, Python 3.11 with NumPy,
-pytest and matplotlib, and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
+pytest and matplotlib, KLayout 0.30 with the kit's PCells, and `signoff`. The
+kit is IHP SG13G2 under `$PDK_ROOT`.
