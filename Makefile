@@ -11,7 +11,7 @@ all: sine
 
 rtl: $(COSIM)
 
-# The kit's PCells need its KLayout path and run one at a time.
+# the kit's PCells load from its KLayout path
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vibfa_preamp_array.py
 

@@ -1,10 +1,4 @@
-# Layout of vibfa_preamp_array from the kit's PCells, sized from spice/vibfa_preamp*.sp.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vibfa_preamp_array.py
-#
-# Every preamp is a slice at one pitch, and the slices are plain copies, so all
-# devices keep one orientation. Dummies at both ends of the pair, tail and
-# resistor rows give preamps 0 and 16 the surroundings of preamp 8.
-# Layers: M1 in the devices, M2 straps and jumpers, M3 vertical lines, M4 buses.
+# Preamp array layout from the kit's PCells, sized from spice/vibfa_preamp*.sp (make layout)
 
 import os
 import re
@@ -13,7 +7,7 @@ from pathlib import Path
 
 import pya
 
-ROOT = Path(os.environ.get("VIBFA_ROOT", Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "vibfa_preamp_array.gds"
 PNG = ROOT / "doc" / "vibfa_preamp_array.png"
 LYP = Path(os.environ["KLAYOUT_PATH"].split(":")[0]) / "tech" / "sg13g2.lyp"
@@ -267,6 +261,7 @@ def rise(x, y0, y1, from_bar=True):
 
 
 # pitch and tracks
+# The slices are plain copies rather than mirrored, so every device keeps one orientation.
 
 def pair_width(sizes):
     return sum(size["ng"] for size in sizes) * (sizes[0]["l"] + 0.38) + 0.3
