@@ -100,9 +100,45 @@ Figures from one ``signoff run signoff/vibfa_preamp_array.toml -j 2``:
      - extracted
 
 The schematic gives 776, 739 and 819 MHz at the same corners (signoff sim
-with --schematic). In that run DRC took 38 s, LVS 10 s, extraction 5 s and the
-bandwidth bench 37 s for its three corners.
+with --schematic). The whole run took 49 s: DRC 26 s, LVS 8 s, extraction
+4 s, the bandwidth bench 37 s for its three corners and the planted fault
+11 s. The wiring of the taps ranges from 12 fF (tap8) to 92 fF (tap0), and
+the inputs carry 121 and 124 fF.
 
 The planted fault ``tests/faults/finger_on_tap.patch`` moves one finger of
 every input device onto the tap gate bar. LVS finds 138 NMOS groups in the
 layout against 104 in the schematic and fails.
+
+The script was also run on a copy of the schematic with larger devices (pairs
+of 120u/0.5u with 6 fingers each, tails of 30u/1u with 4 fingers, 3u/19u loads
+and 4u/40u for the two end averaging resistors). That layout had no DRC error
+and matched in LVS.
+
+Inside the converter
+--------------------
+
+The converter does not simulate the drawn array yet. In a trial with the
+array's layout key in signoff/vibfa.toml, signoff sim ran the extracted
+netlist inside the converter at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic array
+     - Extracted array
+   * - crossings (DC sweep, no mismatch)
+     - 27 s, worst error 0.293 LSB
+     - 55 s, worst error 0.293 LSB
+   * - sine
+     - 857 s, SNDR 37.17 dB
+     - 1433 s, SNDR 37.71 dB
+
+The two runs of each bench ran side by side on a loaded machine. Extraction
+and the LVS match take about 7 s of that. The rest comes from the extracted
+netlist itself, which holds every finger as its own device (474 MOS in the
+crossings deck against 96) and 1593 capacitors. In the trial, the wire loads
+of vibfa_core on the inputs (Cw_vinp, Cw_vinn) and on the taps (Cw_tap1 to
+Cw_tap15) were counted twice, since the extraction now covers those wires. They
+must be removed before the drawn array goes into the converter's sign-off. The
+output loads (Cw_pre_*) stay, because they stand for the wires to the folders.
