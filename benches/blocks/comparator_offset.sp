@@ -1,45 +1,57 @@
-* comparator offset by a slow input staircase, typical with mismatch
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-* one run a seed, 1 to 20
-.option seed=1
-.param vdd=1.2 vcm=1.05 rsrc=2k vstart=-20m vstep=0.25m
-.include ../../spice/vibfa_comparator.sp
+* VIBFA comparator offset by a binary search on the input, one mismatch draw a run
+.param vid=0
+.include ../../spice/vibfa_bias.sp
 .include ../../spice/vibfa_clock.sp
+.include ../../spice/vibfa_comparator.sp
+.param vcm = {vdd < 1.1 ? 0.92 : (vdd > 1.25 ? 1.075 : 0.96)}
+.param rsrc=800
 
-* supplies and clock
-vavdd avdd_pin 0 {vdd}
-vdvdd dvdd_pin 0 {vdd}
-ravdd avdd_pin avdd 0.5
-rdvdd dvdd_pin dvdd 0.5
-vclk clk_src 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
-rclk clk_src clk 50
-xclock clk clkc dvdd 0 vibfa_clock
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vibias_sup ibias_sup 0 {vdd}
+Iibias_ref ibias_gate 0 100u
+XMibias_diode ibias_gate ibias_gate ibias_sup ibias_sup sg13_lv_pmos w=20u l=2u ng=2
+XMibias_out ibias ibias_gate ibias_sup ibias_sup sg13_lv_pmos w=20u l=2u ng=2
+Xbias ibias pd pdb bias_pre bias_fold avdd 0 vibfa_bias
+Vpd pd 0 0
 
-* the other 16 clock inputs and the wire, lumped
-* Sized for 7.5 fF clock inputs. The StrongARM's are larger, so this edge is
-* faster than the core's.
-cload clkc 0 220f
+* clock buffer with the other 16 clock inputs lumped
+* The lumped load is the other comparators' clock pins and the spine wire,
+* so the edge is close to the one in the core.
+Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
+Rclk clk_src clk 50
+Xclock clk clkc dvdd 0 vibfa_clock
+Cclk_load clkc 0 {100f + 16*cclk}
+.param cclk=15f
 
-* one input step each period, taken early in reset
-vcm cm 0 {vcm}
-bstair stair 0 v = {vstart} + {vstep} * floor((time - 0.5n) / 5n)
-einp inp_src cm stair 0 0.5
-einn inn_src cm stair 0 -0.5
-rinp inp_src inp {rsrc}
-rinn inn_src inn {rsrc}
+Vinp inp_src 0 {vcm + vid/2}
+Vinn inn_src 0 {vcm - vid/2}
+Rinp inp_src inp {rsrc}
+Rinn inn_src inn {rsrc}
+Xdut inp inn clkc outp outn avdd dvdd 0 vibfa_comparator
+Cw_outp outp 0 40f
 
-xdut inp inn clkc outp outn avdd dvdd 0 vibfa_comparator
-cop outp 0 10f
-con outn 0 10f
-
+* Fourteen halvings of +-32 mV leave 4 uV. Each step runs two samples and
+* reads the second, so the latch holds a decision taken at this input.
 .control
-tran 10p 805n
-meas tran tflip when v(outp)=0.6 rise=1 td=10n
-let sample = floor((tflip - 2.5e-9) / 5e-9)
-let offset = -20e-3 + 0.25e-3 * sample
-print offset
+let low = -32e-3
+let high = 32e-3
+let step = 0
+while step < 14
+  let mid = (low + high) / 2
+  alterparam vid = $&mid
+  reset
+  tran 10p 12n
+  meas tran decision_v find v(outp) at=11.9n
+  meas tran rail_v find v(dvdd) at=11.9n
+  if decision_v > rail_v / 2
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 1e3 * (low + high) / 2
+print offset_mv
 .endc
 .end
