@@ -106,12 +106,31 @@ showed about 10 mV of offset sigma over 10 mismatch seeds at typical. Its input
 pair enters triode within about 50 ps of the clock edge, so the cross-coupled
 pairs' offsets reach the input at a gain near one. A double-tail latch brought
 the offset to 4.0 mV sigma over 20 seeds, but the specification asks for
-StrongARM comparators, so it was not kept. The StrongARM now has a 3 um^2 input
-pair, 4 um^2 cross-coupled NMOS and 2 um^2 cross-coupled PMOS, and gives
-6.8 mV sigma over seeds 1 to 20 (comparator offset bench, typical). With a fine
-signal slope of about 6.6 mV/LSB that is about 1 LSB of sigma at the converter
-input, ten times the 0.1 LSB budget, so the comparator needs gain ahead of it or
-a larger front-end slope. This stays open.
+StrongARM comparators, so it was not kept. The StrongARM with a 3 um^2 input
+pair, 4 um^2 cross-coupled NMOS and 2 um^2 cross-coupled PMOS gave 7.2 mV sigma
+over 20 samples (comparator offset bench, typical, signoff sim seed 1), about
+1 LSB at the converter input against the 0.1 LSB budget.
+
+Gain ahead of the StrongARM
+---------------------------
+
+A resistive-load gain stage with a 16u/0.5u pair loaded the input with 68 fF
+(comparator input bench, typical, in evaluation). The drain overlap of the
+pair carries the stage's gain as Miller charge. Cross-coupled dummy devices
+from each input to the opposite output cancel that charge, which gave 54 fF,
+and an 11u/0.5u pair then meets the 40 fF budget.
+
+With 8 kOhm loads and a 60 uA tail that stage had a gain of only 2.8 at
+typical and left 2.67 mV of offset sigma over 20 samples. The gain of a
+resistive-load stage is gm/Id times the load drop, and the drop is capped by
+the StrongARM's input common mode at slow_cold, so more current buys
+bandwidth but no gain. A second stage of the same kind brings the gain to
+10.7 at typical and 8.2 at slow_cold, but the sigma only fell to 2.57 mV
+over 20 samples. The first pair itself is now most of it. Taking the kit's
+3.9 mV um per device, two 5.5 um^2 devices give 2.35 mV, close to what is
+left. Reaching 1 mV would need about 30 um^2 a device, roughly 190 fF on the
+ring at the measured 34 fF for 5.5 um^2, so this stays open against the input
+capacitance budget.
 
 Timestep too small in power-down
 --------------------------------

@@ -1,10 +1,30 @@
-* StrongARM latch with NOR set-reset latch
-.subckt vibfa_comparator inp inn clk outp outn avdd dvdd avss
+* StrongARM latch behind a resistive-load pre-amplifier, NOR set-reset latch
+.subckt vibfa_comparator inp inn clk bias pd pdb outp outn avdd dvdd avss
+
+* first gain stage
+XMa pren1 inp ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ 5.5 um^2, the most gate the 40 fF input budget allows; it sets most of the offset
+XMb prep1 inn ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ matches XMa
+XMna prep1 inp prep1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ cancels the Miller charge of XMa's drain overlap, which added 14 fF
+XMnb pren1 inn pren1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ as XMna
+XMt1 ptail1 bias pfoot avss sg13_lv_nmos w=3u l=1u $ 30 uA against the 15u/1u, 150 uA fold reference
+XRp1 avdd prep1 avss rppd w=1u l=72u b=0 $ about 18 kOhm; the gain is gm/Id times this drop, so it takes the 0.28 V the StrongARM's common mode can spare
+XRn1 avdd pren1 avss rppd w=1u l=72u b=0 $ as XRp1
+
+* second gain stage
+XMc pren prep1 ptail2 avss sg13_lv_nmos w=4u l=0.5u ng=2 $ 2 um^2, its offset is divided by the first stage's gain
+XMd prep pren1 ptail2 avss sg13_lv_nmos w=4u l=0.5u ng=2 $ matches XMc
+XMt2 ptail2 bias pfoot avss sg13_lv_nmos w=3u l=1u $ as XMt1
+XRp2 avdd prep avss rppd w=1u l=72u b=0 $ as XRp1
+XRn2 avdd pren avss rppd w=1u l=72u b=0 $ as XRp1
+
+* power-down
+XMpf pfoot pdb avss avss sg13_lv_nmos w=2.4u l=0.13u $ 25 uA/um, as the other blocks' footers
+XMoff bias pd avss avss sg13_lv_nmos w=1u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
 
 * tail and input pair
 XMT tail clk avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ minimum length for a fast first phase, the only device between AVDD and AVSS with CLK low
-XM1 sp inp tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ 3 um^2 for offset, about the most gate the 40 fF input budget allows
-XM2 sn inn tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ matches XM1
+XM1 sp prep tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ 3 um^2, its offset is divided by the pre-amplifier's gain
+XM2 sn pren tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ matches XM1
 
 * cross-coupled pairs
 XM3 xn xp sp avss sg13_lv_nmos w=10u l=0.4u ng=4 $ 4 um^2, its offset reaches the input at a gain of about 1.4

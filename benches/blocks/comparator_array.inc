@@ -36,7 +36,7 @@ Cw_clkc clkc 0 100f
 .subckt loaded_comparator inp_src inn_src clk outp outn bias pd pdb avdd dvdd
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
-Xcomparator inp inn clk outp outn avdd dvdd 0 vibfa_comparator
+Xcomparator inp inn clk bias pd pdb outp outn avdd dvdd 0 vibfa_comparator
 Cw_outp outp 0 40f
 .ends loaded_comparator
 

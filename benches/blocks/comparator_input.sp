@@ -26,18 +26,18 @@ Vkp kick_srcp 0 {vcm + vid/2}
 Vkn kick_srcn 0 {vcm - vid/2}
 Rkp kick_srcp kickp {rsrc}
 Rkn kick_srcn kickn {rsrc}
-Xkick kickp kickn clkc kick_outp kick_outn avdd dvdd 0 vibfa_comparator
+Xkick kickp kickn clkc bias_fold pd pdb kick_outp kick_outn avdd dvdd 0 vibfa_comparator
 Ckick_outp kick_outp 0 40f
 
 * capacitance: differential AC at 100 MHz on two more comparators, one held
 * in reset and one held in evaluation (the 1 mV input decides its state)
 Vrp res_srcp 0 dc {vcm + vid/2} ac 0.5
 Vrn res_srcn 0 dc {vcm - vid/2} ac -0.5
-Xreset res_srcp res_srcn 0 res_outp res_outn avdd dvdd 0 vibfa_comparator
+Xreset res_srcp res_srcn 0 bias_fold pd pdb res_outp res_outn avdd dvdd 0 vibfa_comparator
 Cres_outp res_outp 0 40f
 Vep eva_srcp 0 dc {vcm + vid/2} ac 0.5
 Ven eva_srcn 0 dc {vcm - vid/2} ac -0.5
-Xeval eva_srcp eva_srcn dvdd eva_outp eva_outn avdd dvdd 0 vibfa_comparator
+Xeval eva_srcp eva_srcn dvdd bias_fold pd pdb eva_outp eva_outn avdd dvdd 0 vibfa_comparator
 Ceva_outp eva_outp 0 40f
 
 * peak disturbance of each input and of the difference, over two samples

@@ -28,7 +28,7 @@ Vinp inp_src 0 {vcm + vid/2}
 Vinn inn_src 0 {vcm - vid/2}
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
-Xdut inp inn clkc outp outn avdd dvdd 0 vibfa_comparator
+Xdut inp inn clkc bias_fold pd pdb outp outn avdd dvdd 0 vibfa_comparator
 Cw_outp outp 0 40f
 
 * Fourteen halvings of +-32 mV leave 4 uV. Each step runs two samples and

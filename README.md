@@ -63,6 +63,37 @@ from DVDD, 0.17 mW from the references and 0.05 mW from IBIAS.
 The rows whose bench or part does not exist yet, and every unmet figure, are
 listed with their reasons in `signoff/pending`, which CI prints.
 
+## Comparator
+
+Each comparator is a StrongARM latch with a NOR set-reset latch, behind two
+resistive-load gain stages (about 10.7 at typical and 8.2 at slow_cold). The
+stages take their tails from the fold bias line and share one footer on pdb.
+The block's ports are now `inp inn clk bias pd pdb outp outn avdd dvdd avss`,
+and vibfa_core still instantiates the earlier eight-port block, so the
+converter benches do not run until the core is rewired.
+
+The figures below come from the schematic, through
+`signoff sim signoff/vibfa.toml BENCH --corner NAME`, with each input fed
+through 800 Ohm and the fine common mode of the core at that corner. Offsets
+are 20 mismatch samples drawn with `--samples 20 --seed 1`.
+
+| figure | bench | StrongARM alone | with gain stages |
+|---|---|---|---|
+| offset sigma, typical | comparator_offset | 7.16 mV | 2.57 mV |
+| offset sigma, slow_cold | comparator_offset | not run | 2.73 mV |
+| delay with 1 mV in (typical, slow_cold, fast_hot) | comparator_delay | 0.80, 1.27, 0.64 ns | 0.79, 1.22, 0.66 ns |
+| input capacitance in evaluation, typical | comparator_input | 38.7 fF | 34.4 fF |
+| peak kickback, one input, typical | comparator_input | 148 mV | 6.3 mV |
+| peak kickback, differential, typical | comparator_input | 15.0 mV | 0.004 mV |
+| AVDD leakage of 17, power-down, fast_hot | comparator_leakage | 0.14 uA | 0.26 uA |
+| power of 17 and the clock buffer, typical | comparator_power | 1.14 mW | 2.02 mW |
+
+With the gain stages the input capacitance is 30.1 fF at slow_cold and
+36.2 fF at fast_hot, and the peak kickback on one input 3.9 mV and 13.5 mV.
+The clock buffer gives 0.20 ns from the pin to the comparators and 0.11 ns
+and 0.09 ns rise and fall times at typical (clock_buffer). All 17 clock
+inputs sit on one net in the schematic, so there is no skew to measure yet.
+
 ## Using it
 
 On a fresh machine of this project's kind:
@@ -115,7 +146,7 @@ its own supply at AVDD's voltage for that reason.
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_core wires them |
 | rtl/ | the encoder in SystemVerilog |
-| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds design benches run by hand |
+| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches of the comparator and clock buffer, which no row uses and `signoff sim` runs at any corner |
 | vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) |
 | tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py |
 | signoff/ | vibfa.toml, the locked limits and the pending list |
