@@ -23,7 +23,7 @@ XMoff bias pd avss avss sg13_lv_nmos w=1u l=0.13u $ pulls the local bias line to
 
 * tail and input pair
 XMT tail clk avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ minimum length for a fast first phase, the only device between AVDD and AVSS with CLK low
-XM1 sp prep tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ 3 um^2, its offset is divided by the pre-amplifier's gain
+XM1 sp prep tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ 3 um^2, its offset is divided by the two stages' gain
 XM2 sn pren tail avss sg13_lv_nmos w=6u l=0.5u ng=2 $ matches XM1
 
 * cross-coupled pairs

@@ -4,6 +4,7 @@
 .include ../../spice/vibfa_clock.sp
 .include ../../spice/vibfa_comparator.sp
 .param vcm = {vdd < 1.1 ? 0.92 : (vdd > 1.25 ? 1.075 : 0.96)}
+* 15 fF a clock pin is an estimate from the clocked gate areas
 .param rsrc=800 cclk=15f
 
 Vavdd avdd 0 {vdd}
@@ -19,7 +20,7 @@ Vpd pd 0 0
 Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 Xclock clk clkc dvdd 0 vibfa_clock
-Cclk_load clkc 0 {100f + 15*cclk}
+Cclk_load clkc 0 {100f + 16*cclk}
 
 * kickback: 1 mV held through 800 Ohm on each side
 Vkp kick_srcp 0 {vcm + vid/2}

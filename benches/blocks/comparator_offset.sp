@@ -22,6 +22,7 @@ Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 Xclock clk clkc dvdd 0 vibfa_clock
 Cclk_load clkc 0 {100f + 16*cclk}
+* 15 fF a clock pin is an estimate from the clocked gate areas
 .param cclk=15f
 
 Vinp inp_src 0 {vcm + vid/2}
