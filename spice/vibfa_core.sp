@@ -41,23 +41,23 @@ Xdelay pre_p3 pre_n3 pre_p6 pre_n6 pre_p9 pre_n9 pre_p12 pre_n12 pre_p15 pre_n15
 Xclock clk clkc dvdd avss vibfa_clock
 
 * comparators
-Xfine0 finep0 finen0 clkc fine0 fine_b0 avdd dvdd avss vibfa_comparator
-Xfine1 finep1 finen1 clkc fine1 fine_b1 avdd dvdd avss vibfa_comparator
-Xfine2 finep2 finen2 clkc fine2 fine_b2 avdd dvdd avss vibfa_comparator
-Xfine3 finep3 finen3 clkc fine3 fine_b3 avdd dvdd avss vibfa_comparator
-Xfine4 finep4 finen4 clkc fine4 fine_b4 avdd dvdd avss vibfa_comparator
-Xfine5 finep5 finen5 clkc fine5 fine_b5 avdd dvdd avss vibfa_comparator
-Xfine6 finep6 finen6 clkc fine6 fine_b6 avdd dvdd avss vibfa_comparator
-Xfine7 finep7 finen7 clkc fine7 fine_b7 avdd dvdd avss vibfa_comparator
-Xfine8 finep8 finen8 clkc fine8 fine_b8 avdd dvdd avss vibfa_comparator
-Xfine9 finep9 finen9 clkc fine9 fine_b9 avdd dvdd avss vibfa_comparator
-Xfine10 finep10 finen10 clkc fine10 fine_b10 avdd dvdd avss vibfa_comparator
-Xfine11 finep11 finen11 clkc fine11 fine_b11 avdd dvdd avss vibfa_comparator
-Xcoarse1 coarsep1 coarsen1 clkc coarse1 coarse_b1 avdd dvdd avss vibfa_comparator
-Xcoarse2 coarsep2 coarsen2 clkc coarse2 coarse_b2 avdd dvdd avss vibfa_comparator
-Xcoarse3 coarsep3 coarsen3 clkc coarse3 coarse_b3 avdd dvdd avss vibfa_comparator
-Xcoarse4 coarsep4 coarsen4 clkc coarse4 coarse_b4 avdd dvdd avss vibfa_comparator
-Xcoarse5 coarsep5 coarsen5 clkc coarse5 coarse_b5 avdd dvdd avss vibfa_comparator
+Xfine0 finep0 finen0 clkc bias_fold pd pdb fine0 fine_b0 avdd dvdd avss vibfa_comparator
+Xfine1 finep1 finen1 clkc bias_fold pd pdb fine1 fine_b1 avdd dvdd avss vibfa_comparator
+Xfine2 finep2 finen2 clkc bias_fold pd pdb fine2 fine_b2 avdd dvdd avss vibfa_comparator
+Xfine3 finep3 finen3 clkc bias_fold pd pdb fine3 fine_b3 avdd dvdd avss vibfa_comparator
+Xfine4 finep4 finen4 clkc bias_fold pd pdb fine4 fine_b4 avdd dvdd avss vibfa_comparator
+Xfine5 finep5 finen5 clkc bias_fold pd pdb fine5 fine_b5 avdd dvdd avss vibfa_comparator
+Xfine6 finep6 finen6 clkc bias_fold pd pdb fine6 fine_b6 avdd dvdd avss vibfa_comparator
+Xfine7 finep7 finen7 clkc bias_fold pd pdb fine7 fine_b7 avdd dvdd avss vibfa_comparator
+Xfine8 finep8 finen8 clkc bias_fold pd pdb fine8 fine_b8 avdd dvdd avss vibfa_comparator
+Xfine9 finep9 finen9 clkc bias_fold pd pdb fine9 fine_b9 avdd dvdd avss vibfa_comparator
+Xfine10 finep10 finen10 clkc bias_fold pd pdb fine10 fine_b10 avdd dvdd avss vibfa_comparator
+Xfine11 finep11 finen11 clkc bias_fold pd pdb fine11 fine_b11 avdd dvdd avss vibfa_comparator
+Xcoarse1 coarsep1 coarsen1 clkc bias_fold pd pdb coarse1 coarse_b1 avdd dvdd avss vibfa_comparator
+Xcoarse2 coarsep2 coarsen2 clkc bias_fold pd pdb coarse2 coarse_b2 avdd dvdd avss vibfa_comparator
+Xcoarse3 coarsep3 coarsen3 clkc bias_fold pd pdb coarse3 coarse_b3 avdd dvdd avss vibfa_comparator
+Xcoarse4 coarsep4 coarsen4 clkc bias_fold pd pdb coarse4 coarse_b4 avdd dvdd avss vibfa_comparator
+Xcoarse5 coarsep5 coarsen5 clkc bias_fold pd pdb coarse5 coarse_b5 avdd dvdd avss vibfa_comparator
 
 * wire loads
 * inputs run the length of the preamp row, about 400 um
