@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout sine test crossings-corners clean
+.PHONY: all rtl layout sine test crossings-corners crossed-corners clean
 
 all: sine
 
@@ -38,6 +38,13 @@ test: rtl layout
 crossings-corners:
 	for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || exit 1; \
+	done
+
+# Each block's shortest bench at the crossed corners, once, outside CI
+CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+crossed-corners: rtl
+	for bench in crossings comparator_delay clock_buffer pd convert; do \
+	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || exit 1; \
 	done
 
 clean:

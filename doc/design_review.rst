@@ -25,11 +25,14 @@ Findings of the first review
      - serious
      - The chain is closed end to end with crossed polarity (outp0 to outn16,
        outn0 to outp16). Our preamps stay nearly linear over the range, so the
-       closure resistor came out at 18 kOhm, about 5.4 times the averaging
-       resistor, rather than below it.
-     - Nominal crossings at three corners (``make crossings-corners``). Worst
-       systematic error: 0.301 LSB typical, 0.395 LSB slow_cold, 0.706 LSB
-       fast_hot, all in the end folds. The 0.05 LSB budget is not met.
+       closure is weak, 16 kOhm against 3.4 kOhm of averaging. It is rsil,
+       whose temperature coefficient follows the preamps' slope, and taps 1
+       and 15 sit 6% of a segment toward the ends for the part of the end
+       error that does not move with the corner.
+     - Nominal crossings at three corners (``signoff sim ... crossings
+       --samples 0``, schematic). Worst error: 0.098 LSB typical, 0.099 LSB
+       slow_cold, 0.179 LSB fast_hot. The 0.05 LSB budget is not met (own
+       row ``crossing_systematic``, pending).
    * - R2
      - Equal ring resistors with sine-shaped folds put every first and third
        node of a span 0.07 LSB off.
@@ -38,8 +41,8 @@ Findings of the first review
        the span. In the nominal typical crossing sweep the crossings from
        x = 12 to 51 then sit within 0.04 LSB. A front-end sweep with equal
        resistors and the earlier bias gave 0.115 LSB there.
-     - Same crossing runs as R1. The budget is met in the middle folds and
-       missed in the end folds.
+     - Same crossing runs as R1. The crossings from x = 12 to 52 lie within
+       0.010, 0.049 and 0.012 LSB at typical, slow_cold and fast_hot.
    * - R3
      - F2 with five tails has a different gain and common mode.
      - serious
@@ -56,10 +59,11 @@ Findings of the first review
    * - R5
      - Folder tail mismatch was missing from the sigma budget.
      - serious
-     - Budget split by source. First-cut tails are 15.7 um^2, below what the
-       split asks for.
-     - ``zero_crossings`` at slow_cold with 40 samples (pending, see the
-       pending list), and the wake bench's bias-line errors.
+     - Budget split by source (table below). The folder tails are 63 um^2 at
+       L = 4 um, whose larger overdrive halves their current mismatch.
+     - ``zero_crossings`` at slow_cold with 40 samples: 0.975 (``signoff sim
+       ... crossings --corner slow_cold --samples 40``, schematic). The wake
+       bench's bias-line errors.
    * - R6
      - An NMOS switch at VREFN has no gate drive at slow_cold, and a low-ohm
        string breaks the gain budget.
@@ -152,3 +156,117 @@ Cases of the second review
        stays within 1 LSB of the settled code.
      - ``wake_up``; ``tests/test_measure.py`` has a record whose codes hit the
        settled value by chance before settling.
+
+Findings on the first converter
+-------------------------------
+
+The first converter was read block by block and run again on a clean clone.
+These findings hold for it, and the fixes are in the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The end folds are pulled inward by 0.29, 0.39 and 0.69 LSB at
+       typical, slow_cold and fast_hot. One closure resistor stands in for
+       the missing neighbours at one corner only.
+     - serious
+     - Most of it is not the averaging's. The folds have no neighbours beyond
+       the range, and a sweep with the averaging removed still showed 0.12 to
+       0.58 LSB. The closure is now rsil and tracks the preamps' slope, and
+       taps 1 and 15 take out the part that does not move with the corner.
+       Three attempts are recorded in the design failures. Missing fold pairs
+       made by extrapolation reach 0.06 LSB with behavioural sources, but no
+       circuit for them held its current.
+     - Own row ``crossing_systematic`` (0.05 LSB, every corner, nominal):
+       0.098, 0.099 and 0.179 LSB, pending. Crossed corners below.
+   * - R15
+     - The random sigma of a crossing at slow_cold is 0.11 to 0.33 LSB, and
+       ``zero_crossings`` is 0 of 40.
+     - serious
+     - Resized at the causes found in class by class mismatch runs (table
+       below), and the preamp reference's power-down switch widened so the
+       tails get their full current at slow_cold.
+     - ``zero_crossings``: 0.975 over 40 samples at slow_cold, worst errors
+       0.12 to 0.31 LSB (``signoff sim``, schematic). Per-crossing sigma over
+       those samples: median 0.061 LSB, largest 0.079 LSB at x = 12.
+   * - R16
+     - The fine signals cross at 4.0 to 6.9 mV per LSB, and the StrongARM's
+       6.8 mV of offset sigma is 1.0 to 1.7 LSB at every code transition.
+     - serious
+     - Larger folder pairs deeper in weak inversion and full bias at
+       slow_cold raise the slope to 8.4, 9.7 and 6.0 mV per LSB (typical,
+       slow_cold, fast_hot, nominal sweeps). Two resistive-load gain stages
+       ahead of the StrongARM bring its offset to 2.57 mV sigma (20 samples,
+       typical, comparator offset bench). That is 0.27 to 0.43 LSB, still
+       above the 0.1 LSB budget.
+     - ``comparator-offset`` in the pending list.
+   * - R18
+     - Block benches were copied once per corner and printed no figures.
+     - minor
+     - One deck per block bench in ``benches/blocks/``, run at any corner by
+       ``signoff sim`` and printing ``name = number``. No row uses them, so
+       ``signoff run`` leaves them out.
+     - ``signoff sim signoff/vibfa.toml comparator_delay --corner slow_cold``
+       and the other block benches.
+
+Mismatch budget at slow_cold
+----------------------------
+
+Each class of devices had the kit's mismatch models switched on alone, over
+12 fixed seeds, in a DC sweep of the front end (ladder, preamps, folders and
+ring) at slow_cold. The table gives the sigma of the crossing error, draw
+less nominal, at x = 12, where the run with every class on has its largest
+sigma, and the median over the 65 crossings. Twelve seeds leave about 20% of
+uncertainty on each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Source
+     - At x = 12 (LSB)
+     - Median (LSB)
+   * - Preamp input pairs (80 um^2)
+     - 0.049
+     - 0.046
+   * - Folder pairs (20 um^2)
+     - 0.033
+     - 0.032
+   * - Folder loads (106 um^2 rppd)
+     - 0.018
+     - 0.019
+   * - Folder tails (63 um^2, L = 4 um)
+     - 0.016
+     - 0.017
+   * - Preamp loads
+     - 0.013
+     - 0.014
+   * - String
+     - 0.010
+     - 0.009
+   * - Preamp tails
+     - 0.004
+     - 0.005
+   * - Ring
+     - 0.004
+     - 0.006
+   * - Averaging and closure resistors
+     - 0.001
+     - 0.001
+   * - Root-sum-square of the classes
+     - 0.066
+     -
+   * - Every class on together (12 seeds)
+     - 0.093
+     - 0.060
+
+The signoff crossings run at slow_cold with 40 samples gives a per-crossing
+sigma of 0.061 LSB median and 0.079 LSB at x = 12, between the two figures
+above.

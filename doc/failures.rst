@@ -132,6 +132,73 @@ left. Reaching 1 mV would need about 30 um^2 a device, roughly 190 fF on the
 ring at the measured 34 fF for 5.5 um^2, so this stays open against the input
 capacitance budget.
 
+Bias reference starved at slow_cold
+-----------------------------------
+
+The NMOS switch that cuts the preamp reference in power-down was 10u/0.13u.
+Its gate sits at AVDD and its source at the reference diode's 0.48 V, so at
+slow_cold it had only 0.55 V of VGS. The IBIAS pin rose to 0.92 V in an
+operating point of the core, the testbench's PMOS mirror ran out of
+compliance, and every tail ran at about 60% of its current (preamp load drop
+0.16 V against 0.25 V at typical). The slow_cold gain, and with it every
+mismatch figure there, was set by this. At 100u the switch drops 23 mV and the
+pin sits at 0.55 V. The fine slope at slow_cold went from 6.3 to 9.7 mV/LSB.
+
+Mismatch of the first cut
+-------------------------
+
+The first sizes gave 0 of 40 in the crossings run at slow_cold. Class by class
+mismatch runs at slow_cold (the kit's mismatch models on for one class of
+devices at a time, 12 seeds each, a front-end DC sweep) put the median
+crossing sigma at 0.11 LSB from the preamp pairs, 0.10 from the folder pairs,
+0.09 from the folder tails and 0.05 from the folder loads. The preamp pairs
+went from 14 to 80 um^2, the folder pairs from 5 to 20 um^2, the folder tails
+from 15.7 um^2 at L = 1u to 63 um^2 at L = 4u, and the folder loads from 26 to
+106 um^2. The budget table in the design review has the figures of the
+present design.
+
+End folds
+---------
+
+The folds have no neighbours beyond the range. A folder crossing at x = 4
+(F1) sees the pair that would cross at x = -8 missing, and F2's pair at
+x = -4 is missing too. With the folders switching over about 6 LSB, that pulls
+the crossings from x = 1 to 10 inward, by an amount that grows with the fold
+width, and so with temperature. A front-end sweep with the averaging network
+removed still showed 0.12, 0.19 and 0.58 LSB at slow_cold, typical and
+fast_hot, so this part is not the averaging's. The averaging end adds to it
+where the closure does not match the preamps' slope. These were the attempts.
+
+1. The crossed closure in rppd, tuned at one corner. No value held all three
+   corners (at 13 kOhm: 0.22 LSB slow_cold, 0.57 fast_hot; a stronger closure
+   loses the crossing at x = 0).
+2. A closure that tracks the preamps, with end taps for the rest. The
+   closure became rsil, whose +3100 ppm/K follows the 1/T of the preamps'
+   slope, and taps 1 and 15 moved 6% of a segment outward. The nominal sweeps
+   (front-end DC sweep, schematic, 0.1 LSB steps) give 0.099, 0.099 and
+   0.178 LSB at typical, slow_cold and fast_hot. Everything from x = 1 to 63
+   lies within 0.10 LSB at slow_cold and typical, and fast_hot is set by its
+   crossing at x = 0. This is what the design now carries.
+3. The missing fold pairs themselves. With behavioural sources standing in
+   for the preamps that would sit at x = -4, -8, -12 and 68, 72, 76
+   (linear extrapolation of preamps 0 and 1, and 16 and 15) and extra folder
+   pairs driven by them, the worst error fell to 0.056 LSB at typical and
+   0.060 at fast_hot, so the mechanism is the one described. A circuit for
+   those sources was tried as a continuation of the averaging chain beyond
+   each end, three resistors long, with a replica of a preamp pair between
+   two adjacent taps setting its current. The chain's far end swings with
+   preamp 0's output plus three steps, close to AVDD, so neither a cascoded
+   NMOS sink with a PMOS common-mode source nor a common-mode resistor to AVDD
+   held the current. The steps fell by 30 to 40% between x = 0 and 8, or the
+   far node was attenuated to 0.37 of preamp 0's swing. Clipping the virtual
+   outputs at 0.3 V in the behavioural test spoiled the middle folds (0.14 LSB),
+   so a chain that saturates early does not help either. A passive
+   extrapolation gives only a third of the slope and was worse than the fixed
+   pairs. Not kept.
+
+The own row crossing_systematic holds the 0.05 LSB budget and stays pending
+with the figures of attempt 2.
+
 Timestep too small in power-down
 --------------------------------
 

@@ -15,14 +15,14 @@ XMref_foot ref_foot pdb avss avss sg13_lv_nmos w=4u l=0.13u $ 25 uA/um, so the r
 XMpre_off bias_pre pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the line to AVSS in power-down against nothing but the diode
 
 * copy to the fold branch through a PMOS mirror
-XMcopy pgate bias_pre copy_foot avss sg13_lv_nmos w=15u l=1u ng=2 $ 150 uA nominal, 1.5 times the reference
-XMcopy_foot copy_foot pdb avss avss sg13_lv_nmos w=6u l=0.13u $ 25 uA/um, as XMref_foot
-XMp1 pgate pgate avdd avdd sg13_lv_pmos w=20u l=1u ng=2 $ long for mirror accuracy, VSG about 0.6 V
-XMp2 bias_fold pgate avdd avdd sg13_lv_pmos w=20u l=1u ng=2 $ as XMp1
+XMcopy pgate bias_pre copy_foot avss sg13_lv_nmos w=45u l=1u ng=6 $ 450 uA nominal, 4.5 times the reference
+XMcopy_foot copy_foot pdb avss avss sg13_lv_nmos w=18u l=0.13u ng=2 $ 25 uA/um, as XMref_foot
+XMp1 pgate pgate avdd avdd sg13_lv_pmos w=60u l=1u ng=6 $ long for mirror accuracy, VSG about 0.6 V
+XMp2 bias_fold pgate avdd avdd sg13_lv_pmos w=60u l=1u ng=6 $ as XMp1
 XMp_off pgate pdb avdd avdd sg13_lv_pmos w=2u l=0.13u $ turns the PMOS mirror off in power-down
 
 * fold reference
-XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=15u l=4u ng=2 $ unit of the folder and coarse tails, 150 uA, L=4u as theirs
-XMfold_foot fold_foot pdb avss avss sg13_lv_nmos w=6u l=0.13u $ 25 uA/um, as XMref_foot
+XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=45u l=4u ng=6 $ 450 uA, L=4u as the folder, coarse and comparator tails. The line carries about 17 pF of tail gates, and 150 uA took 124 ns to bring it within 1% at slow_cold
+XMfold_foot fold_foot pdb avss avss sg13_lv_nmos w=18u l=0.13u ng=2 $ 25 uA/um, as XMref_foot
 XMfold_off bias_fold pd avss avss sg13_lv_nmos w=2u l=0.13u $ as XMpre_off
 .ends vibfa_bias

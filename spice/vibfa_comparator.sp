@@ -6,7 +6,7 @@ XMa pren1 inp ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ 5.5 um^2, the most ga
 XMb prep1 inn ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ matches XMa
 XMna prep1 inp prep1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ cancels the Miller charge of XMa's drain overlap, which added 14 fF
 XMnb pren1 inn pren1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ as XMna
-XMt1 ptail1 bias pfoot avss sg13_lv_nmos w=3u l=4u $ 30 uA against the 15u/4u, 150 uA fold reference, same L
+XMt1 ptail1 bias pfoot avss sg13_lv_nmos w=3u l=4u $ 30 uA against the 45u/4u, 450 uA fold reference, same L
 XRp1 avdd prep1 avss rppd w=1u l=72u b=0 $ about 18 kOhm; the gain is gm/Id times this drop, so it takes the 0.28 V the StrongARM's common mode can spare
 XRn1 avdd pren1 avss rppd w=1u l=72u b=0 $ as XRp1
 

@@ -22,7 +22,7 @@ XMa6 outn avdd s6 avss sg13_lv_nmos w=40u l=0.5u ng=4 $ as XMa5, to the other ou
 XMb6 outp avss s6 avss sg13_lv_nmos w=40u l=0.5u ng=4 $ as XMb5
 
 * seven equal tails
-XMt0 s0 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ 157 uA against the 15u/4u, 150 uA reference, same L so the ratio holds. Six saturated tails set each fold crossing, so 63 um^2 and a 0.3 V overdrive keep their match near 0.3%
+XMt0 s0 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ 157 uA against the 45u/4u, 450 uA reference, same L so the ratio holds. Six saturated tails set each fold crossing, so 63 um^2 and a 0.3 V overdrive keep their match near 0.3%
 XMt1 s1 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
 XMt2 s2 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
 XMt3 s3 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
