@@ -59,8 +59,8 @@ def mos_size(values):
     return {"w": microns(values["w"]), "l": microns(values["l"]), "ng": ng}
 
 
-def res_size(values):
-    return {"w": microns(values["w"]), "l": microns(values["l"]), "b": int(values.get("b", "0"))}
+def res_size(values, model):
+    return {"w": microns(values["w"]), "l": microns(values["l"]), "b": int(values.get("b", "0")), "model": model}
 
 
 array_ports, array_parts = subcircuit(ROOT / "spice" / "vibfa_preamp_array.sp", "vibfa_preamp_array")
@@ -78,7 +78,9 @@ def by_gate(parts, port):
 pair_a = by_gate(preamp_parts, "inp") + by_gate(preamp_parts, "refp")
 pair_b = by_gate(preamp_parts, "inn") + by_gate(preamp_parts, "refn")
 tails = by_gate(preamp_parts, "bias")
-loads = {nodes[1]: res_size(values) for name, (nodes, model, values) in preamp_parts.items() if model == "rppd" and nodes[0] == "avdd"}
+RESISTORS = ("rppd", "rsil")
+loads = {nodes[1]: res_size(values, model) for name, (nodes, model, values) in preamp_parts.items()
+         if model in RESISTORS and nodes[0] == "avdd"}
 if len(pair_a) != 2 or len(pair_b) != 2 or len(tails) != 2 or set(loads) != {"outp", "outn"}:
     fail("vibfa_preamp is not two pairs, two tails and two loads")
 
@@ -92,13 +94,13 @@ foot_net = slice_nets[0]["foot"]
 
 averaging, closures = {}, []
 for name, (nodes, model, values) in array_parts.items():
-    if model != "rppd":
+    if model not in RESISTORS:
         continue
     (k0, side0), (k1, side1) = slice_of[nodes[0]], slice_of[nodes[1]]
     if side0 == side1 and abs(k0 - k1) == 1:
-        averaging[(min(k0, k1), side0)] = res_size(values)
+        averaging[(min(k0, k1), side0)] = res_size(values, model)
     elif {k0, k1} == {0, count - 1} and side0 != side1:
-        closures.append((nodes[0], nodes[1], res_size(values)))
+        closures.append((nodes[0], nodes[1], res_size(values, model)))
     else:
         fail(f"{name} is neither averaging nor closure")
 if len(averaging) != 2 * (count - 1) or len(closures) != 2:
@@ -221,6 +223,20 @@ class Mos(Placed):
         self.to_rail(range(len(self.stripes)), rail_top)
 
 
+def resistor_params(size):
+    """PCell parameters of a netlist resistor. The rsil PCell has no bends, so b bends become b + 1 segments in series."""
+    params = {"w": number(size["w"]), "l": number(size["l"])}
+    if size["model"] == "rsil":
+        params.update({"NumberOfSegments": size["b"] + 1, "SegmentConnection": "Serial"})
+    else:
+        params["b"] = str(size["b"])
+    return params
+
+
+def resistor(size, x, y):
+    return Placed(size["model"], resistor_params(size), x, y)
+
+
 def via1(x, y):
     rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
@@ -298,13 +314,17 @@ pair_y = channel + len(level) * TRACK + 1.2
 pair_finger = size_a[0]["w"] / size_a[0]["ng"]
 upper = pair_y + pair_finger + 0.61 + 1.0
 level["vinp"], level["vinn"] = upper, upper + TRACK
-jumper_low = {"outn": upper + 2 * TRACK + 0.8, "outp": upper + 3 * TRACK + 0.8}
+# The outn and outp jumpers run side by side for half a pitch, so they are kept apart to cut their coupling.
+JUMPER_GAP = 2.5
+jumper_low = {"outn": upper + 2 * TRACK + 0.8}
+jumper_low["outp"] = jumper_low["outn"] + JUMPER_GAP
 resistor_y = jumper_low["outp"] + 0.8 + 0.43
 tallest = max(size["l"] for size in resistors)
 jumper_high = {"outp": resistor_y + tallest + 0.43 + 0.8}
-jumper_high["outn"] = jumper_high["outp"] + 0.8
-supply_y = jumper_high["outn"] + 1.8
+jumper_high["outn"] = jumper_high["outp"] + JUMPER_GAP
+supply_y = jumper_high["outn"] + 3.0
 closure_y = supply_y + 2.5
+CLOSURE_GAP = 2.5
 first, last = centers[0] - 2 * pitch, centers[-1] + 2 * pitch
 
 # tail row: pull-down, footer half, dummy, 17 tails, dummy, footer half, dummy pull-down
@@ -456,8 +476,7 @@ for (k, out), size in averaging.items():
 
 low_xs, high_xs = {}, {}
 for x, size, bottom, upper_end in rows:
-    resistor = Placed("rppd", {"w": number(size["w"]), "l": number(size["l"]), "b": str(size["b"])}, x - size["w"] / 2, resistor_y)
-    pads = sorted(resistor.boxes("Metal1"), key=lambda box: box.bottom)
+    pads = sorted(resistor(size, x - size["w"] / 2, resistor_y).boxes("Metal1"), key=lambda box: box.bottom)
     rect("Metal1", x - 0.15, jumper_low[bottom[1]] - 0.2, x + 0.15, pads[0].top)
     via1(x, jumper_low[bottom[1]])
     low_xs.setdefault(bottom, []).append(x)
@@ -479,9 +498,7 @@ for side, center, k in ((-1, centers[0] - 2 * step, 0), (1, centers[-1] + 2 * st
     for out in ("outp", "outn"):
         neighbour = averaging[(k, out)]
         x = center + offset[out]
-        dummy = Placed("rppd", {"w": number(neighbour["w"]), "l": number(neighbour["l"]), "b": str(neighbour["b"])},
-                       x - neighbour["w"] / 2, resistor_y)
-        pads = sorted(dummy.boxes("Metal1"), key=lambda box: box.bottom)
+        pads = sorted(resistor(neighbour, x - neighbour["w"] / 2, resistor_y).boxes("Metal1"), key=lambda box: box.bottom)
         strip = x + side * (neighbour["w"] / 2 + 0.4)
         rect("Metal1", strip - 0.15, pads[0].bottom, strip + 0.15, pads[-1].top)
         for pad in (pads[0], pads[-1]):
@@ -492,29 +509,45 @@ for side, center, k in ((-1, centers[0] - 2 * step, 0), (1, centers[-1] + 2 * st
 rect("Metal2", first, supply_y - 1.0, last, supply_y + 1.0)
 label("Metal2", "avdd", centers[middle], supply_y)
 
-# crossed closure: two long resistors above the supply, centred on preamp 8
-line_top = {}
+# crossed closure: one meander above the supply, the other mirrored under the AVSS rail, each centred on preamp 8
+# With an even segment count both ends of a meander sit on the side that faces the array, under its two
+# outer segments, so they mirror each other about preamp 8. The long runs to preamps 0 and 16 go on M4,
+# which loads the end outputs less than M2, and the end lines reach either meander over the same length.
+line_end = {}
 for row, (net0, net1, size) in enumerate(sorted(closures)):
-    y = closure_y + row * (max(size["w"] for *_, size in closures) + 2.5)
-    resistor = Placed("rppd", {"w": number(size["w"]), "l": number(size["l"]), "b": str(size["b"])},
-                      centers[middle] + size["l"] / 2, y, pya.DTrans.R90)
-    pads = sorted(resistor.boxes("Metal1"), key=lambda box: box.left)
-    for net, pad in zip(sorted((net0, net1), key=lambda net: slice_of[net][0]), pads):
+    outline = layout.create_cell(size["model"], "SG13_dev", resistor_params(size)).dbbox()
+    x = centers[middle] - outline.center().x
+    if row == 0:
+        meander = Placed(size["model"], resistor_params(size), x, closure_y - outline.bottom)
+        near = lambda box: -box.bottom
+    else:
+        meander = Placed(size["model"], resistor_params(size), x, -CLOSURE_GAP + outline.bottom, pya.DTrans.M0)
+        near = lambda box: box.top
+    pads = meander.boxes("Metal1")
+    nearest = max(near(box) for box in pads)
+    ends = sorted((box for box in pads if abs(near(box) - nearest) < 0.001), key=lambda box: box.left)
+    if len(ends) < 2 or abs(ends[0].center().x + ends[-1].center().x - 2 * centers[middle]) > 0.01:
+        fail("a closure resistor needs both ends on the side that faces the array (an even segment count)")
+    for net, pad in zip(sorted((net0, net1), key=lambda net: slice_of[net][0]), (ends[0], ends[-1])):
         k, out = slice_of[net]
         line_x = centers[k] + offset[out]
-        middle_y = pad.center().y
-        via1(pad.center().x, middle_y)
-        rect("Metal2", min(pad.center().x, line_x) - 0.2, middle_y - 0.2, max(pad.center().x, line_x) + 0.2, middle_y + 0.2)
-        via2(line_x, middle_y)
-        line_top[(k, out)] = middle_y
+        end_x, end_y = pad.center().x, pad.center().y
+        via1(end_x, end_y)
+        via2(end_x, end_y)
+        via3(end_x, end_y)
+        rect("Metal4", min(end_x, line_x) - 0.2, end_y - 0.2, max(end_x, line_x) + 0.2, end_y + 0.2)
+        via3(line_x, end_y)
+        line_end[(k, out)] = end_y
 
 # output lines and their labels
 for k, center in enumerate(centers):
     for out in ("outp", "outn"):
         x = center + offset[out]
-        end = line_top.get((k, out), jumper_high[out] if (k, out) in high_xs else jumper_low[out])
-        line(x, straps_p[out], end)
-        label("Metal3", slice_nets[k][out], x, end)
+        stops = [straps_p[out], jumper_high[out] if (k, out) in high_xs else jumper_low[out]]
+        if (k, out) in line_end:
+            stops.append(line_end[(k, out)])
+        line(x, min(stops), max(stops))
+        label("Metal3", slice_nets[k][out], x, stops[-1])
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(GDS))
