@@ -5,6 +5,7 @@
 .param vdd=1.2 dvdd=1.2
 .include ../spice/vibfa_preamp.sp
 .include ../spice/vibfa_preamp_array.sp
+.include ../spice/vibfa_bias.sp
 
 .param vcm=0.8 vd=0
 
@@ -41,10 +42,10 @@ Rseg13 tap13 tap14 59
 Rseg14 tap14 tap15 59
 Rseg15 tap15 tap16 59
 
-* bias: 100 uA into the reference diode of vibfa_bias
-Ibias avdd bias 100u
-XMref bias bias ref_foot 0 sg13_lv_nmos w=10u l=1u
-XMref_foot ref_foot pdb 0 0 sg13_lv_nmos w=4u l=0.13u
+* bias: 100 uA into vibfa_bias, whose preamp reference sets the tails
+* Its own inverter drives a pdb of its own, so the array's pdb stays on Vpdb.
+Ibias avdd ibias 100u
+Xbias ibias pd pdb_bias bias bias_fold avdd 0 vibfa_bias
 Cw_bias bias 0 100f
 
 * array
@@ -57,103 +58,103 @@ Xarray vinp vinn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 t
 * multiplied by the folder's own small gain; that adds a few fF per output.
 Vfold fold_d 0 {vdd-0.25}
 Vcoarse coarse_d 0 {vdd-0.04}
-XMfa0 fold_d outp0 fold_s0 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb0 fold_d outn0 fold_s0 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa0 fold_d outp0 fold_s0 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb0 fold_d outn0 fold_s0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold0 fold_s0 0 157u
 Cwp0 outp0 0 30f
 Cwn0 outn0 0 30f
-XMfa1 fold_d outp1 fold_s1 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb1 fold_d outn1 fold_s1 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa1 fold_d outp1 fold_s1 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb1 fold_d outn1 fold_s1 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold1 fold_s1 0 157u
 Cwp1 outp1 0 30f
 Cwn1 outn1 0 30f
-XMfa2 fold_d outp2 fold_s2 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb2 fold_d outn2 fold_s2 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa2 fold_d outp2 fold_s2 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb2 fold_d outn2 fold_s2 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold2 fold_s2 0 157u
 Cwp2 outp2 0 30f
 Cwn2 outn2 0 30f
-XMfa3 fold_d outp3 fold_s3 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb3 fold_d outn3 fold_s3 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa3 fold_d outp3 fold_s3 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb3 fold_d outn3 fold_s3 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold3 fold_s3 0 157u
 XMca3 coarse_d outp3 coarse_s3 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XMcb3 coarse_d outn3 coarse_s3 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Icoarse3 coarse_s3 0 78.5u
 Cwp3 outp3 0 30f
 Cwn3 outn3 0 30f
-XMfa4 fold_d outp4 fold_s4 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb4 fold_d outn4 fold_s4 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa4 fold_d outp4 fold_s4 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb4 fold_d outn4 fold_s4 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold4 fold_s4 0 157u
 Cwp4 outp4 0 30f
 Cwn4 outn4 0 30f
-XMfa5 fold_d outp5 fold_s5 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb5 fold_d outn5 fold_s5 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa5 fold_d outp5 fold_s5 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb5 fold_d outn5 fold_s5 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold5 fold_s5 0 157u
 Cwp5 outp5 0 30f
 Cwn5 outn5 0 30f
-XMfa6 fold_d outp6 fold_s6 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb6 fold_d outn6 fold_s6 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa6 fold_d outp6 fold_s6 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb6 fold_d outn6 fold_s6 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold6 fold_s6 0 157u
 XMca6 coarse_d outp6 coarse_s6 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XMcb6 coarse_d outn6 coarse_s6 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Icoarse6 coarse_s6 0 78.5u
 Cwp6 outp6 0 30f
 Cwn6 outn6 0 30f
-XMfa7 fold_d outp7 fold_s7 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb7 fold_d outn7 fold_s7 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa7 fold_d outp7 fold_s7 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb7 fold_d outn7 fold_s7 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold7 fold_s7 0 157u
 Cwp7 outp7 0 30f
 Cwn7 outn7 0 30f
-XMfa8 fold_d outp8 fold_s8 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb8 fold_d outn8 fold_s8 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa8 fold_d outp8 fold_s8 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb8 fold_d outn8 fold_s8 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold8 fold_s8 0 157u
 Cwp8 outp8 0 30f
 Cwn8 outn8 0 30f
-XMfa9 fold_d outp9 fold_s9 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb9 fold_d outn9 fold_s9 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa9 fold_d outp9 fold_s9 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb9 fold_d outn9 fold_s9 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold9 fold_s9 0 157u
 XMca9 coarse_d outp9 coarse_s9 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XMcb9 coarse_d outn9 coarse_s9 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Icoarse9 coarse_s9 0 78.5u
 Cwp9 outp9 0 30f
 Cwn9 outn9 0 30f
-XMfa10 fold_d outp10 fold_s10 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb10 fold_d outn10 fold_s10 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa10 fold_d outp10 fold_s10 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb10 fold_d outn10 fold_s10 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold10 fold_s10 0 157u
 Cwp10 outp10 0 30f
 Cwn10 outn10 0 30f
-XMfa11 fold_d outp11 fold_s11 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb11 fold_d outn11 fold_s11 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa11 fold_d outp11 fold_s11 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb11 fold_d outn11 fold_s11 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold11 fold_s11 0 157u
 Cwp11 outp11 0 30f
 Cwn11 outn11 0 30f
-XMfa12 fold_d outp12 fold_s12 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb12 fold_d outn12 fold_s12 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa12 fold_d outp12 fold_s12 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb12 fold_d outn12 fold_s12 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold12 fold_s12 0 157u
 XMca12 coarse_d outp12 coarse_s12 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XMcb12 coarse_d outn12 coarse_s12 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Icoarse12 coarse_s12 0 78.5u
 Cwp12 outp12 0 30f
 Cwn12 outn12 0 30f
-XMfa13 fold_d outp13 fold_s13 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb13 fold_d outn13 fold_s13 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa13 fold_d outp13 fold_s13 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb13 fold_d outn13 fold_s13 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold13 fold_s13 0 157u
 Cwp13 outp13 0 30f
 Cwn13 outn13 0 30f
-XMfa14 fold_d outp14 fold_s14 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb14 fold_d outn14 fold_s14 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa14 fold_d outp14 fold_s14 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb14 fold_d outn14 fold_s14 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold14 fold_s14 0 157u
 Cwp14 outp14 0 30f
 Cwn14 outn14 0 30f
-XMfa15 fold_d outp15 fold_s15 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb15 fold_d outn15 fold_s15 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa15 fold_d outp15 fold_s15 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb15 fold_d outn15 fold_s15 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold15 fold_s15 0 157u
 XMca15 coarse_d outp15 coarse_s15 0 sg13_lv_nmos w=6u l=0.5u ng=2
 XMcb15 coarse_d outn15 coarse_s15 0 sg13_lv_nmos w=6u l=0.5u ng=2
 Icoarse15 coarse_s15 0 78.5u
 Cwp15 outp15 0 30f
 Cwn15 outn15 0 30f
-XMfa16 fold_d outp16 fold_s16 0 sg13_lv_nmos w=20u l=0.25u ng=2
-XMfb16 fold_d outn16 fold_s16 0 sg13_lv_nmos w=20u l=0.25u ng=2
+XMfa16 fold_d outp16 fold_s16 0 sg13_lv_nmos w=40u l=0.5u ng=4
+XMfb16 fold_d outn16 fold_s16 0 sg13_lv_nmos w=40u l=0.5u ng=4
 Ifold16 fold_s16 0 157u
 Cwp16 outp16 0 30f
 Cwn16 outn16 0 30f
