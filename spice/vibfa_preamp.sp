@@ -5,12 +5,12 @@
 * 160u/0.5u is deep in weak inversion at 70 uA, for the most gain the load
 * drop allows. 80 um^2 puts each device's VT sigma at 0.44 mV, which the
 * slow_cold sensitivity runs need (pairs under 0.05 LSB after averaging).
-XM1 outn inp tailA avss sg13_lv_nmos w=160u l=0.5u ng=16
-XM2 outp refp tailA avss sg13_lv_nmos w=160u l=0.5u ng=16
+XM1 outn inp tailA avss sg13_lv_nmos w=160u l=0.5u ng=4
+XM2 outp refp tailA avss sg13_lv_nmos w=160u l=0.5u ng=4
 
 * pair B, tap 16-k against the other input
-XM3 outp inn tailB avss sg13_lv_nmos w=160u l=0.5u ng=16
-XM4 outn refn tailB avss sg13_lv_nmos w=160u l=0.5u ng=16
+XM3 outp inn tailB avss sg13_lv_nmos w=160u l=0.5u ng=4
+XM4 outn refn tailB avss sg13_lv_nmos w=160u l=0.5u ng=4
 
 * tails, 147 uA nominal each from the 100 uA reference
 * L=1u as in the reference diode, so the ratio holds
