@@ -410,6 +410,7 @@ def test_wake_takes_late_settling_not_first_lucky_code():
     assert figures["settled_code"] == 32
     assert figures["settle_ns"] == pytest.approx(
         (edge + generate.PERIOD * (generate.SETTLE_SAMPLE + generate.LATENCY) - generate.RELEASE) * 1e9)
+    assert figures["code_settle_ns"] == pytest.approx(figures["settle_ns"])
     assert figures["valid_ns"] == pytest.approx(
         (generate.FIRST_EDGE + generate.PERIOD * (generate.VALID_SAMPLE + generate.LATENCY - 0.5) + generate.OUTPUT_DELAY
          + generate.OUTPUT_EDGE / 2 - generate.RELEASE) * 1e9)
@@ -436,6 +437,11 @@ def test_wake_valid_gates_settling(tmp_path):
     figures = wake_variant(tmp_path, codes, valid)
     edge = generate.FIRST_EDGE + generate.CLOCK_EDGE / 2
     assert figures["settle_ns"] == pytest.approx((edge + generate.PERIOD * (30 + generate.LATENCY) - generate.RELEASE) * 1e9)
+
+    # The codes are right from the first sample after release, which VALID does not see
+    first = int(np.ceil((generate.RELEASE - generate.FIRST_EDGE) / generate.PERIOD))
+    assert figures["code_settle_ns"] == pytest.approx(
+        (edge + generate.PERIOD * (first + generate.LATENCY) - generate.RELEASE) * 1e9)
 
 
 def test_wake_unsettled_end_fails(tmp_path):
@@ -498,6 +504,9 @@ def test_ramp_and_wake_posts(tmp_path):
     assert figures["settle_ns"] > 120
     assert figures["bias_pre_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["bias_fold_error_pct"] == pytest.approx(100 * np.exp(-100 / 30), rel=0.01)
+    assert figures["bias_pre_error_at_valid_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["bias_fold_error_at_valid_pct"] == pytest.approx(
+        100 * np.exp(-figures["valid_ns"] / 30), rel=0.01)
 
 
 def test_crossings_post_notes_missing_crossing(tmp_path):

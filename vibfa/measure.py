@@ -526,22 +526,29 @@ def wake_settling(record, window=20, tolerance=1):
         raise MeasureError(f"code still changes over the last {window} samples ({tail.min()} to {tail.max()})")
     settled = int(tail[0])
 
-    good = valid & (np.abs(codes - settled) <= tolerance)
+    near = np.abs(codes - settled) <= tolerance
+    good = valid & near
     if not good[-1]:
         raise MeasureError("VALID is low at the end of the record")
-    bad = np.flatnonzero(~good)
-    first = int(bad[-1]) + 1 if len(bad) else 0
     return {
-        "settle_ns": (arrivals[first] - release) * 1e9,
+        "settle_ns": (arrivals[_first_of_last_run(good)] - release) * 1e9,
+        "code_settle_ns": (arrivals[_first_of_last_run(near)] - release) * 1e9,
         "valid_ns": (valid_rises[0] - release) * 1e9,
         "settled_code": settled,
     }
 
 
-def bias_settling(table, names, delay=100e-9):
+def _first_of_last_run(good):
+    """Index from which every later entry of good is true."""
+    bad = np.flatnonzero(~good)
+    return int(bad[-1]) + 1 if len(bad) else 0
+
+
+def bias_settling(table, names, delay=100e-9, label=""):
     """Error in percent of each bias line, delay after PD's release, against its last value.
 
-    The figures are named after the last part of each node's name (bias_pre_error_pct).
+    The figures are named after the last part of each node's name and the
+    label (bias_pre_error_pct, or bias_pre_error_at_valid_pct for "_at_valid").
     """
     time = table.column("time")
     level = table.column("pd").max() / 2
@@ -557,5 +564,5 @@ def bias_settling(table, names, delay=100e-9):
         final = line[-1]
         if final <= 0:
             raise MeasureError(f"{name} ends at {final:g} V, not a bias level")
-        figures[f"{name.split('.')[-1]}_error_pct"] = 100 * abs(np.interp(when, time, line) - final) / final
+        figures[f"{name.split('.')[-1]}_error{label}_pct"] = 100 * abs(np.interp(when, time, line) - final) / final
     return figures
