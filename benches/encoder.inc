@@ -1,4 +1,4 @@
-* VIBFA testbench: the encoder in Icarus through d_cosim, bridges at 10 ps
+* VIBFA testbench: the encoder in Icarus through d_cosim
 
 * encoder in Icarus
 Ain [clk pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
@@ -12,7 +12,10 @@ Aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_valid]
 + [code0 code1 code2 code3 code4 code5 valid] to_analog
 .model to_digital adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vibfa_encoder_cosim.vvp"] delay=10p
-.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=10p t_fall=10p
+* The codes only drive their 5 fF loads and are read at the next rising edge, 2.5 ns
+* after they change. Edges of 200 ps keep the simulator from taking 1 ps steps at
+* every code change, and move no figure.
+.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=200p t_fall=200p
 
 * encoder input load, about 5 fF a gate
 Cload_code0 code0 0 5f

@@ -5,11 +5,14 @@
 .param vdd=1.2 dvdd=1.2
 .include ../spice/vibfa_core.sp
 .include fixture.inc
-.include encoder.inc
 
-* clock and power-down, 50 ps edges through 50 Ohm
-* A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from
-* a long power-down is the wake bench's case.
+* The encoder is left out: it runs in Icarus and draws nothing from the supplies,
+* and this bench reads no code.
+
+* KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
+.option klu
+
+* the sine bench's clock, power-down pulse and input
 Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 Vpd pd_src 0 PWL(0 0 0.2n 0 0.25n {dvdd} 0.5n {dvdd} 0.55n 0)
@@ -18,6 +21,7 @@ Rpd pd_src pd 50
 Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
 
 * mean power over 40 clocks after a 50 ns lead-in
+.save i(Vavdd) i(Vdvdd) i(Vrefp) i(Vrefn) i(Vibias_sense) v(ibias)
 .meas tran avdd_a avg i(Vavdd) from=50n to=250n
 .meas tran dvdd_a avg i(Vdvdd) from=50n to=250n
 .meas tran vrefp_a avg i(Vrefp) from=50n to=250n

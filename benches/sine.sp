@@ -7,6 +7,9 @@
 .include fixture.inc
 .include encoder.inc
 
+* KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
+.option klu
+
 * clock and power-down, 50 ps edges through 50 Ohm
 * A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from
 * a long power-down is the wake bench's case.
@@ -20,6 +23,10 @@ Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
+* doubled the time points here. The wake deck keeps 1, because its balanced
+* comparators in power-down stop with "timestep too small" at 7.
+set xtrtol=7
 tran 0.5n 700n
 set wr_singlescale
 set wr_vecnames
