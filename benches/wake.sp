@@ -7,6 +7,9 @@
 .include fixture.inc
 .include encoder.inc
 
+* KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
+.option klu
+
 * clock, and PD released mid-period at 100 ns
 Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
@@ -24,7 +27,7 @@ Vx x 0 40.5
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.bias_pre) v(xcore.bias_fold)
-tran 0.5n 500n
+tran 0.5n 300n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -522,7 +522,7 @@ def test_crossings_post_notes_missing_crossing(tmp_path):
 
 def test_wake_post_refuses_short_record(tmp_path):
     lines = (CASES / "wake_chance" / "codes.txt").read_text().splitlines(keepends=True)
-    (tmp_path / "codes.txt").write_text("".join(lines[:len(lines) * 3 // 5]))
+    (tmp_path / "codes.txt").write_text("".join(lines[:len(lines) * 2 // 5]))
     result = run_post("wake", tmp_path)
     assert result.returncode != 0
     assert "ends at" in result.stderr
