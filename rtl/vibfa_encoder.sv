@@ -6,7 +6,9 @@
 // clamped to 0..63.
 
 module vibfa_encoder #(
-    parameter int WAKE_CYCLES = 24
+    // VALID comes 55 ns after PD falls in the wake bench: about twice the slowest corner's
+    // code settling (22.5 ns), when both bias lines are within 0.05% of their final value.
+    parameter int WAKE_CYCLES = 10
 ) (
     input  logic        clk,
     input  logic        pd,

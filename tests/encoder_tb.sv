@@ -3,7 +3,7 @@
 
 module encoder_tb;
 
-    parameter int WAKE_CYCLES = 24;
+    parameter int WAKE_CYCLES = 10;
 
     localparam int  Latency = 2;
     localparam time Period = 5000;
@@ -163,7 +163,7 @@ module encoder_tb;
         if (edges != WAKE_CYCLES + 2)
             fail($sformatf("VALID after %0d falling edges, expected %0d", edges,
                            WAKE_CYCLES + 2));
-        if (WAKE_CYCLES == 24 && $time - released >= 150000)
+        if (WAKE_CYCLES == 10 && $time - released >= 150000)
             fail($sformatf("VALID %0t ps after PD release", $time - released));
         $display("wake: VALID %0d falling edges, %0t ps after PD release", edges,
                  $time - released);

@@ -25,7 +25,7 @@ def run(command, cwd, timeout=60):
     return result, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("wake_cycles", [24, 5])
+@pytest.mark.parametrize("wake_cycles", [10, 5])
 def test_encoder_bench(tmp_path, wake_cycles):
     iverilog = tool("iverilog")
     vvp = tool("vvp")
@@ -54,7 +54,7 @@ def test_encoder_bench(tmp_path, wake_cycles):
     # Release to VALID stays inside 150 ns at the default count
     wakes = [int(ps) for ps in re.findall(r"VALID \d+ falling edges, (\d+) ps after", output)]
     assert len(wakes) == 2, output
-    if wake_cycles == 24:
+    if wake_cycles == 10:
         assert max(wakes) < 150000
 
 
@@ -82,6 +82,6 @@ def test_synthesis_has_no_latch(tmp_path):
                if "LATCH" in name.upper() or name.startswith("$_SR_")}
     assert not latches, latches
 
-    # Synchroniser 2, comparator word 17, code 6, wake count 5 and VALID 1
+    # Synchroniser 2, comparator word 17, code 6, wake count 4 and VALID 1
     flops = sum(count for name, count in cells.items() if "DFF" in name.upper())
-    assert flops == 31, cells
+    assert flops == 30, cells
