@@ -13,8 +13,8 @@ Aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_valid]
 .model to_digital adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vibfa_encoder_cosim.vvp"] delay=10p
 * The codes only drive their 5 fF loads and are read at the next rising edge, 2.5 ns
-* after they change. Edges of 200 ps keep the simulator from taking 1 ps steps at
-* every code change, and move no figure.
+* after they change, so edges of 200 ps change no code that is read. They keep the
+* simulator from taking 1 ps steps at every code change.
 .model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=200p t_fall=200p
 
 * encoder input load, about 5 fF a gate
