@@ -10,10 +10,12 @@
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
 .option klu
 
-* clock, and PD released mid-period at 100 ns
+* clock, and PD released at 102.5 ns
+* The synchroniser registers PD on the falling CLK edges (100.025 and 105.025 ns),
+* so the release is placed half-way between them, clear of both.
 Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
-Vpd pd_src 0 PWL(0 {dvdd} 99.975n {dvdd} 100.025n 0)
+Vpd pd_src 0 PWL(0 {dvdd} 102.475n {dvdd} 102.525n 0)
 Rpd pd_src pd 50
 
 * DC input in the middle of code 40
