@@ -97,12 +97,18 @@ Findings of the first review
        ahead of the fine path.
      - serious
      - Power re-split, a delay-matched coarse stage.
-     - ``active_power`` and ``sndr_fs8``. Skew has not been measured yet.
+     - ``active_power`` and ``sndr_fs8``. The design benches in
+       ``benches/blocks`` (schematic, CLK low, typical, slow_cold and
+       fast_hot) put the coarse channels 23 to 32 ps ahead of the fine
+       signals for the fs/8 sine (budget 250 ps), and give -3 dB bandwidths
+       of at least 726 MHz at the preamp outputs and 677 MHz at the fine
+       signals (budgets 200 and 350 MHz).
    * - R12
      - No reset, and a PD release on a clock edge races the registers.
      - minor
      - Two-flop synchroniser from PD, CODE and VALID at 0 in power-down, PD
-       released mid-period in the wake bench.
+       released in the wake bench half-way between the falling edges that
+       clock the synchroniser.
      - ``tests/test_encoder.py`` (power-down and release); ``wake_up``.
    * - R13
      - The folded frequency was given as 5.3 times the input.
@@ -146,9 +152,11 @@ Cases of the second review
    * - C3
      - VALID and the wake-up figure can accept a code that has not settled.
      - serious
-     - VALID rises 24 clocks after the synchroniser releases the reset (125 ns
-       after PD falls in the wake bench). ``wake.settle_ns`` is the time from release to
+     - VALID rises 10 clocks after the synchroniser releases the reset (57.6 ns
+       after PD falls in the wake bench), 2.3 times the slowest code settling
+       (25 ns at slow_cold). ``wake.settle_ns`` is the time from release to
        the arrival of the code from which on VALID is high and every later code
-       stays within 1 LSB of the settled code.
+       stays within 1 LSB of the settled code. The bench also prints the code
+       settling without VALID and each bias line's error when VALID rises.
      - ``wake_up``; ``tests/test_measure.py`` has a record whose codes hit the
        settled value by chance before settling.

@@ -124,3 +124,84 @@ moved the stop from 48 ns to 98 ns. With Gear integration the deck ran past
 both points, so the wake deck now sets Gear integration for itself. A chip's
 mismatch and noise break the tie, and the encoder holds CODE and VALID at 0
 during power-down whatever the comparators decide.
+
+Time points doubled by the encoder
+----------------------------------
+
+A clean-clone CI run took 28 minutes on eight cores, and the ramp alone came
+close to that at fast_hot. ngspice lowers trtol from 7 to 1 for the whole
+circuit as soon as a deck holds an XSPICE device, and the encoder's d_cosim
+instance and its bridges are such devices. The truncation-error control was
+then seven times tighter than in our purely analog decks. In the first 150 ns
+of the sine bench at typical the time points fell from 5038 to 2372 with
+trtol at 7 (2223 with the encoder left out), and ngspice's time from 170 s to
+93 s. The points crowd into the first nanosecond after the rising clock edge,
+where the seventeen StrongARMs regenerate, and the first 300 ps after the
+falling edge, where they precharge and the codes change. Between those the
+steps grow to a few hundred picoseconds.
+
+The convert, sine and ramp decks now set xtrtol=7. The other changes gain
+less. The code outputs have 200 ps edges instead of 10 ps (about 4% fewer
+points, because each code change no longer forces 1 ps steps), and KLU took
+15% (typical) to 33% (fast_hot) off the time per point. Bridge delays of 100 ps instead of 10 ps
+saved 3%, and stayed at 10 ps. The power bench no longer carries the encoder,
+whose codes it never read, and saves only the currents it measures.
+
+Each bench was run once before and once after at one corner with
+``signoff sim``, one at a time beside other work on the machine, so the times
+carry some noise. All figures are from the schematic, and every code that the
+convert, sine and ramp benches read is the same before and after.
+
+=======  =======  =============  ============  ==========================================
+bench    corner   before (user)  after (user)  figures
+=======  =======  =============  ============  ==========================================
+convert  typical  402 s          201 s         0 code errors
+sine     typical  705 s          319 s         SNDR 37.173 dB, SFDR 46.637 dB
+ramp     typical  1214 s         621 s         64 codes, 0 order breaks, DNL 0.270 LSB
+wake     typical  590 s          316 s         code settling 17.5 ns, see below
+power    typical  254 s          103 s         11.534 mW before, 11.528 mW after
+=======  =======  =============  ============  ==========================================
+
+The wake time after is that of the present deck (300 ns, PD released at
+102.5 ns, VALID after 10 clocks). With KLU and the slower code edges alone, on
+the old 500 ns deck, it gave the same code settling (17.51 ns) and the same
+bias-line errors 100 ns after the release as before.
+
+The ramp at fast_hot, the longest run before, now takes 626 s with the same
+figures as at typical (64 codes, 0 order breaks, DNL 0.270 LSB). Its whole
+run was not repeated with the old settings. In its first 150 ns the time
+points fell from 4285 to 2192 and ngspice's time from 165 s to 66 s, with the
+same codes.
+
+Timestep too small at trtol 7 in the wake bench
+-----------------------------------------------
+
+With xtrtol=7 the wake deck stopped with "timestep too small" at 108 ns at
+slow_cold and 103 ns at fast_hot, just after the release, and at 28 ns at
+fast_hot without KLU, while the comparators still sat balanced in power-down
+(see the earlier entry on power-down). The wake deck keeps ngspice's trtol of
+1 for XSPICE decks, and Gear integration. It gains from KLU and from the
+shorter record instead: it now ends at 300 ns, because the settled code needs
+the last 20 samples and the bias lines' final value is reached within about
+100 ns of the release.
+
+PD release on the synchroniser's edge
+-------------------------------------
+
+The wake bench released PD at 100 ns, 25 ps before the falling CLK edge on
+which the synchroniser registers it. Which of the two the simulator saw first
+set VALID one clock early or late, and it was the early case at every corner,
+so the wake figure came from the most favourable phase. PD is now released at
+102.5 ns, half-way between two falling edges.
+
+Bias-line errors read at one instant
+------------------------------------
+
+The wake bench reads each bias line's error at one instant against the last
+sample of the record. Both lines carry clock ripple, 0.05% (bias_pre) and
+0.42% (bias_fold) peak to peak at typical in the last 50 ns of the wake run,
+so the printed errors depend on the clock phase of the two instants. The
+0.0003% read 100 ns after the release with the old deck came from two
+instants at the same phase. With the release at 102.5 ns the same figure reads
+up to 0.014% (slow_cold), and the errors when VALID rises are 0.002 to 0.04%.
+All of these lie inside the ripple, so the bias lines have settled by then.

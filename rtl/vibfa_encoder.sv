@@ -6,8 +6,9 @@
 // clamped to 0..63.
 
 module vibfa_encoder #(
-    // VALID comes 55 ns after PD falls in the wake bench: about twice the slowest corner's
-    // code settling (22.5 ns), when both bias lines are within 0.05% of their final value.
+    // VALID rises 57.6 ns after PD falls in the wake bench, 2.3 times the slowest code
+    // settling (25 ns at slow_cold). Both bias lines are then within 0.04% of their final
+    // value at every corner, which is less than their own clock ripple.
     parameter int WAKE_CYCLES = 10
 ) (
     input  logic        clk,
