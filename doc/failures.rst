@@ -143,9 +143,10 @@ steps grow to a few hundred picoseconds.
 The convert, sine and ramp decks now set xtrtol=7. The other changes gain
 less. The code outputs have 200 ps edges instead of 10 ps (about 4% fewer
 points, because each code change no longer forces 1 ps steps), and KLU took
-15% (typical) to 33% (fast_hot) off the time per point. Bridge delays of 100 ps instead of 10 ps
-saved 3%, and stayed at 10 ps. The power bench no longer carries the encoder,
-whose codes it never read, and saves only the currents it measures.
+15% (typical) to 33% (fast_hot) off the time per point. Bridge delays of
+100 ps instead of 10 ps saved 3% of the points, and were not taken. The power
+bench no longer carries the encoder, whose codes it never read, and saves only
+the currents it measures.
 
 Each bench was run once before and once after at one corner with
 ``signoff sim``, one at a time beside other work on the machine, so the times
@@ -176,11 +177,11 @@ same codes.
 Timestep too small at trtol 7 in the wake bench
 -----------------------------------------------
 
-With xtrtol=7 the wake deck stopped with "timestep too small" at 108 ns at
-slow_cold and 103 ns at fast_hot, just after the release, and at 28 ns at
-fast_hot without KLU, while the comparators still sat balanced in power-down
-(see the earlier entry on power-down). The wake deck keeps ngspice's trtol of
-1 for XSPICE decks, and Gear integration. It gains from KLU and from the
+With xtrtol=7 the wake deck stopped with "timestep too small" just after the
+release (108 ns at slow_cold, 103 ns at fast_hot). Without KLU it stopped at
+28 ns at fast_hot, while the comparators still sat balanced in power-down (see
+the earlier entry on power-down). The wake deck keeps ngspice's trtol of 1 for
+XSPICE decks, and Gear integration. It gains from KLU and from the
 shorter record instead: it now ends at 300 ns, because the settled code needs
 the last 20 samples and the bias lines' final value is reached within about
 100 ns of the release.
