@@ -1,41 +1,15 @@
 * VIBFA converter core
-.include vibfa_ladder.sp
-.include vibfa_bias.sp
-.include vibfa_preamp.sp
-.include vibfa_preamp_array.sp
-.include vibfa_folder6.sp
-.include vibfa_folder5.sp
-.include vibfa_interp.sp
-.include vibfa_coarse_delay.sp
+.include vibfa_frontend.sp
 .include vibfa_comparator.sp
 .include vibfa_clock.sp
 
 .subckt vibfa_core vinp vinn vrefp vrefn ibias clk pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11
 + coarse1 coarse2 coarse3 coarse4 coarse5 avdd dvdd avss
 
-* reference ladder, tap 0 is VREFN itself
-Xladder vrefp vrefn pd tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 avdd avss vibfa_ladder
-
-* bias
-Xbias ibias pd pdb bias_pre bias_fold avdd avss vibfa_bias
-
-* preamplifiers
-Xpreamps vinp vinn vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 bias_pre pd pdb
-+ pre_p0 pre_p1 pre_p2 pre_p3 pre_p4 pre_p5 pre_p6 pre_p7 pre_p8 pre_p9 pre_p10 pre_p11 pre_p12 pre_p13 pre_p14 pre_p15 pre_p16
-+ pre_n0 pre_n1 pre_n2 pre_n3 pre_n4 pre_n5 pre_n6 pre_n7 pre_n8 pre_n9 pre_n10 pre_n11 pre_n12 pre_n13 pre_n14 pre_n15 pre_n16 avdd avss vibfa_preamp_array
-
-* folders
-Xfold0 pre_p0 pre_n0 pre_p3 pre_n3 pre_p6 pre_n6 pre_p9 pre_n9 pre_p12 pre_n12 pre_p15 pre_n15 bias_fold pd pdb finep0 finen0 avdd avss vibfa_folder6
-Xfold1 pre_p1 pre_n1 pre_p4 pre_n4 pre_p7 pre_n7 pre_p10 pre_n10 pre_p13 pre_n13 pre_p16 pre_n16 bias_fold pd pdb finep4 finen4 avdd avss vibfa_folder6
-Xfold2 pre_p2 pre_n2 pre_p5 pre_n5 pre_p8 pre_n8 pre_p11 pre_n11 pre_p14 pre_n14 bias_fold pd pdb finep8 finen8 avdd avss vibfa_folder5
-
-* interpolation
-Xring finep0 finep1 finep2 finep3 finep4 finep5 finep6 finep7 finep8 finep9 finep10 finep11
-+ finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 finen8 finen9 finen10 finen11 avss vibfa_interp
-
-* coarse path
-Xdelay pre_p3 pre_n3 pre_p6 pre_n6 pre_p9 pre_n9 pre_p12 pre_n12 pre_p15 pre_n15
-+ coarsep1 coarsen1 coarsep2 coarsen2 coarsep3 coarsen3 coarsep4 coarsen4 coarsep5 coarsen5 bias_fold pd pdb avdd avss vibfa_coarse_delay
+* front end
+Xfront vinp vinn vrefp vrefn ibias pd finep0 finep1 finep2 finep3 finep4 finep5 finep6 finep7 finep8 finep9 finep10 finep11
++ finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 finen8 finen9 finen10 finen11
++ coarsep1 coarsen1 coarsep2 coarsen2 coarsep3 coarsen3 coarsep4 coarsen4 coarsep5 coarsen5 bias_fold pdb avdd avss vibfa_frontend
 
 * clock
 Xclock clk clkc dvdd avss vibfa_clock
@@ -60,99 +34,6 @@ Xcoarse4 coarsep4 coarsen4 clkc bias_fold pd pdb coarse4 coarse_b4 avdd dvdd avs
 Xcoarse5 coarsep5 coarsen5 clkc bias_fold pd pdb coarse5 coarse_b5 avdd dvdd avss vibfa_comparator
 
 * wire loads
-* inputs run the length of the preamp row, about 400 um
-Cw_vinp vinp avss 80f
-Cw_vinn vinn avss 80f
-* ladder taps cross the row to two preamps each, about 150 um
-Cw_tap1 tap1 avss 30f
-Cw_tap2 tap2 avss 30f
-Cw_tap3 tap3 avss 30f
-Cw_tap4 tap4 avss 30f
-Cw_tap5 tap5 avss 30f
-Cw_tap6 tap6 avss 30f
-Cw_tap7 tap7 avss 30f
-Cw_tap8 tap8 avss 30f
-Cw_tap9 tap9 avss 30f
-Cw_tap10 tap10 avss 30f
-Cw_tap11 tap11 avss 30f
-Cw_tap12 tap12 avss 30f
-Cw_tap13 tap13 avss 30f
-Cw_tap14 tap14 avss 30f
-Cw_tap15 tap15 avss 30f
-* preamp outputs to the folders, about 150 um
-Cw_pre_p0 pre_p0 avss 30f
-Cw_pre_n0 pre_n0 avss 30f
-Cw_pre_p1 pre_p1 avss 30f
-Cw_pre_n1 pre_n1 avss 30f
-Cw_pre_p2 pre_p2 avss 30f
-Cw_pre_n2 pre_n2 avss 30f
-Cw_pre_p3 pre_p3 avss 30f
-Cw_pre_n3 pre_n3 avss 30f
-Cw_pre_p4 pre_p4 avss 30f
-Cw_pre_n4 pre_n4 avss 30f
-Cw_pre_p5 pre_p5 avss 30f
-Cw_pre_n5 pre_n5 avss 30f
-Cw_pre_p6 pre_p6 avss 30f
-Cw_pre_n6 pre_n6 avss 30f
-Cw_pre_p7 pre_p7 avss 30f
-Cw_pre_n7 pre_n7 avss 30f
-Cw_pre_p8 pre_p8 avss 30f
-Cw_pre_n8 pre_n8 avss 30f
-Cw_pre_p9 pre_p9 avss 30f
-Cw_pre_n9 pre_n9 avss 30f
-Cw_pre_p10 pre_p10 avss 30f
-Cw_pre_n10 pre_n10 avss 30f
-Cw_pre_p11 pre_p11 avss 30f
-Cw_pre_n11 pre_n11 avss 30f
-Cw_pre_p12 pre_p12 avss 30f
-Cw_pre_n12 pre_n12 avss 30f
-Cw_pre_p13 pre_p13 avss 30f
-Cw_pre_n13 pre_n13 avss 30f
-Cw_pre_p14 pre_p14 avss 30f
-Cw_pre_n14 pre_n14 avss 30f
-Cw_pre_p15 pre_p15 avss 30f
-Cw_pre_n15 pre_n15 avss 30f
-Cw_pre_p16 pre_p16 avss 30f
-Cw_pre_n16 pre_n16 avss 30f
-* ring nodes to the comparator row, about 100 um
-Cw_finep0 finep0 avss 20f
-Cw_finen0 finen0 avss 20f
-Cw_finep1 finep1 avss 20f
-Cw_finen1 finen1 avss 20f
-Cw_finep2 finep2 avss 20f
-Cw_finen2 finen2 avss 20f
-Cw_finep3 finep3 avss 20f
-Cw_finen3 finen3 avss 20f
-Cw_finep4 finep4 avss 20f
-Cw_finen4 finen4 avss 20f
-Cw_finep5 finep5 avss 20f
-Cw_finen5 finen5 avss 20f
-Cw_finep6 finep6 avss 20f
-Cw_finen6 finen6 avss 20f
-Cw_finep7 finep7 avss 20f
-Cw_finen7 finen7 avss 20f
-Cw_finep8 finep8 avss 20f
-Cw_finen8 finen8 avss 20f
-Cw_finep9 finep9 avss 20f
-Cw_finen9 finen9 avss 20f
-Cw_finep10 finep10 avss 20f
-Cw_finen10 finen10 avss 20f
-Cw_finep11 finep11 avss 20f
-Cw_finen11 finen11 avss 20f
-* coarse channels to the comparator row, about 100 um
-Cw_coarsep1 coarsep1 avss 20f
-Cw_coarsen1 coarsen1 avss 20f
-Cw_coarsep2 coarsep2 avss 20f
-Cw_coarsen2 coarsen2 avss 20f
-Cw_coarsep3 coarsep3 avss 20f
-Cw_coarsen3 coarsen3 avss 20f
-Cw_coarsep4 coarsep4 avss 20f
-Cw_coarsen4 coarsen4 avss 20f
-Cw_coarsep5 coarsep5 avss 20f
-Cw_coarsen5 coarsen5 avss 20f
-* bias lines along both rows, about 500 um
-Cw_bias_pre bias_pre avss 100f
-Cw_bias_fold bias_fold avss 100f
 * clock spine along the comparator row, about 500 um
 Cw_clkc clkc avss 100f
 * comparator outputs to the encoder, about 200 um
