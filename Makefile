@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout sine test crossings-corners crossed-corners clean
+.PHONY: all rtl layout sine test crossings-corners crossed-corners ramp-mismatch clean
 
 all: sine
 
@@ -39,6 +39,11 @@ crossings-corners:
 	for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || exit 1; \
 	done
+
+# Converter ramp at typical over 10 fixed mismatch draws, comparators included,
+# for the comparators' share of each code transition
+ramp-mismatch: rtl
+	$(SIGNOFF) sim $(CONFIG) ramp --corner typical --samples 10 --seed 3 -j 2 --out build/ramp-mismatch
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot

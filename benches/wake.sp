@@ -28,11 +28,11 @@ Vx x 0 40.5
 .option method=gear
 
 .control
-save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.xfront.bias_pre) v(xcore.xfront.bias_fold)
+save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.xfront.bias_pre) v(xcore.bias_fold)
 tran 0.5n 300n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-wrdata bias.txt v(pd) v(xcore.xfront.bias_pre) v(xcore.xfront.bias_fold)
+wrdata bias.txt v(pd) v(xcore.xfront.bias_pre) v(xcore.bias_fold)
 .endc
 .end

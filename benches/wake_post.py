@@ -18,7 +18,7 @@ def compute():
         raise measure.MeasureError(f"record ends at {end * 1e9:.1f} ns, the bench runs to {RUN_END * 1e9:.0f} ns")
     figures = measure.wake_settling(record)
     bias = measure.read_table(post.run_file("bias.txt"))
-    lines = ["xcore.xfront.bias_pre", "xcore.xfront.bias_fold"]
+    lines = ["xcore.xfront.bias_pre", "xcore.bias_fold"]
     figures.update(measure.bias_settling(bias, lines))
     figures.update(measure.bias_settling(bias, lines, figures["valid_ns"] * 1e-9, "_at_valid"))
     return figures

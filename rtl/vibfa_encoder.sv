@@ -6,10 +6,10 @@
 // clamped to 0..63.
 
 module vibfa_encoder #(
-    // VALID rises 57.6 ns after PD falls in the wake bench, 2.3 times the slowest code
-    // settling (25 ns at slow_cold). Both bias lines are then within 0.04% of their final
-    // value at every corner, which is less than their own clock ripple.
-    parameter int WAKE_CYCLES = 10
+    // VALID rises about 67.6 ns after PD falls in the wake bench, 2.7 times the code
+    // settling (25 ns at every corner). Ten clocks left the fold bias line 1.2% short of
+    // its final value at fast_hot when VALID rose; twelve give it time to come within 1%.
+    parameter int WAKE_CYCLES = 12
 ) (
     input  logic        clk,
     input  logic        pd,

@@ -12,7 +12,7 @@ Xfront vinp vinn vrefp vrefn ibias pd finep0 finep1 finep2 finep3 finep4 finep5 
 + coarsep1 coarsen1 coarsep2 coarsen2 coarsep3 coarsen3 coarsep4 coarsen4 coarsep5 coarsen5 bias_fold pdb avdd avss vibfa_frontend
 
 * clock
-Xclock clk clkc dvdd avss vibfa_clock
+Xclock clk pdb clkc dvdd avss vibfa_clock
 
 * comparators
 Xfine0 finep0 finen0 clkc bias_fold pd pdb fine0 fine_b0 avdd dvdd avss vibfa_comparator

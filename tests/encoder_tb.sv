@@ -3,7 +3,7 @@
 
 module encoder_tb;
 
-    parameter int WAKE_CYCLES = 10;
+    parameter int WAKE_CYCLES = 12;
 
     localparam int  Latency = 2;
     localparam time Period = 5000;

@@ -25,7 +25,7 @@ def run(command, cwd, timeout=60):
     return result, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("wake_cycles", [10, 5])
+@pytest.mark.parametrize("wake_cycles", [12, 5])
 def test_encoder_bench(tmp_path, wake_cycles):
     iverilog = tool("iverilog")
     vvp = tool("vvp")
@@ -54,7 +54,7 @@ def test_encoder_bench(tmp_path, wake_cycles):
     # Release to VALID stays inside 150 ns at the default count
     wakes = [int(ps) for ps in re.findall(r"VALID \d+ falling edges, (\d+) ps after", output)]
     assert len(wakes) == 2, output
-    if wake_cycles == 10:
+    if wake_cycles == 12:
         assert max(wakes) < 150000
 
 

@@ -19,8 +19,8 @@ Vx x 0 DC 32.5 AC 1
 .control
 save v(xcore.xfront.pre_p0) v(xcore.xfront.pre_n0) v(xcore.xfront.pre_p1) v(xcore.xfront.pre_n1)
 + v(xcore.xfront.pre_p8) v(xcore.xfront.pre_n8) v(xcore.xfront.pre_p9) v(xcore.xfront.pre_n9)
-+ v(xcore.xfront.finep2) v(xcore.xfront.finen2) v(xcore.xfront.finep3) v(xcore.xfront.finen3)
-+ v(xcore.xfront.finep8) v(xcore.xfront.finen8) v(xcore.xfront.finep9) v(xcore.xfront.finen9)
++ v(xcore.finep2) v(xcore.finen2) v(xcore.finep3) v(xcore.finen3)
++ v(xcore.finep8) v(xcore.finen8) v(xcore.finep9) v(xcore.finen9)
 
 * mid-scale, x = 32.5: preamps 8 and 9, fine signals 8 and 9 nearest
 ac dec 50 1meg 20g
@@ -30,10 +30,10 @@ meas ac preamp8_mid_hz when gain = $&level fall = 1
 let gain = db(v(xcore.xfront.pre_p9) - v(xcore.xfront.pre_n9))
 let level = gain[0] - 3
 meas ac preamp9_mid_hz when gain = $&level fall = 1
-let gain = db(v(xcore.xfront.finep8) - v(xcore.xfront.finen8))
+let gain = db(v(xcore.finep8) - v(xcore.finen8))
 let level = gain[0] - 3
 meas ac fine8_mid_hz when gain = $&level fall = 1
-let gain = db(v(xcore.xfront.finep9) - v(xcore.xfront.finen9))
+let gain = db(v(xcore.finep9) - v(xcore.finen9))
 let level = gain[0] - 3
 meas ac fine9_mid_hz when gain = $&level fall = 1
 
@@ -46,10 +46,10 @@ meas ac preamp0_end_hz when gain = $&level fall = 1
 let gain = db(v(xcore.xfront.pre_p1) - v(xcore.xfront.pre_n1))
 let level = gain[0] - 3
 meas ac preamp1_end_hz when gain = $&level fall = 1
-let gain = db(v(xcore.xfront.finep2) - v(xcore.xfront.finen2))
+let gain = db(v(xcore.finep2) - v(xcore.finen2))
 let level = gain[0] - 3
 meas ac fine2_end_hz when gain = $&level fall = 1
-let gain = db(v(xcore.xfront.finep3) - v(xcore.xfront.finen3))
+let gain = db(v(xcore.finep3) - v(xcore.finen3))
 let level = gain[0] - 3
 meas ac fine3_end_hz when gain = $&level fall = 1
 

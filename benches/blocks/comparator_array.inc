@@ -29,7 +29,7 @@ Rpd pd_src pd 50
 
 * clock through 50 Ohm into the buffer, spine wire on its output
 Rclk clk_src clk 50
-Xclock clk clkc dclk 0 vibfa_clock
+Xclock clk pdb clkc dclk 0 vibfa_clock
 Cw_clkc clkc 0 100f
 
 * each comparator with its own source resistance and the wire to the encoder

@@ -19,7 +19,7 @@ Vpd pd 0 0
 * clock buffer with the other clock inputs lumped, as in the offset bench
 Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
-Xclock clk clkc dvdd 0 vibfa_clock
+Xclock clk dvdd clkc dvdd 0 vibfa_clock
 Cclk_load clkc 0 {100f + 16*cclk}
 
 * kickback: 1 mV held through 800 Ohm on each side

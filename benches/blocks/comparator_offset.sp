@@ -20,7 +20,7 @@ Vpd pd 0 0
 * so the edge is close to the one in the core.
 Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
-Xclock clk clkc dvdd 0 vibfa_clock
+Xclock clk dvdd clkc dvdd 0 vibfa_clock
 Cclk_load clkc 0 {100f + 16*cclk}
 * 15 fF a clock pin is an estimate from the clocked gate areas
 .param cclk=15f

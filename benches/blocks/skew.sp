@@ -18,16 +18,16 @@ Vx x 0 SIN(32 30.21 26.5625meg 5n 0 0)
 * Coarse channel k and fine signal 0 both cross zero at x = 12 k, so the
 * post script pairs each coarse crossing with the nearest fine 0 crossing.
 .control
-save v(x) v(xcore.xfront.coarsep1) v(xcore.xfront.coarsen1) v(xcore.xfront.coarsep2) v(xcore.xfront.coarsen2)
-+ v(xcore.xfront.coarsep3) v(xcore.xfront.coarsen3) v(xcore.xfront.coarsep4) v(xcore.xfront.coarsen4)
-+ v(xcore.xfront.coarsep5) v(xcore.xfront.coarsen5) v(xcore.xfront.finep0) v(xcore.xfront.finen0)
+save v(x) v(xcore.coarsep1) v(xcore.coarsen1) v(xcore.coarsep2) v(xcore.coarsen2)
++ v(xcore.coarsep3) v(xcore.coarsen3) v(xcore.coarsep4) v(xcore.coarsen4)
++ v(xcore.coarsep5) v(xcore.coarsen5) v(xcore.finep0) v(xcore.finen0)
 tran 2p 45n 0 5p
-let coarse_channel1 = v(xcore.xfront.coarsep1) - v(xcore.xfront.coarsen1)
-let coarse_channel2 = v(xcore.xfront.coarsep2) - v(xcore.xfront.coarsen2)
-let coarse_channel3 = v(xcore.xfront.coarsep3) - v(xcore.xfront.coarsen3)
-let coarse_channel4 = v(xcore.xfront.coarsep4) - v(xcore.xfront.coarsen4)
-let coarse_channel5 = v(xcore.xfront.coarsep5) - v(xcore.xfront.coarsen5)
-let fine_signal0 = v(xcore.xfront.finep0) - v(xcore.xfront.finen0)
+let coarse_channel1 = v(xcore.coarsep1) - v(xcore.coarsen1)
+let coarse_channel2 = v(xcore.coarsep2) - v(xcore.coarsen2)
+let coarse_channel3 = v(xcore.coarsep3) - v(xcore.coarsen3)
+let coarse_channel4 = v(xcore.coarsep4) - v(xcore.coarsen4)
+let coarse_channel5 = v(xcore.coarsep5) - v(xcore.coarsen5)
+let fine_signal0 = v(xcore.finep0) - v(xcore.finen0)
 set wr_singlescale
 set wr_vecnames
 wrdata skew.txt v(x) coarse_channel1 coarse_channel2 coarse_channel3 coarse_channel4 coarse_channel5 fine_signal0

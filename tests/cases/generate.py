@@ -179,7 +179,7 @@ def bias_record():
     pd = np.where(time < RELEASE, DVDD, 0.0)
     settled = np.where(time < RELEASE, 0.0, BIAS_LEVEL)
     slow = np.where(time < RELEASE, 0.0, BIAS_LEVEL * (1 - np.exp(-(time - RELEASE) / BIAS_TAU)))
-    return ["time", "v(pd)", "v(xcore.xfront.bias_pre)", "v(xcore.xfront.bias_fold)"], np.column_stack([time, pd, settled, slow])
+    return ["time", "v(pd)", "v(xcore.xfront.bias_pre)", "v(xcore.bias_fold)"], np.column_stack([time, pd, settled, slow])
 
 
 def wake_record():
