@@ -92,19 +92,39 @@ middle = count // 2
 slice_of = {nets[port]: (k, port) for k, nets in enumerate(slice_nets) for port in ("outp", "outn")}
 foot_net = slice_nets[0]["foot"]
 
-averaging, closures = {}, []
+averaging, segments = {}, {}
 for name, (nodes, model, values) in array_parts.items():
     if model not in RESISTORS:
         continue
-    (k0, side0), (k1, side1) = slice_of[nodes[0]], slice_of[nodes[1]]
-    if side0 == side1 and abs(k0 - k1) == 1:
-        averaging[(min(k0, k1), side0)] = res_size(values, model)
-    elif {k0, k1} == {0, count - 1} and side0 != side1:
-        closures.append((nodes[0], nodes[1], res_size(values, model)))
+    ends = [slice_of.get(node) for node in nodes[:2]]
+    if all(ends) and ends[0][1] == ends[1][1] and abs(ends[0][0] - ends[1][0]) == 1:
+        averaging[(min(ends[0][0], ends[1][0]), ends[0][1])] = res_size(values, model)
     else:
-        fail(f"{name} is neither averaging nor closure")
-if len(averaging) != 2 * (count - 1) or len(closures) != 2:
-    fail("the averaging chain or the closure is incomplete")
+        segments[name] = (nodes[:2], res_size(values, model))
+if len(averaging) != 2 * (count - 1):
+    fail("the averaging chain is incomplete")
+
+# closures: chains of equal straight segments from an end output to the other end's opposite output
+closures = []
+for start in sorted(node for nodes, size in segments.values() for node in nodes if slice_of.get(node, (None,))[0] == 0):
+    net, chain, used = start, [], set()
+    while True:
+        step_on = [(name, nodes, size) for name, (nodes, size) in segments.items() if net in nodes and name not in used]
+        if len(step_on) != 1:
+            fail(f"the closure from {start} does not run on as one chain at {net}")
+        name, nodes, size = step_on[0]
+        used.add(name)
+        chain.append(size)
+        net = nodes[1] if nodes[0] == net else nodes[0]
+        if net in slice_of:
+            break
+    (k0, side0), (k1, side1) = slice_of[start], slice_of[net]
+    if k1 != count - 1 or side0 == side1 or any(size != chain[0] for size in chain) or chain[0]["b"]:
+        fail(f"the closure from {start} is not a chain of equal straight segments to the far end")
+    closures.append((start, net, dict(chain[0], segments=len(chain))))
+if len(closures) != 2 or sum(size["segments"] for _, _, size in closures) != len(segments):
+    fail("expected two closures and no other resistors")
+
 footer = [values for nodes, model, values in array_parts.values() if model.endswith("nmos") and nodes[0] == foot_net]
 pulldown = [values for nodes, model, values in array_parts.values() if model.endswith("nmos") and nodes[1] == "pd"]
 if len(footer) != 1 or len(pulldown) != 1:
@@ -224,10 +244,10 @@ class Mos(Placed):
 
 
 def resistor_params(size):
-    """PCell parameters of a netlist resistor. The rsil PCell has no bends, so b bends become b + 1 segments in series."""
+    """PCell parameters of a netlist resistor, or of a run of straight segments in series."""
     params = {"w": number(size["w"]), "l": number(size["l"])}
-    if size["model"] == "rsil":
-        params.update({"NumberOfSegments": size["b"] + 1, "SegmentConnection": "Serial"})
+    if "segments" in size:
+        params.update({"NumberOfSegments": size["segments"], "SegmentConnection": "Serial"})
     else:
         params["b"] = str(size["b"])
     return params
@@ -323,7 +343,6 @@ tallest = max(size["l"] for size in resistors)
 jumper_high = {"outp": resistor_y + tallest + 0.43 + 0.8}
 jumper_high["outn"] = jumper_high["outp"] + JUMPER_GAP
 supply_y = jumper_high["outn"] + 3.0
-closure_y = supply_y + 2.5
 CLOSURE_GAP = 2.5
 first, last = centers[0] - 2 * pitch, centers[-1] + 2 * pitch
 
@@ -509,43 +528,50 @@ for side, center, k in ((-1, centers[0] - 2 * step, 0), (1, centers[-1] + 2 * st
 rect("Metal2", first, supply_y - 1.0, last, supply_y + 1.0)
 label("Metal2", "avdd", centers[middle], supply_y)
 
-# crossed closure: one meander above the supply, the other mirrored under the AVSS rail, each centred on preamp 8
-# With an even segment count both ends of a meander sit on the side that faces the array, under its two
-# outer segments, so they mirror each other about preamp 8. The long runs to preamps 0 and 16 go on M4,
-# which loads the end outputs less than M2, and the end lines reach either meander over the same length.
-line_end = {}
-for row, (net0, net1, size) in enumerate(sorted(closures)):
-    outline = layout.create_cell(size["model"], "SG13_dev", resistor_params(size)).dbbox()
-    x = centers[middle] - outline.center().x
-    if row == 0:
-        meander = Placed(size["model"], resistor_params(size), x, closure_y - outline.bottom)
-        near = lambda box: -box.bottom
-    else:
-        meander = Placed(size["model"], resistor_params(size), x, -CLOSURE_GAP + outline.bottom, pya.DTrans.M0)
-        near = lambda box: box.top
-    pads = meander.boxes("Metal1")
-    nearest = max(near(box) for box in pads)
-    ends = sorted((box for box in pads if abs(near(box) - nearest) < 0.001), key=lambda box: box.left)
-    if len(ends) < 2 or abs(ends[0].center().x + ends[-1].center().x - 2 * centers[middle]) > 0.01:
-        fail("a closure resistor needs both ends on the side that faces the array (an even segment count)")
-    for net, pad in zip(sorted((net0, net1), key=lambda net: slice_of[net][0]), (ends[0], ends[-1])):
+# crossed closure: each chain is split into two half meanders, one beside each end of the array
+# The ends of the array are mirror images: closure 0 takes the outer columns and its middle node runs
+# over the top on the outer track, closure 1 the inner columns and the inner track. Only the middle
+# nodes cross the array. They swing in opposite senses, so their tracks are kept 8 um apart.
+span = max(centers[middle] - top.dbbox().left, top.dbbox().right - centers[middle])
+middle_track = [supply_y + 2.0, supply_y + 10.0]
+pad_y = jumper_low["outn"] - 2.0
+for row, (net0, net1, size) in enumerate(sorted(closures, key=lambda closure: slice_of[closure[0]][1], reverse=True)):
+    if size["segments"] % 4:
+        fail("each half of a closure needs an even segment count, so both its ends sit at its top")
+    half = dict(size, segments=size["segments"] // 2)
+    outline = layout.create_cell(half["model"], "SG13_dev", resistor_params(half)).dbbox()
+    reach = span + CLOSURE_GAP + (1 - row) * (outline.width() + CLOSURE_GAP)
+    middle_xs = []
+    for side, net in ((-1, net0), (1, net1)):
+        x = centers[middle] + side * reach - (outline.right if side < 0 else outline.left)
+        meander = Placed(half["model"], resistor_params(half), x, pad_y + outline.bottom, pya.DTrans.M0)
+        pads = meander.boxes("Metal1")
+        nearest = max(box.top for box in pads)
+        ends = sorted((box for box in pads if abs(box.top - nearest) < 0.001), key=lambda box: box.left)
+        inner, outer = (ends[-1], ends[0]) if side < 0 else (ends[0], ends[-1])
+        for pad in (inner, outer):
+            via1(pad.center().x, pad.center().y)
+            via2(pad.center().x, pad.center().y)
+
+        # end of the chain to its output line
         k, out = slice_of[net]
-        line_x = centers[k] + offset[out]
-        end_x, end_y = pad.center().x, pad.center().y
-        via1(end_x, end_y)
-        via2(end_x, end_y)
-        via3(end_x, end_y)
-        rect("Metal4", min(end_x, line_x) - 0.2, end_y - 0.2, max(end_x, line_x) + 0.2, end_y + 0.2)
-        via3(line_x, end_y)
-        line_end[(k, out)] = end_y
+        line_x, run_y = centers[k] + offset[out], jumper_low[out]
+        line(inner.center().x, inner.center().y, run_y)
+        via3(inner.center().x, run_y)
+        rect("Metal4", min(inner.center().x, line_x) - 0.2, run_y - 0.2, max(inner.center().x, line_x) + 0.2, run_y + 0.2)
+        via3(line_x, run_y)
+
+        # middle of the chain up to its track
+        line(outer.center().x, outer.center().y, middle_track[1 - row])
+        via3(outer.center().x, middle_track[1 - row])
+        middle_xs.append(outer.center().x)
+    bus("Metal4", min(middle_xs), max(middle_xs), middle_track[1 - row])
 
 # output lines and their labels
 for k, center in enumerate(centers):
     for out in ("outp", "outn"):
         x = center + offset[out]
         stops = [straps_p[out], jumper_high[out] if (k, out) in high_xs else jumper_low[out]]
-        if (k, out) in line_end:
-            stops.append(line_end[(k, out)])
         line(x, min(stops), max(stops))
         label("Metal3", slice_nets[k][out], x, stops[-1])
 
