@@ -12,12 +12,14 @@ XM2 outp refp tailA avss sg13_lv_nmos w=160u l=0.5u ng=4
 XM3 outp inn tailB avss sg13_lv_nmos w=160u l=0.5u ng=4
 XM4 outn refn tailB avss sg13_lv_nmos w=160u l=0.5u ng=4
 
-* tails, 147 uA nominal each from the 100 uA reference
+* tails, 173 uA nominal each from the 100 uA reference
 * L=1u as in the reference diode, so the ratio holds
-XM5 tailA bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
-XM6 tailB bias foot avss sg13_lv_nmos w=14.7u l=1u ng=2
+XM5 tailA bias foot avss sg13_lv_nmos w=17.3u l=1u ng=2
+XM6 tailB bias foot avss sg13_lv_nmos w=17.3u l=1u ng=2
 
-* loads, 1.7 kOhm, about 0.24 V drop at typical
-XR1 avdd outp avss rppd w=2u l=12.9u b=0
-XR2 avdd outn avss rppd w=2u l=12.9u b=0
+* loads, 1.45 kOhm, about 0.24 V drop at typical
+* Lower than the drop alone asks for, so the outputs keep 200 MHz with the
+* drawn array's wiring at slow_cold. The tails carry the same share more.
+XR1 avdd outp avss rppd w=2u l=10.97u b=0
+XR2 avdd outn avss rppd w=2u l=10.97u b=0
 .ends vibfa_preamp
