@@ -257,7 +257,13 @@ def resistor(size, x, y):
     return Placed(size["model"], resistor_params(size), x, y)
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def via1(x, y):
+    # A stripe centre can fall between grid points, which the via's fixed width does not allow
+    x, y = snap(x), snap(y)
     rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
     rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)

@@ -90,7 +90,7 @@ XRtn11 closuren10 closuren11 avss rsil w=0.5u l=82u b=0
 XRtn12 closuren11 outp16 avss rsil w=0.5u l=82u b=0
 
 * shared footer
-XMfoot foot pdb avss avss sg13_lv_nmos w=236u l=0.13u ng=24 $ 25 uA/um like every footer, about 14 mV at typical
+XMfoot foot pdb avss avss sg13_lv_nmos w=240u l=0.13u ng=24 $ 25 uA/um like every footer, about 14 mV at typical
 
 * bias pull-down in power-down
 XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
