@@ -101,12 +101,10 @@ Findings of the first review
        ahead of the fine path.
      - serious
      - Power re-split, a delay-matched coarse stage.
-     - ``active_power`` and ``sndr_fs8``. The design benches in
-       ``benches/blocks`` (schematic, CLK low, typical, slow_cold and
-       fast_hot) put the coarse channels 23 to 32 ps ahead of the fine
-       signals for the fs/8 sine (budget 250 ps), and give -3 dB bandwidths
-       of at least 726 MHz at the preamp outputs and 677 MHz at the fine
-       signals (budgets 200 and 350 MHz).
+     - ``active_power`` and ``sndr_fs8``. The bandwidth design bench
+       (``signoff sim ... bandwidth``, schematic, CLK low) gives SKEW_TEXT
+       The larger input and folder pairs that matching needed cost the fine
+       signals their 350 MHz budget (pending list, ``bandwidth``).
    * - R12
      - No reset, and a PD release on a clock edge races the registers.
      - minor
@@ -156,9 +154,9 @@ Cases of the second review
    * - C3
      - VALID and the wake-up figure can accept a code that has not settled.
      - serious
-     - VALID rises 10 clocks after the synchroniser releases the reset (57.6 ns
-       after PD falls in the wake bench), 2.3 times the slowest code settling
-       (25 ns at slow_cold). ``wake.settle_ns`` is the time from release to
+     - VALID rises 12 clocks after the synchroniser releases the reset
+       (VALID_TEXT after PD falls in the wake bench), 2.7 times the code
+       settling (25 ns at every corner). ``wake.settle_ns`` is the time from release to
        the arrival of the code from which on VALID is high and every later code
        stays within 1 LSB of the settled code. The bench also prints the code
        settling without VALID and each bias line's error when VALID rises.
