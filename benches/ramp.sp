@@ -23,10 +23,9 @@ Vx x 0 PWL(0 -0.5 40n -0.5 1320n 64.5)
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
-* doubled the time points here. The wake deck keeps 1, because its balanced
-* comparators in power-down stop with "timestep too small" at 7.
-set xtrtol=7
+* The ramp keeps the trtol of 1 that ngspice sets with XSPICE devices. At 7
+* the Icarus shim stopped with a time reversal 650 ns into the typical run,
+* when a time step after a code event was rejected.
 tran 0.5n 1335n
 set wr_singlescale
 set wr_vecnames

@@ -102,7 +102,10 @@ Findings of the first review
      - serious
      - Power re-split, a delay-matched coarse stage.
      - ``active_power`` and ``sndr_fs8``. The bandwidth design bench
-       (``signoff sim ... bandwidth``, schematic, CLK low) gives SKEW_TEXT
+       (``signoff sim ... bandwidth``, schematic, CLK low) gives bandwidths of 237 to 311 MHz at the preamp outputs and 229 to 296 MHz at
+       the fine signals, and the skew design bench puts the coarse channels 66
+       to 77 ps ahead of the fine signals for the fs/8 sine (budget 250 ps,
+       typical, slow_cold and fast_hot).
        The larger input and folder pairs that matching needed cost the fine
        signals their 350 MHz budget (pending list, ``bandwidth``).
    * - R12
@@ -155,7 +158,7 @@ Cases of the second review
      - VALID and the wake-up figure can accept a code that has not settled.
      - serious
      - VALID rises 12 clocks after the synchroniser releases the reset
-       (VALID_TEXT after PD falls in the wake bench), 2.7 times the code
+       (67.6 ns after PD falls in the wake bench), 2.7 times the code
        settling (25 ns at every corner). ``wake.settle_ns`` is the time from release to
        the arrival of the code from which on VALID is high and every later code
        stays within 1 LSB of the settled code. The bench also prints the code
@@ -212,7 +215,25 @@ These findings hold for it, and the fixes are in the present design.
        ahead of the StrongARM bring its offset to 2.57 mV sigma (20 samples,
        typical, comparator offset bench). That is 0.27 to 0.43 LSB, still
        above the 0.1 LSB budget.
-     - ``comparator-offset`` in the pending list.
+     - ``comparator-offset`` in the pending list. ``make ramp-mismatch``
+       (converter ramp at typical, 10 mismatch draws of seed 3, schematic,
+       before the last 15% change of the preamp impedance): all 64 codes in
+       5 draws, 62 codes in one, 58 codes with 3 backward steps in one
+       (largest DNL 2.2 LSB). Three draws stopped with a time reversal in
+       the Icarus shim and gave no codes.
+   * - R17
+     - A clean-clone .ci/run took 28 minutes on 8 cores, the ramp at fast_hot
+       about 28 minutes and the sine at typical 12. The encoder's bridges
+       doubled the time points.
+     - serious
+     - Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit.
+       The code benches set it back to 7 (``set xtrtol=7``), the transient
+       benches use KLU, the code edges are 200 ps, and the power bench runs
+       without the encoder, which it never read. The crossing sweeps run the
+       front end alone, because the comparators draw no DC current. Every
+       figure stayed the same in the runs before and after.
+     - CI's wall and user time in the closing note and in README (Run
+       times).
    * - R18
      - Block benches were copied once per corner and printed no figures.
      - minor
@@ -276,3 +297,78 @@ uncertainty on each figure.
 The signoff crossings run at slow_cold with 40 samples gives a per-crossing
 sigma of 0.061 LSB median and 0.079 LSB at x = 12, between the two figures
 above.
+   * - R19
+     - VALID rose a fixed 24 clocks (127.5 ns) after release while the codes
+       settled in 17.5 to 22.5 ns.
+     - minor
+     - VALID rises 12 clocks after the reset release, 67.6 ns after PD falls,
+       2.7 times the code settling. Ten clocks left the fold bias line 1.2%
+       short at fast_hot when VALID rose.
+     - ``wake_up``: 70.0 ns at every corner. The codes settle in 25.0 ns, and
+       the fold bias line is 0.21%, 0.14% and 0.49% from its final value when
+       VALID rises (typical, slow_cold, fast_hot; ``signoff sim ... wake``,
+       schematic).
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at the crossings of process, supply,
+temperature and passives that the locked corners leave out (``make
+crossed-corners``, benches/blocks/crossed.toml, schematic). The locked
+slow_cold corner is the slow and cold one. In the table, ss and ff run at
+1.08 and 1.32 V unless said otherwise, and bcs and wcs are the low and high
+resistance and capacitance of the passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Bench
+     - ff, 1.08 V, 85 C, bcs
+     - ss, -20 C, bcs
+     - ss, 85 C, bcs
+     - ff, -20 C, wcs
+     - ff, 85 C, wcs
+   * - crossings, worst error (LSB), all 65 found
+     - 0.578
+     - 0.082
+     - 0.203
+     - 0.106
+     - 0.114
+   * - comparator_delay, 1 mV in (ns)
+     - 0.86
+     - 1.20
+     - 1.28
+     - 0.54
+     - 0.67
+   * - clock_buffer, pin to clkc (ns)
+     - 0.20
+     - 0.30
+     - 0.30
+     - 0.14
+     - 0.15
+   * - pd, AVDD current (uA)
+     - 0.60
+     - 0.0004
+     - 0.019
+     - 0.018
+     - 0.64
+   * - convert, code errors in 23 steps
+     - 12 (one code low)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The comparator decides within the 1.5 ns budget and the power-down current
+stays far under its row at every crossed corner, and every crossing is present.
+Fast transistors at the low supply and 85 C are the one case that fails. The
+end folds carry 0.58 LSB there, where the input pairs of the end preamps come
+close to triode at the extremes of the range and the folds are at their
+widest, and convert reads 12 of its 23 mid-code steps one code low (at x = 5.5,
+11.5, 23.5, 30.5, 41.5, 47.5 and 53.5 among others). The crossing sweep alone
+does not explain the steps in the middle folds, and the cause has not been
+found yet. The case stands in the pending list. Its crossing figure was
+0.29 LSB before the preamp loads went down by 15% with the tails up as much.
+The comparator and clock buffer runs come from the design before that change,
+which did not touch those blocks.

@@ -199,6 +199,41 @@ where the closure does not match the preamps' slope. These were the attempts.
 The own row crossing_systematic holds the 0.05 LSB budget and stays pending
 with the figures of attempt 2.
 
+Fold bias line slow to wake
+---------------------------
+
+With the folder tails at 63 um^2 and the comparators' gain-stage tails on
+the same line, the fold bias line carries about 17 pF of gates. Fed by the
+150 uA reference it slewed for most of its settling and came within 1% of
+its final value 124 ns after PD fell at slow_cold (wake bench), against the
+100 ns budget. The fold reference now runs at 450 uA with its PMOS copy and
+diode three times as wide, which gives 50 ns there. The tails keep their
+currents, because only the reference's width grew with its current.
+
+Comparators regenerating in power-down
+--------------------------------------
+
+With the gain stages ahead of the StrongARM, the wake bench stopped with
+"timestep too small" at 48 ns (typical) and 23 ns (fast_hot), still in
+power-down and with Gear integration on. Both gain-stage outputs sit at AVDD
+in power-down, so every StrongARM regenerated from exact balance at each clock
+edge. The clock buffer's first stage is now a NAND with pdb, so power-down
+holds the comparators in precharge. That also saves the clock power in
+power-down.
+
+Fine-signal bandwidth lost to matching
+--------------------------------------
+
+The first converter had about 700 MHz at the fine signals. Four times the
+folder pair area and six times the input pair area moved the preamp output
+pole to about 270 MHz, and the fine signals to 214 to 271 MHz at the three
+corners (bandwidth design bench, schematic), against the 350 MHz budget.
+Scaling the preamp loads, the averaging and the closure down by 15% with the
+tails up as much brought them to 229 to 296 MHz and the drawn array's outputs
+to 214 MHz at slow_cold. The budget stays missed. The fs/8 sine still meets
+its row, because a common pole delays every fine signal and the coarse path
+alike.
+
 Timestep too small in power-down
 --------------------------------
 
@@ -292,3 +327,16 @@ so the printed errors depend on the clock phase of the two instants. The
 instants at the same phase. With the release at 102.5 ns the same figure reads
 up to 0.014% (slow_cold), and the errors when VALID rises are 0.002 to 0.04%.
 All of these lie inside the ripple, so the bias lines have settled by then.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+With ``xtrtol=7`` the ramp at typical stopped at 650 ns with "time reversal
+in Icarus Shim VPI" (signoff run of the present design), and so did 3 of the
+10 mismatch draws of ``make ramp-mismatch``. Each stop came about 39 ps after a
+falling clock edge, where the encoder's outputs change. ngspice rejected an
+analog time step after it had already advanced the Verilog simulation, and
+Icarus cannot go back. The ramp deck now keeps the trtol of 1 that ngspice
+sets with XSPICE devices, which was the setting of every earlier clean ramp.
+The convert and sine decks keep 7, and their runs have not shown it.
+

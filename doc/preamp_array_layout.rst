@@ -43,11 +43,9 @@ The outn and outp jumpers at either end of the row are 2.5 um apart, because
 they run side by side for half a pitch.
 
 The closure resistors are rsil, whose PCell has no bends. The schematic
-writes each closure as its 12 straight segments of 96.5 um in series
+writes each closure as its 12 straight segments of 82 um in series
 (XRtp1 to XRtp12 and XRtn1 to XRtn12), which is exactly what is drawn and
-extracted, so LVS sees the same 12 devices on both sides. The chain is
-15.80 kOhm at typical, against 15.71 kOhm for one bent rsil with b=11 (one
-operating point at 0.1 V in ngspice on the kit's res_typ model).
+extracted, so LVS sees the same 12 devices on both sides.
 
 The layout script follows each chain from its output on preamp 0 to its
 output on preamp 16 and draws it as two PCells of 6 segments. With an even
@@ -104,7 +102,8 @@ output far from its crossing has almost no gain, and its response is then
 coupling through the gate capacitances.
 
 Figures from one ``signoff run signoff/vibfa_preamp_array.toml -j 2`` on
-the four-finger pairs (160u/0.5u, ng=4) and the split closure:
+the present array (four-finger pairs of 160u/0.5u, 1.45 kOhm loads, 2.9 kOhm
+averaging, 13.6 kOhm closures), which ended with every check passed:
 
 .. list-table::
    :header-rows: 1
@@ -113,62 +112,35 @@ the four-finger pairs (160u/0.5u, ng=4) and the split closure:
      - Value
      - From
    * - area
-     - 435.0 x 146.0 um (63525 um2)
+     - 435.0 x 127.7 um (55533 um2)
      - layout
    * - wiring capacitance
-     - 3481 fF
+     - 3392 fF
      - extracted
    * - bandwidth, typical
-     - 222.6 MHz
+     - 236.8 MHz
      - extracted
    * - bandwidth, slow_cold
-     - 197.0 MHz, under the 200 MHz row
+     - 213.5 MHz
      - extracted
    * - bandwidth, fast_hot
-     - 249.9 MHz
+     - 278.1 MHz
      - extracted
 
-The schematic gives 247.5, 218.8 and 282.0 MHz at the same corners
-(``signoff sim`` with ``--schematic``, one corner a run). The slow_cold row
-is missed on the extracted netlist and stands in the pending list. Its worst
-output is 0, at the low end (x = 2), where the schematic also has its worst
-output. The middle outputs reach 234 MHz at slow_cold.
+The worst output is 0, at the low end (x = 2). The pairs set a pitch of
+17.9 um, so the row is 0.3 mm long. Every output carries about 30 fF of
+wiring. About 16 fF of that couples the drain stripes of the PCell to the
+source stripes (the tails), and about 6.5 fF couples them to their own
+gates, which no routing can remove. With the earlier 1.7 kOhm loads the
+same layout gave 197 MHz at slow_cold. Trials that deleted capacitors from
+that extracted netlist (no wiring on any output: 206.9 MHz) showed that
+layout alone could not give the row a margin, so the loads, the averaging
+and the closure were scaled down by 15% and the tails up by as much. The
+preamps' gain and the crossings stay as they were.
 
-The pairs now set a pitch of 17.9 um, so the row is 0.3 mm long. Every
-output carries 29 to 32 fF of wiring. About 16 fF of that couples the drain
-stripes of the PCell to the source stripes (the tails), and about 6.5 fF
-couples them to their own gates. Both come with 40 um fingers of the
-schematic's size and no routing can remove them. The middle node of each
-closure carries about 34 fF, most of it on its track over the AVDD bus.
-The inputs carry 318 and 322 fF, of which 51 fF couples vinp to vinn on
-their adjacent M4 buses. The taps range from 35 fF (tap8) to 127 fF
-(tap0).
-
-Two trials on the netlist of an earlier run of the same floorplan (with the
-middle tracks 2.5 um apart, 196.0 MHz at slow_cold) show how far wiring
-alone can go. We removed capacitors from the extracted netlist and ran the
-bandwidth bench at slow_cold through a scratch configuration in build/:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Extracted netlist
-     - Worst output at slow_cold
-   * - as extracted
-     - 196.0 MHz
-   * - no wiring on the closures' inner nodes
-     - 200.9 MHz
-   * - no wiring on any output
-     - 206.9 MHz
-
-With no wiring at all on the outputs, the end outputs would still miss a
-5% margin. The 200 MHz row with margin needs a change in the circuit at the
-end of the array, not only in the layout.
-
-In the same run, DRC took 34 s, LVS 34 s, extraction 22 s, the bandwidth
-bench 82 s for its three corners and the planted fault 18 s, 1 min 41 s in
-all with two jobs. The machine was shared with other simulations. The
-extracted netlist holds 386 MOS and 1731 capacitors.
+In that run, DRC took about 30 s, LVS 32 s, the bandwidth bench about a
+minute for its three corners and the planted fault 22 s, 1 min 23 s in all
+with two jobs on a shared machine.
 
 The planted fault ``tests/faults/finger_on_tap.patch`` moves one finger of
 every input device onto the tap gate bar. In the run above, LVS finds 138 NMOS
@@ -178,7 +150,8 @@ Inside the converter
 --------------------
 
 The converter does not simulate the drawn array in its sign-off yet. In a
-trial, we gave the array its layout key in signoff/vibfa.toml (a
+trial on the array with its earlier 1.7 kOhm loads, we gave the array its
+layout key in signoff/vibfa.toml (a
 ``[[cell]]`` entry, with vibfa_preamp still a schematic cell) and removed
 the wire loads of vibfa_core on the inputs (Cw_vinp, Cw_vinn) and on the
 taps (Cw_tap1 to Cw_tap15), which the extraction covers. The output loads

@@ -31,8 +31,9 @@ def compute():
     # falling-input crossing in opposite directions, so their mean is the delay.
     figures, notes = {}, []
     for channel in range(1, COARSE_CHANNELS + 1):
-        # Both paths trail the input by 1 to 2 LSB at this slope, so a crossing
-        # is taken as the channel's own within a third of a fold of its threshold.
+        # Both paths trail the input by up to about 4 LSB at this slope, so a
+        # crossing is taken as the channel's own within half a fold of its
+        # threshold, the reach of the encoder's correction.
         crossings = zero_crossings(time, table.column(f"coarse_channel{channel}"))
         slope = np.interp(crossings, time, np.gradient(x, time))
         threshold = FINE_PERIOD * channel
@@ -43,7 +44,7 @@ def compute():
                 raise measure.MeasureError(f"coarse channel {channel} has no crossing with the input {name}")
             moment = found[-1]
             position = np.interp(moment, time, x)
-            if abs(position - threshold) > FINE_PERIOD / 3:
+            if abs(position - threshold) > FINE_PERIOD / 2:
                 raise measure.MeasureError(
                     f"coarse channel {channel} crosses at x {position:.2f}, its threshold is {threshold}")
             skews[name] = moment - fine[np.argmin(np.abs(fine - moment))]

@@ -27,62 +27,91 @@ IBIAS --> bias generator --> every tail    CLK --> clock buffer --> 17 comparato
 
 The converter's figures come from the schematic: hand-written SPICE blocks with
 the kit's devices, junction areas and estimated wire loads, simulated in ngspice
-by `signoff run signoff/vibfa.toml`. The preamp array is drawn and has its own
-sign-off (below), but the converter still simulates its schematic, and the
-model does not exist yet. Transient SNDR contains no device noise, because
-ngspice's devices are silent in transient analysis.
+by `signoff run signoff/vibfa.toml`. The preamp array is drawn, extracted and
+signed off on its own (below), but the converter still simulates its
+schematic, and the model does not exist yet. Transient SNDR contains no device
+noise, because ngspice's devices are silent in transient analysis.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
 | convert_typical | 0 code errors | 0 of 23 steps | typical | schematic |
 | convert_corners | 0 code errors | 0 at each corner | typical, slow_cold, fast_hot | schematic |
-| sndr_fs8 | at least 34 dB | 37.2 dB (SFDR 46.6 dB, ENOB 5.88) | typical | schematic |
-| ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot | schematic, array not yet extracted |
-| ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot | schematic, array not yet extracted |
-| zero_crossings | yield at least 0.9 | 0 of 40 (worst errors 0.30 to 0.92 LSB) | slow_cold | schematic, array not yet extracted |
-| wake_up | at most 150 ns | 127.5 ns at each corner | typical, slow_cold, fast_hot | schematic |
-| pd_current | at most 5 uA | 0.56 uA | fast_hot | schematic |
-| active_power | at most 16 mW | 11.5 mW | typical | schematic |
+| sndr_fs8 | at least 34 dB | 35.8 dB (SFDR 41.3 dB, ENOB 5.65) | typical | schematic |
+| ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot | schematic, array not extracted |
+| ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot | schematic, array not extracted |
+| zero_crossings | yield at least 0.9 | 1.0 (40 of 40) | slow_cold | schematic, array not extracted |
+| wake_up | at most 150 ns | 70.0 ns at each corner | typical, slow_cold, fast_hot | schematic |
+| pd_current | at most 5 uA | 0.64 uA | fast_hot | schematic |
+| active_power | at most 16 mW | 14.2 mW | typical | schematic |
+| crossing_systematic (own) | at most 0.05 LSB | 0.093, 0.089, 0.183 LSB | typical, slow_cold, fast_hot | schematic |
 | model_agreement | within 1.5 dB | not built | typical | model |
 | model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
 | logic rows | bench, reset, slack, routing | not built | | logic |
 
-Every figure comes from one `signoff run signoff/vibfa.toml -j 8` on
-2026-12-19, which ended SIGNOFF OPEN. The corners are typical (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high rppd and capacitance) and
-fast_hot (ff, 1.32 V, 85 C, low rppd and capacitance).
+Every figure comes from one `signoff run signoff/vibfa.toml -j 6` of the
+present design on 2026-12-20, except the ramp at typical, which that run lost
+to a time reversal in the Icarus shim (doc/failures.rst) and which comes from
+one `signoff sim signoff/vibfa.toml ramp --corner typical` after the ramp deck
+went back to trtol 1. The corners are typical (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -20 C, high resistance and capacitance) and fast_hot (ff,
+1.32 V, 85 C, low resistance and capacitance).
 
-The wake-up figure is set by VALID, which rises 24 clocks after the reset is
-released. The codes themselves are within 1 LSB of their settled value 17.5 to
-22.5 ns after PD falls, and both bias lines are within 0.0003% of their final
-value 100 ns after it. In power-down the IBIAS pin rises to 1.317 V at fast_hot
-and takes 1.35 uA, which is the testbench's own 1 MOhm. DVDD draws 0.35 uA in
-power-down at fast_hot. Active power splits into 11.10 mW from AVDD, 0.22 mW
-from DVDD, 0.17 mW from the references and 0.05 mW from IBIAS.
+The wake-up figure is set by VALID, which rises 12 clocks after the reset is
+released. The codes themselves are within 1 LSB of their settled value 25 to
+30 ns after PD falls, and the fold bias line is within 0.7% of its final value
+when VALID rises, the preamp line within 0.03%. In power-down the IBIAS pin
+rises to 1.316 V at fast_hot and takes 1.85 uA, 1.32 uA of it in the
+testbench's own 1 MOhm. DVDD draws 0.35 uA in power-down at fast_hot. Active
+power splits into 13.80 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
+references and 0.05 mW from IBIAS.
 
 The drawn preamp array is signed off by `signoff run
-signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS: no DRC error, an
-LVS match of 172 devices and 58 ports, and its own bandwidth row on the
-extracted netlist. doc/preamp_array_layout.rst describes the layout.
+signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS in its last run:
+no DRC error, an LVS match, and its own bandwidth row on the extracted netlist.
+doc/preamp_array_layout.rst describes the layout.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| preamp_bandwidth | at least 200 MHz | 677, 640, 716 MHz | typical, slow_cold, fast_hot | extracted array |
-| area | | 333.6 x 82.9 um | | layout |
-| wiring | | 1910 fF | | extracted array |
+| preamp_bandwidth | at least 200 MHz | 236.8, 213.5, 278.1 MHz | typical, slow_cold, fast_hot | extracted array |
+| area | | 435.0 x 127.7 um | | layout |
+| wiring | | 3392 fF | | extracted array |
 
 The rows whose bench or part does not exist yet, and every unmet figure, are
-listed with their reasons in `signoff/pending`, which CI prints.
+listed with their reasons in `signoff/pending`, which CI prints. The design
+review (doc/design_review.rst) gives the mismatch budget, the crossed corners
+and the figures behind each fix, and doc/failures.rst the attempts that did not
+work.
+
+## Front end
+
+The design choices that the figures above rest on:
+
+| block | choice | reason |
+|---|---|---|
+| preamp pairs | 160u/0.5u, four fingers, weak inversion | 80 um^2 for matching, the most gain the load drop allows |
+| preamp loads | 1.45 kOhm, 173 uA tails | 0.24 V drop; the lower impedance keeps the drawn outputs above 200 MHz |
+| averaging | 2.9 kOhm, twice the load | |
+| closure | 13.6 kOhm of rsil, crossed | rsil's temperature coefficient follows the preamps' slope |
+| string | taps 1 and 15 moved 6% of a segment outward | takes out the part of the end-fold error that does not move with the corner |
+| folder pairs | 40u/0.5u, weak inversion | 20 um^2, folds close to sine waves |
+| folder tails | 15.7u/4u, 157 uA from a 450 uA reference | large overdrive and area for matching; the reference current settles the line fast |
+| folder loads | 450 Ohm rppd of 106 um^2 | a load's mismatch is an offset of the whole fold |
+| preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
+
+At slow_cold the mismatch runs give a crossing sigma of 0.061 LSB median and
+0.079 LSB at the worst crossing (40 samples). The systematic errors are in the
+end folds, where the folds have no neighbours beyond the range (0.09 to
+0.18 LSB at the three corners, against the own 0.05 LSB budget).
 
 ## Comparator
 
 Each comparator is a StrongARM latch with a NOR set-reset latch, behind two
 resistive-load gain stages (about 10.7 at typical and 8.2 at slow_cold). The
 stages take their tails from the fold bias line and share one footer on pdb.
-The block's ports are now `inp inn clk bias pd pdb outp outn avdd dvdd avss`,
-and vibfa_core still instantiates the earlier eight-port block, so the
-converter benches do not run until the core is rewired.
+The block's ports are `inp inn clk bias pd pdb outp outn avdd dvdd avss`.
+The clock buffer's first stage is a NAND with pdb, so the comparators rest in
+precharge during power-down.
 
 The figures below come from the schematic, through
 `signoff sim signoff/vibfa.toml BENCH --corner NAME`, with each input fed
@@ -118,16 +147,26 @@ not part of this repository. The last line of `signoff run` gives the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-`make crossings-corners` runs the nominal crossing sweep at the three corners
-for the design review's systematic-error figures.
+Design runs outside CI:
+
+| target | what it runs |
+|---|---|
+| `make crossings-corners` | the nominal crossing sweep at the three corners |
+| `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
+| `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
+| `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, skew, comparator and clock buffer benches) |
 
 ## Run times
 
-In the signoff run above, with eight benches at a time on eight cores, ngspice
-took 237 s for convert, 372 s for sine, 625 s for ramp, 287 s for wake and
-143 s for power at typical, and 11 s for pd at fast_hot. The ramp took 686 s
-at slow_cold and 811 s at fast_hot, over the 10 minutes planned for a bench. A
-crossing sample takes about 42 s. The whole spec check took 812 s.
+In the signoff run above, with six benches at a time on a shared eight-core
+machine, ngspice took 228 to 246 s for convert at each corner, 362 s for the
+sine, 265 to 270 s for wake, 132 s for power and 17 s for pd. A crossing sweep
+of the front end takes 8 to 14 s, so the 40 mismatch samples take about
+7 core-minutes. The ramp took 623 s at slow_cold and 703 s at fast_hot with
+trtol 7; with the trtol of 1 that it now keeps it takes about twice as long,
+over the 10 minutes planned for a bench (1011 s at typical in a lone `signoff sim`). The planted fault's
+convert took 231 s. The whole run took 19.4 minutes and 76 core-minutes of
+user time.
 
 ## Pins
 
@@ -145,7 +184,7 @@ crossing sample takes about 42 s. The whole spec check took 812 s.
 CODE changes after the falling edge of CLK. The code of the sample taken at
 rising edge k is stable at rising edge k + 2 (latency two clocks). PD resets
 the encoder at once and is released through a two-flop synchroniser. VALID
-rises 24 clocks after the release of the reset, 125 ns after PD falls in the
+rises 12 clocks after the release of the reset, 67.6 ns after PD falls in the
 wake bench.
 
 With PD high the bias generator cuts its reference, so the IBIAS pin rises to
@@ -156,9 +195,9 @@ its own supply at AVDD's voltage for that reason.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, hand-written SPICE subcircuits; vibfa_core wires them |
+| spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
 | rtl/ | the encoder in SystemVerilog |
-| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches of the comparator and clock buffer, which no row uses and `signoff sim` runs at any corner |
+| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
 | vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) |
 | tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py, faults/ the planted faults |
 | layout/ | the KLayout script that draws the preamp array (`make layout`) |
@@ -175,5 +214,5 @@ for the substrate terminal of its resistors.
 
 ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the encoder runs
 inside ngspice through d_cosim), Yosys with read_slang, Python 3.11 with NumPy,
-pytest and matplotlib, KLayout 0.30 with the kit's PCells, and `signoff`. The
+pytest and matplotlib, KLayout 0.30 with the kit's PCells, Magic and Netgen (which `signoff` uses for the array's extraction and LVS), and `signoff`. The
 kit is IHP SG13G2 under `$PDK_ROOT`.
