@@ -61,9 +61,8 @@ Findings of the first review
      - serious
      - Budget split by source (table below). The folder tails are 63 um^2 at
        L = 4 um, whose larger overdrive halves their current mismatch.
-     - ``zero_crossings`` at slow_cold with 40 samples: 0.975 (``signoff sim
-       ... crossings --corner slow_cold --samples 40``, schematic). The wake
-       bench's bias-line errors.
+     - ``zero_crossings`` at slow_cold with 40 samples: 1.0 (``signoff run``,
+       schematic). The wake bench's bias-line errors.
    * - R6
      - An NMOS switch at VREFN has no gate drive at slow_cold, and a low-ohm
        string breaks the gain budget.
@@ -202,18 +201,18 @@ These findings hold for it, and the fixes are in the present design.
      - Resized at the causes found in class by class mismatch runs (table
        below), and the preamp reference's power-down switch widened so the
        tails get their full current at slow_cold.
-     - ``zero_crossings``: 0.975 over 40 samples at slow_cold, worst errors
-       0.12 to 0.31 LSB (``signoff sim``, schematic). Per-crossing sigma over
-       those samples: median 0.061 LSB, largest 0.079 LSB at x = 12.
+     - ``zero_crossings``: 1.0 over 40 samples at slow_cold, worst errors
+       0.14 to 0.28 LSB (``signoff run``, schematic). Per-crossing sigma over
+       those samples: median 0.063 LSB, largest 0.094 LSB at x = 64.
    * - R16
      - The fine signals cross at 4.0 to 6.9 mV per LSB, and the StrongARM's
        6.8 mV of offset sigma is 1.0 to 1.7 LSB at every code transition.
      - serious
      - Larger folder pairs deeper in weak inversion and full bias at
-       slow_cold raise the slope to 8.4, 9.7 and 6.0 mV per LSB (typical,
+       slow_cold raise the slope to 8.6, 9.7 and 6.1 mV per LSB (typical,
        slow_cold, fast_hot, nominal sweeps). Two resistive-load gain stages
        ahead of the StrongARM bring its offset to 2.57 mV sigma (20 samples,
-       typical, comparator offset bench). That is 0.27 to 0.43 LSB, still
+       typical, comparator offset bench). That is 0.26 to 0.42 LSB, still
        above the 0.1 LSB budget.
      - ``comparator-offset`` in the pending list. ``make ramp-mismatch``
        (converter ramp at typical, 10 mismatch draws of seed 3, schematic,
@@ -294,9 +293,10 @@ uncertainty on each figure.
      - 0.093
      - 0.060
 
-The signoff crossings run at slow_cold with 40 samples gives a per-crossing
-sigma of 0.061 LSB median and 0.079 LSB at x = 12, between the two figures
-above.
+The class runs were made before the preamp impedance went down by 15%, which
+left the crossings and gains as they were. The signoff run of the present
+design at slow_cold, with 40 samples, gives a per-crossing sigma of 0.063 LSB
+median and 0.094 LSB at its worst crossing (x = 64).
    * - R19
      - VALID rose a fixed 24 clocks (127.5 ns) after release while the codes
        settled in 17.5 to 22.5 ns.

@@ -2,9 +2,9 @@
 .subckt vibfa_preamp inp inn refp refn outp outn bias foot avdd avss
 
 * pair A, input against tap k
-* 160u/0.5u is deep in weak inversion at 70 uA, for the most gain the load
+* 160u/0.5u is deep in weak inversion at 80 uA, for the most gain the load
 * drop allows. 80 um^2 puts each device's VT sigma at 0.44 mV, which the
-* slow_cold sensitivity runs need (pairs under 0.05 LSB after averaging).
+* slow_cold mismatch runs need (pairs near 0.05 LSB after averaging).
 XM1 outn inp tailA avss sg13_lv_nmos w=160u l=0.5u ng=4
 XM2 outp refp tailA avss sg13_lv_nmos w=160u l=0.5u ng=4
 

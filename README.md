@@ -49,11 +49,8 @@ noise, because ngspice's devices are silent in transient analysis.
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
 | logic rows | bench, reset, slack, routing | not built | | logic |
 
-Every figure comes from one `signoff run signoff/vibfa.toml -j 6` of the
-present design on 2026-12-20, except the ramp at typical, which that run lost
-to a time reversal in the Icarus shim (doc/failures.rst) and which comes from
-one `signoff sim signoff/vibfa.toml ramp --corner typical` after the ramp deck
-went back to trtol 1. The corners are typical (tt, 1.2 V, 27 C), slow_cold
+Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside one
+`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN. The corners are typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, high resistance and capacitance) and fast_hot (ff,
 1.32 V, 85 C, low resistance and capacitance).
 
@@ -99,8 +96,8 @@ The design choices that the figures above rest on:
 | folder loads | 450 Ohm rppd of 106 um^2 | a load's mismatch is an offset of the whole fold |
 | preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
 
-At slow_cold the mismatch runs give a crossing sigma of 0.061 LSB median and
-0.079 LSB at the worst crossing (40 samples). The systematic errors are in the
+At slow_cold the 40 mismatch samples of the signoff run give a crossing sigma
+of 0.063 LSB median and 0.094 LSB at the worst crossing. The systematic errors are in the
 end folds, where the folds have no neighbours beyond the range (0.09 to
 0.18 LSB at the three corners, against the own 0.05 LSB budget).
 
@@ -158,15 +155,15 @@ Design runs outside CI:
 
 ## Run times
 
-In the signoff run above, with six benches at a time on a shared eight-core
-machine, ngspice took 228 to 246 s for convert at each corner, 362 s for the
-sine, 265 to 270 s for wake, 132 s for power and 17 s for pd. A crossing sweep
-of the front end takes 8 to 14 s, so the 40 mismatch samples take about
-7 core-minutes. The ramp took 623 s at slow_cold and 703 s at fast_hot with
-trtol 7; with the trtol of 1 that it now keeps it takes about twice as long,
-over the 10 minutes planned for a bench (1011 s at typical in a lone `signoff sim`). The planted fault's
-convert took 231 s. The whole run took 19.4 minutes and 76 core-minutes of
-user time.
+One `.ci/run` on a clean clone with an empty HOME took 26 min 24 s of wall
+time and 105.7 core-minutes of user time on eight cores (2026-12-20). Inside
+it, with eight benches at a time, ngspice took 244 to 255 s for convert at
+each corner, 376 s for the sine, 220 to 247 s for wake, 116 s for power and
+15 s for pd. A crossing sweep of the front end takes 11 s on average, so the
+40 mismatch samples take about 7 core-minutes. The ramp took 1125 to 1256 s
+at each corner, over the 10 minutes planned for a bench, because it keeps
+ngspice's trtol of 1 (doc/failures.rst). The planted fault's convert took
+236 s, and the preamp array's own sign-off about 2 minutes.
 
 ## Pins
 
