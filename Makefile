@@ -35,10 +35,12 @@ test: rtl layout
 	done
 
 # Nominal crossings at the three corners, for the design review's systematic errors
+# The own row crossing_systematic is missed, so signoff sim exits non-zero;
+# every corner runs all the same, and the target fails at the end.
 crossings-corners:
-	for corner in typical slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || exit 1; \
-	done
+	status=0; for corner in typical slow_cold fast_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || status=1; \
+	done; exit $$status
 
 # Converter ramp at typical over 10 fixed mismatch draws, comparators included,
 # for the comparators' share of each code transition
@@ -48,9 +50,9 @@ ramp-mismatch: rtl
 # Each block's shortest bench at the crossed corners, once, outside CI
 CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 crossed-corners: rtl
-	for bench in crossings comparator_delay clock_buffer pd convert; do \
-	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || exit 1; \
-	done
+	status=0; for bench in crossings comparator_delay clock_buffer pd convert; do \
+	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
