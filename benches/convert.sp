@@ -30,8 +30,7 @@ Vx x 0 PWL(0 0.5 40n 0.5 40.1n 1.5 60n 1.5 60.1n 5.5 80n 5.5 80.1n 11.5 100n 11.
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
-* doubled the time points here. The wake deck keeps 1, because its balanced
-* comparators in power-down stop with "timestep too small" at 7.
+* doubled the time points here.
 set xtrtol=7
 tran 0.5n 480n
 set wr_singlescale

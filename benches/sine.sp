@@ -24,8 +24,7 @@ Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
-* doubled the time points here. The wake deck keeps 1, because its balanced
-* comparators in power-down stop with "timestep too small" at 7.
+* doubled the time points here.
 set xtrtol=7
 tran 0.5n 700n
 set wr_singlescale

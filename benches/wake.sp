@@ -22,9 +22,9 @@ Rpd pd_src pd 50
 Vx x 0 40.5
 
 * Gear integration for this bench
-* In power-down every fine node sits at AVDD, so each comparator sees exactly
-* equal inputs and regenerates from its balance point at every clock edge. The
-* trapezoidal rule stopped there with "timestep too small" at slow_cold.
+* It stopped with "timestep too small" at slow_cold without it, while the
+* comparators were still clocked in power-down and regenerated from exact
+* balance. The clock buffer now holds them in precharge there; Gear stays.
 .option method=gear
 
 .control
