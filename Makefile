@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout sine test crossings-corners crossed-corners ramp-mismatch clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch clean
 
 all: sine
 
@@ -15,18 +15,25 @@ rtl: $(COSIM)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vibfa_preamp_array.py
 
+# The converter simulates the drawn array from Magic's extraction with its
+# fingers merged back into one device each, which keeps its benches as fast as
+# with the schematic.
+extracted: layout
+	$(SIGNOFF) extract signoff/vibfa_preamp_array.toml
+	$(PYTHON) -m vibfa.netlist build/extracted/vibfa_preamp_array.spice build/merged/vibfa_preamp_array.spice
+
 # The wrapper comes first, so the encoder takes its timescale.
 $(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s vibfa_encoder_cosim -o $@ $^
 
 # fs/8 sine at typical: SNDR and its spectrum
-sine: rtl
+sine: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) sine --corner typical --out build/sine
 	$(PYTHON) -m vibfa.plot build/sine/spec/sine/typical/spectrum.txt build/sine_spectrum.png
 	@echo "spectrum: build/sine_spectrum.png"
 
-test: rtl layout
+test: rtl extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "--- signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -37,19 +44,19 @@ test: rtl layout
 # Nominal crossings at the three corners, for the design review's systematic errors
 # The own row crossing_systematic is missed, so signoff sim exits non-zero;
 # every corner runs all the same, and the target fails at the end.
-crossings-corners:
+crossings-corners: extracted
 	status=0; for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || status=1; \
 	done; exit $$status
 
 # Converter ramp at typical over 10 fixed mismatch draws, comparators included,
 # for the comparators' share of each code transition
-ramp-mismatch: rtl
+ramp-mismatch: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ramp --corner typical --samples 10 --seed 3 -j 2 --out build/ramp-mismatch
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-crossed-corners: rtl
+crossed-corners: rtl extracted
 	status=0; for bench in crossings comparator_delay clock_buffer pd convert; do \
 	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || status=1; \
 	done; exit $$status

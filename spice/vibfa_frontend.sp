@@ -37,25 +37,7 @@ Xdelay pre_p3 pre_n3 pre_p6 pre_n6 pre_p9 pre_n9 pre_p12 pre_n12 pre_p15 pre_n15
 + coarsep1 coarsen1 coarsep2 coarsen2 coarsep3 coarsen3 coarsep4 coarsen4 coarsep5 coarsen5 bias_fold pd pdb avdd avss vibfa_coarse_delay
 
 * wire loads
-* inputs run the length of the preamp row, about 400 um
-Cw_vinp vinp avss 80f
-Cw_vinn vinn avss 80f
-* ladder taps cross the row to two preamps each, about 150 um
-Cw_tap1 tap1 avss 30f
-Cw_tap2 tap2 avss 30f
-Cw_tap3 tap3 avss 30f
-Cw_tap4 tap4 avss 30f
-Cw_tap5 tap5 avss 30f
-Cw_tap6 tap6 avss 30f
-Cw_tap7 tap7 avss 30f
-Cw_tap8 tap8 avss 30f
-Cw_tap9 tap9 avss 30f
-Cw_tap10 tap10 avss 30f
-Cw_tap11 tap11 avss 30f
-Cw_tap12 tap12 avss 30f
-Cw_tap13 tap13 avss 30f
-Cw_tap14 tap14 avss 30f
-Cw_tap15 tap15 avss 30f
+* the inputs and taps are wired inside the drawn array, whose extraction carries them
 * preamp outputs to the folders, about 150 um
 Cw_pre_p0 pre_p0 avss 30f
 Cw_pre_n0 pre_n0 avss 30f

@@ -1,0 +1,227 @@
+"""Reduce an extracted netlist for the converter benches.
+
+Magic writes every finger of a multi-finger transistor as a device of its own,
+every dummy too, and about 1700 wiring capacitors, 90 of them on floating
+metal. Simulated as it is, the drawn array makes the converter benches two to
+three times slower than the schematic. We merge fingers that share all four
+nets, model and length into one device with the summed width, finger count and
+junction geometry, and drop dummies whose drain, gate and source sit on one
+net, which is the reduction LVS makes before it compares. Floating nets are
+removed exactly by a star-mesh transform, and coupling capacitors below a
+threshold go to AVSS at both ends, as extraction tools do with their coupling
+thresholds. Resistors are kept as they are.
+
+    python3 -m vibfa.netlist IN.spice OUT.spice
+"""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+GROUND = "avss"
+SUPPLIES = ("avss", "avdd")
+COUPLING_THRESHOLD = 0.3e-15
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def join_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.params = params
+
+
+def parse_mos(line):
+    tokens = line.split()
+    if len(tokens) < 6:
+        raise NetlistError(f"short device line: {line}")
+    name, nets, model = tokens[0], tokens[1:5], tokens[5]
+    params = {}
+    for token in tokens[6:]:
+        if "=" not in token:
+            raise NetlistError(f"parameter without value in: {line}")
+        key, value = token.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{name} has no {key}")
+    if params.get("m", "1") not in ("1", "1.0"):
+        raise NetlistError(f"{name} has m = {params['m']}, which merging would lose")
+    return Device(name, nets, model, params)
+
+
+def merge_key(device):
+    drain, gate, source, bulk = device.nets
+    swapped = source < drain
+    if swapped:
+        drain, source = source, drain
+    return (device.model, drain, gate, source, bulk, device.params["l"], device.params.get("pre_layout", "")), swapped
+
+
+def merge_devices(devices):
+    """Merged devices in first-seen order, with the count of dropped dummies."""
+    groups = {}
+    dropped = 0
+    for device in devices:
+        drain, gate, source, _ = device.nets
+        if drain == gate == source:
+            dropped += 1
+            continue
+        key, swapped = merge_key(device)
+        values = {name: parse_value(device.params.get(name, "0")) for name in SUMMED}
+        if swapped:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        fingers = int(round(parse_value(device.params.get("ng", "1"))))
+        if key not in groups:
+            groups[key] = {"name": device.name, "fingers": 0, **{name: 0.0 for name in SUMMED}}
+        group = groups[key]
+        group["fingers"] += fingers
+        for name in SUMMED:
+            group[name] += values[name]
+
+    merged = []
+    for key, group in groups.items():
+        model, drain, gate, source, bulk, length, pre_layout = key
+        fields = [group["name"], drain, gate, source, bulk, model,
+                  f"w={group['w']:.6g}", f"l={length}", f"ng={group['fingers']}"]
+        fields += [f"{name}={group[name]:.6g}" for name in ("ad", "as", "pd", "ps")]
+        if pre_layout:
+            fields.append(f"pre_layout={pre_layout}")
+        merged.append(" ".join(fields))
+    return merged, dropped
+
+
+def reduce_capacitors(capacitors, floating, threshold=COUPLING_THRESHOLD):
+    """Capacitors as {(net, net): farad} with floating nets removed and small couplings grounded."""
+    network = defaultdict(float)
+    for (first, second), value in capacitors.items():
+        if first != second:
+            network[tuple(sorted((first, second)))] += value
+
+    # star-mesh: a floating node with C_i to net i becomes C_i C_j / sum(C) between each pair
+    for node in sorted(floating):
+        neighbours = defaultdict(float)
+        for pair in [pair for pair in network if node in pair]:
+            other = pair[1] if pair[0] == node else pair[0]
+            neighbours[other] += network.pop(pair)
+        total = sum(neighbours.values())
+        names = sorted(neighbours)
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                network[(first, second)] += neighbours[first] * neighbours[second] / total
+
+    reduced = defaultdict(float)
+    for (first, second), value in network.items():
+        if first in SUPPLIES or second in SUPPLIES or value >= threshold:
+            reduced[(first, second)] += value
+            continue
+        for net in (first, second):
+            reduced[tuple(sorted((net, GROUND)))] += value
+    return {pair: value for pair, value in reduced.items() if pair[0] != pair[1]}
+
+
+def merge_netlist(text, threshold=COUPLING_THRESHOLD):
+    lines = join_lines(text)
+    devices = []
+    capacitors = defaultdict(float)
+    kept = []
+    first_device = None
+    ports = None
+    device_nets = set()
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise NetlistError("more than one .subckt")
+            ports = set(tokens[2:])
+        elif head[0] == "c" and not head.startswith("*"):
+            if len(tokens) != 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            capacitors[(tokens[1], tokens[2])] += parse_value(tokens[3])
+            continue
+        elif head.startswith("rfloat"):
+            continue
+        elif head[0] == "x":
+            if len(tokens) >= 6 and tokens[5] in MOS_MODELS:
+                devices.append(parse_mos(line))
+                device_nets.update(devices[-1].nets)
+                if first_device is None:
+                    first_device = len(kept)
+                continue
+            device_nets.update(token for token in tokens[1:] if "=" not in token)
+        elif head[0] == "r":
+            device_nets.update(tokens[1:3])
+        elif not (head.startswith("*") or head == ".ends"):
+            raise NetlistError(f"unexpected line: {line}")
+        kept.append(line)
+    if ports is None:
+        raise NetlistError("no .subckt line")
+    if not devices:
+        raise NetlistError("no MOS devices found")
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError("no .ends line")
+
+    merged, dropped = merge_devices(devices)
+    cap_nets = {net for pair in capacitors for net in pair}
+    floating = cap_nets - device_nets - ports
+    reduced = reduce_capacitors(capacitors, floating, threshold)
+    cap_lines = [f"Cw{index} {first} {second} {value:.6g}"
+                 for index, ((first, second), value) in enumerate(sorted(reduced.items()))]
+    notes = [f"* {len(devices)} MOS fingers merged into {len(merged)} devices, {dropped} shorted dummies dropped",
+             f"* {len(capacitors)} capacitors into {len(reduced)}, {len(floating)} floating nets removed,"
+             f" couplings under {threshold * 1e15:g} fF grounded"]
+    body = kept[:first_device] + notes + merged + kept[first_device:ends[-1]] + cap_lines + kept[ends[-1]:]
+    return "\n".join(body) + "\n", len(devices), len(merged)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m vibfa.netlist IN.spice OUT.spice", file=sys.stderr)
+        return 2
+    source, target = Path(argv[1]), Path(argv[2])
+    try:
+        text, before, after = merge_netlist(source.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"vibfa.netlist: {error}", file=sys.stderr)
+        return 1
+    header = f"* generated by python3 -m vibfa.netlist from {source}\n"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(header + text)
+    print(f"{target}: {before} MOS fingers into {after} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
