@@ -30,17 +30,26 @@ def test_fingers_merge_with_swapped_drain():
     devices, _, before, after = reduced()
     assert (before, after) == (5, 3)
     pair = devices[("outn", "inp", "tail", "avss", "0.5u")]
-    assert float(pair["w"]) == pytest.approx(20e-6)
-    assert pair["ng"] == "2"
+    assert (pair["w"], pair["ng"], pair["m"]) == ("10u", "1", "2")
     # X1 is written source first, so its as belongs to the drain side
-    assert float(pair["ad"]) == pytest.approx(4e-12)
-    assert float(pair["as"]) == pytest.approx(6e-12)
-    assert float(pair["ps"]) == pytest.approx(28e-6)
+    assert float(pair["ad"]) == pytest.approx(2e-12)
+    assert float(pair["as"]) == pytest.approx(3e-12)
+    assert float(pair["ps"]) == pytest.approx(14e-6)
+
+
+def test_mean_geometry_of_unequal_fingers():
+    text = (CASES / "fingers.spice").read_text().replace("X2 outp inn tail avss sg13_lv_nmos ad=2p", "X2 outp inn tail avss sg13_lv_nmos ad=4p")
+    text = text.replace("X4 outp inn tail avss sg13_lv_nmos ad=2p pd=12u as=3p ps=14u w=10u l=1u",
+                        "X4 outp inn tail avss sg13_lv_nmos ad=2p pd=12u as=3p ps=14u w=10u l=0.5u")
+    devices, _, _, _ = reduced(text)
+    pair = devices[("outp", "inn", "tail", "avss", "0.5u")]
+    assert pair["m"] == "2"
+    assert float(pair["ad"]) == pytest.approx(3e-12)
 
 
 def test_other_length_stays_apart_and_dummy_goes():
     devices, _, _, _ = reduced()
-    assert ("outp", "inn", "tail", "avss", "1u") in devices
+    assert "m" not in devices[("outp", "inn", "tail", "avss", "1u")]
     assert not any(key[:3] == ("avss", "avss", "avss") for key in devices)
 
 

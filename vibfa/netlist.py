@@ -3,13 +3,17 @@
 Magic writes every finger of a multi-finger transistor as a device of its own,
 every dummy too, and about 1700 wiring capacitors, 90 of them on floating
 metal. Simulated as it is, the drawn array makes the converter benches two to
-three times slower than the schematic. We merge fingers that share all four
-nets, model and length into one device with the summed width, finger count and
-junction geometry, and drop dummies whose drain, gate and source sit on one
-net, which is the reduction LVS makes before it compares. Floating nets are
-removed exactly by a star-mesh transform, and coupling capacitors below a
-threshold go to AVSS at both ends, as extraction tools do with their coupling
-thresholds. Resistors are kept as they are.
+three times slower than the schematic. We merge the fingers that share all
+four nets, model, width and length into one device with m equal to their
+count and the mean of their junction geometry, and drop dummies whose drain,
+gate and source sit on one net, which is the reduction LVS makes before it
+compares. The junction terms are linear in area and perimeter, so m copies of
+the mean finger give exactly the fingers' capacitance. Writing the sum as one
+device with ng fingers does not: the kit's model then takes the given
+geometry for the whole device and gives about 20% less drain capacitance.
+Floating nets are removed exactly by a star-mesh transform, and coupling
+capacitors below a threshold go to AVSS at both ends, as extraction tools do
+with their coupling thresholds. Resistors are kept as they are.
 
     python3 -m vibfa.netlist IN.spice OUT.spice
 """
@@ -20,7 +24,7 @@ from collections import defaultdict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+GEOMETRY = ("ad", "as", "pd", "ps")
 GROUND = "avss"
 SUPPLIES = ("avss", "avdd")
 COUPLING_THRESHOLD = 0.3e-15
@@ -82,7 +86,9 @@ def merge_key(device):
     swapped = source < drain
     if swapped:
         drain, source = source, drain
-    return (device.model, drain, gate, source, bulk, device.params["l"], device.params.get("pre_layout", "")), swapped
+    params = device.params
+    return (device.model, drain, gate, source, bulk, params["w"], params["l"], params.get("ng", "1"),
+            params.get("pre_layout", "")), swapped
 
 
 def merge_devices(devices):
@@ -95,24 +101,25 @@ def merge_devices(devices):
             dropped += 1
             continue
         key, swapped = merge_key(device)
-        values = {name: parse_value(device.params.get(name, "0")) for name in SUMMED}
+        values = {name: parse_value(device.params.get(name, "0")) for name in GEOMETRY}
         if swapped:
             values["ad"], values["as"] = values["as"], values["ad"]
             values["pd"], values["ps"] = values["ps"], values["pd"]
-        fingers = int(round(parse_value(device.params.get("ng", "1"))))
         if key not in groups:
-            groups[key] = {"name": device.name, "fingers": 0, **{name: 0.0 for name in SUMMED}}
+            groups[key] = {"name": device.name, "count": 0, **{name: 0.0 for name in GEOMETRY}}
         group = groups[key]
-        group["fingers"] += fingers
-        for name in SUMMED:
+        group["count"] += 1
+        for name in GEOMETRY:
             group[name] += values[name]
 
     merged = []
     for key, group in groups.items():
-        model, drain, gate, source, bulk, length, pre_layout = key
-        fields = [group["name"], drain, gate, source, bulk, model,
-                  f"w={group['w']:.6g}", f"l={length}", f"ng={group['fingers']}"]
-        fields += [f"{name}={group[name]:.6g}" for name in ("ad", "as", "pd", "ps")]
+        model, drain, gate, source, bulk, width, length, fingers, pre_layout = key
+        count = group["count"]
+        fields = [group["name"], drain, gate, source, bulk, model, f"w={width}", f"l={length}", f"ng={fingers}"]
+        if count > 1:
+            fields.append(f"m={count}")
+        fields += [f"{name}={group[name] / count:.6g}" for name in GEOMETRY]
         if pre_layout:
             fields.append(f"pre_layout={pre_layout}")
         merged.append(" ".join(fields))
