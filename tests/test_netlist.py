@@ -60,11 +60,9 @@ def test_floating_net_star_mesh():
     assert capacitors[("outn", "outp")] == pytest.approx(4e-15)
 
 
-def test_small_coupling_grounded_and_parallel_summed():
+def test_small_coupling_kept_and_parallel_summed():
     _, capacitors, _, _ = reduced()
-    assert ("inn", "inp") not in capacitors
-    assert capacitors[("avss", "inp")] == pytest.approx(0.1e-15)
-    assert capacitors[("avss", "inn")] == pytest.approx(0.1e-15)
+    assert capacitors[("inn", "inp")] == pytest.approx(0.1e-15)
     assert capacitors[("avss", "outp")] == pytest.approx(6e-15)
 
 

@@ -11,9 +11,9 @@ compares. The junction terms are linear in area and perimeter, so m copies of
 the mean finger give exactly the fingers' capacitance. Writing the sum as one
 device with ng fingers does not: the kit's model then takes the given
 geometry for the whole device and gives about 20% less drain capacitance.
-Floating nets are removed exactly by a star-mesh transform, and coupling
-capacitors below a threshold go to AVSS at both ends, as extraction tools do
-with their coupling thresholds. Resistors are kept as they are.
+Floating nets (about 90 pieces of metal that Magic ties to ground through
+1e15 Ohm) are removed exactly by a star-mesh transform. They had doubled the
+time of a DC sweep. Every other capacitor and every resistor is kept as it is.
 
     python3 -m vibfa.netlist IN.spice OUT.spice
 """
@@ -25,9 +25,6 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GEOMETRY = ("ad", "as", "pd", "ps")
-GROUND = "avss"
-SUPPLIES = ("avss", "avdd")
-COUPLING_THRESHOLD = 0.3e-15
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -126,8 +123,8 @@ def merge_devices(devices):
     return merged, dropped
 
 
-def reduce_capacitors(capacitors, floating, threshold=COUPLING_THRESHOLD):
-    """Capacitors as {(net, net): farad} with floating nets removed and small couplings grounded."""
+def reduce_capacitors(capacitors, floating):
+    """Capacitors as {(net, net): farad}, parallel ones summed and floating nets removed."""
     network = defaultdict(float)
     for (first, second), value in capacitors.items():
         if first != second:
@@ -140,22 +137,16 @@ def reduce_capacitors(capacitors, floating, threshold=COUPLING_THRESHOLD):
             other = pair[1] if pair[0] == node else pair[0]
             neighbours[other] += network.pop(pair)
         total = sum(neighbours.values())
+        if total <= 0:
+            continue
         names = sorted(neighbours)
         for index, first in enumerate(names):
             for second in names[index + 1:]:
                 network[(first, second)] += neighbours[first] * neighbours[second] / total
-
-    reduced = defaultdict(float)
-    for (first, second), value in network.items():
-        if first in SUPPLIES or second in SUPPLIES or value >= threshold:
-            reduced[(first, second)] += value
-            continue
-        for net in (first, second):
-            reduced[tuple(sorted((net, GROUND)))] += value
-    return {pair: value for pair, value in reduced.items() if pair[0] != pair[1]}
+    return dict(network)
 
 
-def merge_netlist(text, threshold=COUPLING_THRESHOLD):
+def merge_netlist(text):
     lines = join_lines(text)
     devices = []
     capacitors = defaultdict(float)
@@ -203,12 +194,11 @@ def merge_netlist(text, threshold=COUPLING_THRESHOLD):
     merged, dropped = merge_devices(devices)
     cap_nets = {net for pair in capacitors for net in pair}
     floating = cap_nets - device_nets - ports
-    reduced = reduce_capacitors(capacitors, floating, threshold)
+    reduced = reduce_capacitors(capacitors, floating)
     cap_lines = [f"Cw{index} {first} {second} {value:.6g}"
                  for index, ((first, second), value) in enumerate(sorted(reduced.items()))]
     notes = [f"* {len(devices)} MOS fingers merged into {len(merged)} devices, {dropped} shorted dummies dropped",
-             f"* {len(capacitors)} capacitors into {len(reduced)}, {len(floating)} floating nets removed,"
-             f" couplings under {threshold * 1e15:g} fF grounded"]
+             f"* {len(capacitors)} capacitors into {len(reduced)}, {len(floating)} floating nets removed"]
     body = kept[:first_device] + notes + merged + kept[first_device:ends[-1]] + cap_lines + kept[ends[-1]:]
     return "\n".join(body) + "\n", len(devices), len(merged)
 
