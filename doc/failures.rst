@@ -340,3 +340,29 @@ Icarus cannot go back. The ramp deck now keeps the trtol of 1 that ngspice
 sets with XSPICE devices, which was the setting of every earlier clean ramp.
 The convert and sine decks keep 7, and their runs have not shown it.
 
+
+Extracted array with the fingers written as one device
+------------------------------------------------------
+
+The first reduced netlist of the drawn array wrote the fingers of each device
+as one device with ng fingers and the summed junction geometry. LVS matched
+it, but the array's bandwidth bench at typical gave 281.8 MHz against
+236.8 MHz on Magic's own netlist. The kit's MOS model applies given junction
+geometry to the whole device without any adjustment for ng, which left the
+drain of each input device with 80 fF instead of 104 fF. The fingers are now
+written as m copies of the mean finger, which gives Magic's figures exactly
+(236.78 MHz at typical, 213.52 MHz at slow_cold).
+
+Timestep too small with grounded couplings
+------------------------------------------
+
+The same reduction also moved coupling capacitors under 0.3 fF to ground at
+both ends, 537 capacitors in place of 1821. With the fingers as m copies, the
+convert bench at typical stopped with "timestep too small" at 1.17 ns, while
+the bias lines were still coming up after the start pulse on PD. The same deck
+ran through with Magic's netlist as it is, with the couplings kept, and with
+Gear integration. A 6 ns run of the failing deck also ran through, because
+the shorter stop time gives a smaller maximum step, so the stop is a matter
+of the step sequence rather than of the circuit. The couplings are kept now.
+Only the floating nets are removed, which is exact and was what had doubled
+the time of the DC sweeps.

@@ -149,46 +149,61 @@ groups in the layout against 104 in the schematic and fails.
 Inside the converter
 --------------------
 
-The converter does not simulate the drawn array in its sign-off yet. In a
-trial on the array with its earlier 1.7 kOhm loads, we gave the array its
-layout key in signoff/vibfa.toml (a
-``[[cell]]`` entry, with vibfa_preamp still a schematic cell) and removed
-the wire loads of vibfa_core on the inputs (Cw_vinp, Cw_vinn) and on the
-taps (Cw_tap1 to Cw_tap15), which the extraction covers. The output loads
-(Cw_pre_*) stay, because they stand for the wires to the folders. Each run
-below is one ``signoff sim signoff/vibfa.toml`` of the named bench, with
-``--samples 0`` for crossings. The schematic runs used the same edited
-vibfa_core.
+The converter's benches simulate the drawn array. signoff/vibfa.toml gives
+the array its layout key and, through ``extracted``, a reduced form of
+Magic's netlist that ``make extracted`` writes to build/merged/ with
+``python3 -m vibfa.netlist``. signoff matches that netlist against the
+schematic by LVS before any bench runs. The wire loads that vibfa_frontend
+carried for the inputs and the taps are gone, because the extraction now
+holds them (about 320 fF on each input and 35 to 127 fF on each tap, against
+the 80 fF and 30 fF that were estimated). The loads on the preamp outputs
+stay, since they stand for the wires to the folders.
+
+Magic writes every finger as a device of its own (390 MOS against 104 in the
+schematic, dummies included) and 1733 capacitors, 556 of them on 94 floating
+pieces of metal that it ties to ground through 1e15 Ohm. The reduction does
+three things, none of which changes the circuit:
+
+- fingers with the same four nets, width and length become one device with
+  m equal to their count and the mean junction geometry of the fingers;
+- dummies with drain, gate and source on one net are dropped;
+- each floating net is removed by a star-mesh transform, which gives the
+  same capacitance between the nets it touched.
+
+The fingers must be written as m copies. One device with ng fingers and the
+summed junction geometry looks the same to LVS, but the kit's model then
+reads the geometry for the whole device and gives less drain capacitance.
+For one input device by hand (AC at 100 MHz, typical) the drain measured
+104.3 fF finger by finger and as m = 4, 80.3 fF as ng = 4 with summed
+geometry, and 99.7 fF in the schematic's form. The array's bandwidth bench
+at typical gave 236.82 MHz on Magic's netlist, 236.78 MHz on the m form and
+281.8 MHz on the ng form. At slow_cold Magic's netlist and the m form both
+gave 213.52 MHz.
+
+A first reduction also moved couplings under 0.3 fF to ground. The convert
+bench at typical then stopped with "timestep too small" at 1.17 ns, and it
+ran through with the couplings kept (doc/failures.rst).
+
+Each run below is one ``signoff sim signoff/vibfa.toml`` of the named bench,
+with ``--samples 0`` for crossings, on a machine shared with other runs. The
+two convert runs were made at different times, with other load.
+The crossing times are ngspice's own, from its file times, because signoff
+also extracts the array and runs LVS first (about 15 s).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and corner
      - Schematic array
-     - Extracted array
+     - Extracted array, reduced
    * - crossings, typical
-     - 42 s, worst error 0.1091 LSB
-     - 76 s, worst error 0.1091 LSB
-   * - crossings, slow_cold
-     - 47 s, worst error 0.1162 LSB
-     - 106 s, worst error 0.1162 LSB
+     - 9 s, worst error 0.0929 LSB
+     - 9 s, worst error 0.0929 LSB
    * - convert, typical
-     - 432 s, 0 code errors in 23 steps
-     - 817 s, 0 code errors in 23 steps
+     - 311 s, 0 code errors in 23 steps
+     - 271 s, 0 code errors in 23 steps
 
-The runs shared the machine with other simulations, one or two at a time.
-Every run was clean. At slow_cold the operating point of the crossing sweep
-needs dynamic gmin stepping with either array, and it completes. No
-singular matrix was seen with the closure written as 12 segments in both
-netlists. During gmin stepping the extracted run prints vmax warnings of
-the kit's resistor model on the array's resistors and on others, which the
-schematic run does not print.
-
-The extracted array takes 1.8 to 2.2 times as long as the schematic. Its
-netlist holds every finger as its own device (386 MOS against 104 in the
-schematic) and 1731 capacitors, so the layout key stays out of
-signoff/vibfa.toml until the cost is within about 1.5 times the
-schematic's. A project-side netlist that joins the parallel fingers back
-into one device each (the ``extracted`` key allows one that matches the
-schematic and keeps at least half of Magic's capacitance) should bring the
-device count back to the schematic's. It has not been tried.
+Magic's netlist as it is took 1.8 to 2.2 times as long in an earlier trial.
+By hand, the crossing sweep at typical took 24.5 s with the floating nets and
+13.1 s without them (fingers merged in both), against 10.8 s for the
+schematic.
