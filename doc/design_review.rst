@@ -201,9 +201,12 @@ These findings hold for it, and the fixes are in the present design.
      - Resized at the causes found in class by class mismatch runs (table
        below), and the preamp reference's power-down switch widened so the
        tails get their full current at slow_cold.
-     - ``zero_crossings``: 1.0 over 40 samples at slow_cold, worst errors
-       0.14 to 0.28 LSB (``signoff run``, schematic). Per-crossing sigma over
-       those samples: median 0.063 LSB, largest 0.094 LSB at x = 64.
+     - ``zero_crossings``: 1.0 over 40 samples at slow_cold with the drawn
+       array, worst errors 0.125 to 0.260 LSB (``signoff sim
+       signoff/vibfa.toml crossings``, extracted array). Per-crossing sigma
+       over those samples: median 0.061 LSB, largest 0.091 LSB at x = 64.
+       The schematic array had given 1.0, 0.14 to 0.28 LSB and a median of
+       0.063 LSB.
    * - R16
      - The fine signals cross at 4.0 to 6.9 mV per LSB, and the StrongARM's
        6.8 mV of offset sigma is 1.0 to 1.7 LSB at every code transition.
