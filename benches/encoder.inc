@@ -11,7 +11,9 @@ Aencoder [d_clk d_pd d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_f
 Aout [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_valid]
 + [code0 code1 code2 code3 code4 code5 valid] to_analog
 .model to_digital adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
-.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vibfa_encoder_cosim.vvp"] delay=10p
+* Each deck sets encoder_delay. No shorter than the deck's largest time step, it
+* keeps d_cosim from cutting a step back after Icarus has run past its end.
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vibfa_encoder_cosim.vvp"] delay={encoder_delay}
 * The codes only drive their 5 fF loads and are read at the next rising edge, 2.5 ns
 * after they change, so edges of 200 ps change no code that is read. They keep the
 * simulator from taking 1 ps steps at every code change.
