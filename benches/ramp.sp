@@ -3,7 +3,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 dvdd=1.2
-.param encoder_delay=10p
+.param encoder_delay=0.5n
 .include ../spice/vibfa_core.sp
 .include fixture.inc
 .include encoder.inc
@@ -24,10 +24,13 @@ Vx x 0 PWL(0 -0.5 40n -0.5 1320n 64.5)
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-* The ramp keeps the trtol of 1 that ngspice sets with XSPICE devices. At 7
-* the Icarus shim stopped with a time reversal 650 ns into the typical run,
-* when a time step after a code event was rejected.
-tran 0.5n 1335n
+* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
+* doubled the time points here.
+set xtrtol=7
+* The largest step must not exceed encoder_delay. A longer step could end
+* past a code change by more than the delay, and d_cosim would then cut it
+* back behind Icarus, which stops the run with a time reversal.
+tran 0.5n 1335n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
