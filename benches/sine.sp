@@ -3,7 +3,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 dvdd=1.2
-.param encoder_delay=10p
+.param encoder_delay=0.5n
 .include ../spice/vibfa_core.sp
 .include fixture.inc
 .include encoder.inc
