@@ -332,11 +332,111 @@ Time reversal in the Icarus shim
 --------------------------------
 
 With ``xtrtol=7`` the ramp at typical stopped at 650 ns with "time reversal
-in Icarus Shim VPI" (signoff run of the present design), and so did 3 of the
-10 mismatch draws of ``make ramp-mismatch``. Each stop came about 39 ps after a
-falling clock edge, where the encoder's outputs change. ngspice rejected an
-analog time step after it had already advanced the Verilog simulation, and
-Icarus cannot go back. The ramp deck now keeps the trtol of 1 that ngspice
-sets with XSPICE devices, which was the setting of every earlier clean ramp.
-The convert and sine decks keep 7, and their runs have not shown it.
+in Icarus Shim VPI" (signoff run of the schematic), and so did 3 of the 10
+mismatch draws of ``make ramp-mismatch``. Each stop came about 39 ps after a
+falling clock edge, where the encoder's outputs change. The ramp then went
+back to the trtol of 1 that ngspice sets with XSPICE devices, and took 1125
+to 1500 s a corner in CI runs, the longest bench by far.
 
+We read the d_cosim code model and the Icarus shim in the ngspice sources to
+find the cause. d_cosim runs Icarus forward only after an analog step has
+passed its truncation-error check. When the encoder's outputs change inside
+that step, more than the model's delay before the step's end, d_cosim can no
+longer deliver them on time. It sets a breakpoint a third of the delay after
+the change and has ngspice redo the step up to it. If ngspice rejects the
+shorter step as well, it tries a still shorter one, which can end before the
+time Icarus has already reached, and Icarus cannot go back. The shim prints
+the message and waits for the analog time to catch up, so ngspice carries on,
+but signoff takes any log line that begins with "Error" as a failed run.
+
+The schematic ramp at typical repeated it. The encoder's outputs changed at
+650.0355 ns, 35.5 ps after the falling clock edge began, d_cosim asked for a
+breakpoint 3.3 ps later, and the next step that ngspice accepted ended at
+650.0325 ns ("XSPICE time is behind vtime" in the log, then the shim's
+message). ngspice was still running 9.6 minutes into the run when we stopped
+it.
+
+The encoder's output delay is now the parameter ``encoder_delay``, which each
+deck sets. The ramp, convert and sine decks set it to 0.5 ns, the largest time
+step of their transient analysis (tran's fourth argument, which is also
+ngspice's default for a 0.5 ns print step). No step is then longer than the
+delay, so d_cosim never cuts one back after Icarus has moved on. The codes now
+cross mid-supply about 0.6 ns after the falling edge begins and have settled
+about 1.75 ns before the rising edge that reads them. The wake deck keeps
+10 ps, because the VALID time that it prints moves with the delay, and it
+runs at a trtol of 1, where no time reversal has been seen. The ramp is back
+at ``xtrtol=7``.
+
+Every run below is one ``signoff sim signoff/vibfa.toml ramp --corner C``
+with the extracted preamp array, unless it says schematic, on a shared
+8-core machine with up to 12 other ngspice runs, so the times carry noise of
+about 10%. The time is the user time of the whole command, which includes
+about 15 s for the array's extraction, and the time points are the rows that
+ngspice wrote. The runs before the present deck gave the delay as a number in
+the encoder's include file.
+
+==================  =========  =========  ===========  ==========  =========================================
+setting             corner     array      time points  user time   figures
+==================  =========  =========  ===========  ==========  =========================================
+trtol 1 (before)    typical    extracted  28493        1403 s      64 codes, 0 order breaks, DNL 0.235 LSB
+xtrtol=7, 10 ps     typical    extracted  15619        830 s       same codes as at trtol 1
+xtrtol=7, 10 ps     typical    schematic               574 s       time reversal at 650 ns, stopped
+xtrtol=7, 0.5 ns    typical    schematic  15550        788 s       same codes as the extracted trtol 1 run
+xtrtol=7, 0.5 ns    typical    extracted  15573        741 s       same codes as at trtol 1
+present deck        typical    extracted  15573        728 s       same codes as at trtol 1
+xtrtol=7, 0.5 ns    fast_hot   extracted  15787        764 s       64 codes, 0 order breaks, DNL 0.235 LSB
+xtrtol=7, 0.5 ns    slow_cold  extracted  15155        749 s       64 codes, 0 order breaks, DNL 0.276 LSB
+==================  =========  =========  ===========  ==========  =========================================
+
+The other converter decks were run once at typical with each delay, with
+the extracted array and otherwise as they are now. The 0.5 ns delay gains
+them little time, and convert and sine read the same codes with it, so they
+take it. The wake deck's VALID time moved with it, so wake stays at 10 ps.
+
+=======  =======  ===========  ==========  ====================================================
+bench    delay    time points  user time   figures
+=======  =======  ===========  ==========  ====================================================
+convert  10 ps    5753         261 s       0 code errors of 23 steps
+convert  0.5 ns   5725         285 s       same codes
+sine     10 ps    9003         422 s       SNDR 35.940 dB, SFDR 42.163 dB
+sine     0.5 ns   8827         392 s       same codes
+wake     10 ps    6485         298 s       settling 70.008 ns, VALID 67.631 ns
+wake     0.5 ns   6485         298 s       settling 70.008 ns, VALID 68.121 ns
+=======  =======  ===========  ==========  ====================================================
+
+At ``xtrtol=7`` with the 0.5 ns delay the extracted ramp at typical takes 58
+time points a clock, 19 of them in the first 0.5 ns after the rising edge and
+20 in the first 0.5 ns after the falling edge, and only 68 steps in the whole
+run reach the 0.5 ns limit. About 8 points at each edge come from the clock
+source's breakpoints at the start and end of the edge, after each of which
+ngspice restarts with a short first-order step and then at most doubles the
+step from point to point. The rest follow the regeneration and precharge of
+the 17 comparators. In the first 150 ns each point took 4.1 Newton
+iterations of about 11 ms, and each iteration evaluates all of the roughly
+780 PSP transistors.
+
+Two more settings were tried on the first 150 ns of the ramp at typical, with
+ngspice run by hand on the deck that signoff wrote (extracted array,
+``xtrtol=7``, 0.5 ns delay). Neither was kept.
+
+=========================================  ===========================  ==========  ==========
+setting                                    time points, accepted (all)  iterations  user time
+=========================================  ===========================  ==========  ==========
+as kept, 10 ps delay                       1769 (2041)                  8386        92 s
+as kept                                    1764 (2032)                  8385        101 s
+Gear integration                           2334 (2859)                  10919       121 s
+clock with tanh edges, no breakpoints      248 up to 37.5 ns (451)                  stopped
+=========================================  ===========================  ==========  ==========
+
+The clock without breakpoints stopped with "timestep too small" at 37.5 ns,
+at a rising edge, after 248 points where the kept deck takes 451. We did not
+look further into its cause. Longer bridge delays, other dac_bridge
+edges and a smaller maximum step near the edges were not run, because none of
+them removes the cut-back. A smaller step only makes a rejected retry less
+likely, and costs points. Verilator through vlnggen was not tried either. Its
+shim keeps no time of its own for a design without delays, so it would print
+no message, but a cut-back would still leave the encoder's registers ahead of
+the analog solution.
+
+At about 12 minutes a corner on this machine the ramp is still over the 10
+minutes planned for a bench.
