@@ -43,7 +43,7 @@ The outn and outp jumpers at either end of the row are 2.5 um apart, because
 they run side by side for half a pitch.
 
 The closure resistors are rsil, whose PCell has no bends. The schematic
-writes each closure as its 12 straight segments of 82 um in series
+writes each closure as its 12 straight segments of 76.5 um in series
 (XRtp1 to XRtp12 and XRtn1 to XRtn12), which is exactly what is drawn and
 extracted, so LVS sees the same 12 devices on both sides.
 

@@ -32,6 +32,50 @@ Xfold2 pre_p2 pre_n2 pre_p5 pre_n5 pre_p8 pre_n8 pre_p11 pre_n11 pre_p14 pre_n14
 Xring finep0 finep1 finep2 finep3 finep4 finep5 finep6 finep7 finep8 finep9 finep10 finep11
 + finen0 finen1 finen2 finen3 finen4 finen5 finen6 finen7 finen8 finen9 finen10 finen11 avss vibfa_interp
 
+* preamp output bleed
+* At ff, 1.08 V and 85 C the input pairs with both gates near VREFP sat at
+* 0.05 to 0.09 V of VDS and shunted the outputs, which pulled the end-fold
+* crossings 0.58 LSB inward. A PMOS source on each output takes a fifth of
+* the load current, so the outputs sit about 45 mV higher at the same gain.
+XMbleed_ref bias_bleed bias_pre bleed_foot avss sg13_lv_nmos w=7u l=1u $ 70 uA, the preamp tails' L and density, so the fifth holds at every corner
+XMbleed_foot bleed_foot pdb avss avss sg13_lv_nmos w=2.8u l=0.13u $ 25 uA/um, as the preamp footer
+XMbleed_diode bias_bleed bias_bleed avdd avdd sg13_lv_pmos w=80u l=1u ng=8 $ twice a source
+XMbleed_off bias_bleed pdb avdd avdd sg13_lv_pmos w=2u l=0.13u $ holds the sources off in power-down
+XMbleed_p0 pre_p0 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ 33 uA. VDSsat of 0.14 to 0.19 V fits the 0.19 V or more left across the load, and 20 uS at most costs under 3% of gain
+XMbleed_n0 pre_n0 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p1 pre_p1 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n1 pre_n1 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p2 pre_p2 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n2 pre_n2 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p3 pre_p3 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n3 pre_n3 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p4 pre_p4 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n4 pre_n4 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p5 pre_p5 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n5 pre_n5 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p6 pre_p6 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n6 pre_n6 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p7 pre_p7 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n7 pre_n7 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p8 pre_p8 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n8 pre_n8 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p9 pre_p9 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n9 pre_n9 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p10 pre_p10 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n10 pre_n10 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p11 pre_p11 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n11 pre_n11 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p12 pre_p12 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n12 pre_n12 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p13 pre_p13 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n13 pre_n13 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p14 pre_p14 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n14 pre_n14 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p15 pre_p15 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n15 pre_n15 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_p16 pre_p16 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+XMbleed_n16 pre_n16 bias_bleed avdd avdd sg13_lv_pmos w=40u l=1u ng=4 $ as XMbleed_p0
+
 * coarse path
 Xdelay pre_p3 pre_n3 pre_p6 pre_n6 pre_p9 pre_n9 pre_p12 pre_n12 pre_p15 pre_n15
 + coarsep1 coarsen1 coarsep2 coarsen2 coarsep3 coarsen3 coarsep4 coarsen4 coarsep5 coarsen5 bias_fold pd pdb avdd avss vibfa_coarse_delay
@@ -112,4 +156,5 @@ Cw_coarsen5 coarsen5 avss 20f
 * bias lines along both rows, about 500 um
 Cw_bias_pre bias_pre avss 100f
 Cw_bias_fold bias_fold avss 100f
+Cw_bias_bleed bias_bleed avss 100f
 .ends vibfa_frontend

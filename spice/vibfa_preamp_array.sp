@@ -57,37 +57,39 @@ XRap15 outp15 outp16 avss rppd w=2u l=21.93u b=0
 XRan15 outn15 outn16 avss rppd w=2u l=21.93u b=0
 
 * crossed closure, end to end
-* 13.6 kOhm of rsil, not rppd. The current that the missing neighbours would
+* 12.6 kOhm of rsil, not rppd. The current that the missing neighbours would
 * carry scales with the preamps' slope, which falls as 1/T in weak
 * inversion. rsil's +3100 ppm/K makes the closure follow it, so the end
 * preamps cross within 0.10 LSB of x = 0 and 64 at the three corners in the
-* nominal sweeps. The PCell has no bends, so each closure is 12 straight
+* nominal sweeps. It was 13.6 kOhm before the bleed sources on the outputs,
+* which take 10% off a saturated preamp's swing, and so off the closure's
+* current. The PCell has no bends, so each closure is 12 straight
 * segments in series, as drawn and as extracted, which also spreads the body
 * capacitance along the chain.
-XRtp1 outp0 closurep1 avss rsil w=0.5u l=82u b=0
-XRtp2 closurep1 closurep2 avss rsil w=0.5u l=82u b=0
-XRtp3 closurep2 closurep3 avss rsil w=0.5u l=82u b=0
-XRtp4 closurep3 closurep4 avss rsil w=0.5u l=82u b=0
-XRtp5 closurep4 closurep5 avss rsil w=0.5u l=82u b=0
-XRtp6 closurep5 closurep6 avss rsil w=0.5u l=82u b=0
-XRtp7 closurep6 closurep7 avss rsil w=0.5u l=82u b=0
-XRtp8 closurep7 closurep8 avss rsil w=0.5u l=82u b=0
-XRtp9 closurep8 closurep9 avss rsil w=0.5u l=82u b=0
-XRtp10 closurep9 closurep10 avss rsil w=0.5u l=82u b=0
-XRtp11 closurep10 closurep11 avss rsil w=0.5u l=82u b=0
-XRtp12 closurep11 outn16 avss rsil w=0.5u l=82u b=0
-XRtn1 outn0 closuren1 avss rsil w=0.5u l=82u b=0
-XRtn2 closuren1 closuren2 avss rsil w=0.5u l=82u b=0
-XRtn3 closuren2 closuren3 avss rsil w=0.5u l=82u b=0
-XRtn4 closuren3 closuren4 avss rsil w=0.5u l=82u b=0
-XRtn5 closuren4 closuren5 avss rsil w=0.5u l=82u b=0
-XRtn6 closuren5 closuren6 avss rsil w=0.5u l=82u b=0
-XRtn7 closuren6 closuren7 avss rsil w=0.5u l=82u b=0
-XRtn8 closuren7 closuren8 avss rsil w=0.5u l=82u b=0
-XRtn9 closuren8 closuren9 avss rsil w=0.5u l=82u b=0
-XRtn10 closuren9 closuren10 avss rsil w=0.5u l=82u b=0
-XRtn11 closuren10 closuren11 avss rsil w=0.5u l=82u b=0
-XRtn12 closuren11 outp16 avss rsil w=0.5u l=82u b=0
+XRtp1 outp0 closurep1 avss rsil w=0.5u l=76.5u b=0
+XRtp2 closurep1 closurep2 avss rsil w=0.5u l=76.5u b=0
+XRtp3 closurep2 closurep3 avss rsil w=0.5u l=76.5u b=0
+XRtp4 closurep3 closurep4 avss rsil w=0.5u l=76.5u b=0
+XRtp5 closurep4 closurep5 avss rsil w=0.5u l=76.5u b=0
+XRtp6 closurep5 closurep6 avss rsil w=0.5u l=76.5u b=0
+XRtp7 closurep6 closurep7 avss rsil w=0.5u l=76.5u b=0
+XRtp8 closurep7 closurep8 avss rsil w=0.5u l=76.5u b=0
+XRtp9 closurep8 closurep9 avss rsil w=0.5u l=76.5u b=0
+XRtp10 closurep9 closurep10 avss rsil w=0.5u l=76.5u b=0
+XRtp11 closurep10 closurep11 avss rsil w=0.5u l=76.5u b=0
+XRtp12 closurep11 outn16 avss rsil w=0.5u l=76.5u b=0
+XRtn1 outn0 closuren1 avss rsil w=0.5u l=76.5u b=0
+XRtn2 closuren1 closuren2 avss rsil w=0.5u l=76.5u b=0
+XRtn3 closuren2 closuren3 avss rsil w=0.5u l=76.5u b=0
+XRtn4 closuren3 closuren4 avss rsil w=0.5u l=76.5u b=0
+XRtn5 closuren4 closuren5 avss rsil w=0.5u l=76.5u b=0
+XRtn6 closuren5 closuren6 avss rsil w=0.5u l=76.5u b=0
+XRtn7 closuren6 closuren7 avss rsil w=0.5u l=76.5u b=0
+XRtn8 closuren7 closuren8 avss rsil w=0.5u l=76.5u b=0
+XRtn9 closuren8 closuren9 avss rsil w=0.5u l=76.5u b=0
+XRtn10 closuren9 closuren10 avss rsil w=0.5u l=76.5u b=0
+XRtn11 closuren10 closuren11 avss rsil w=0.5u l=76.5u b=0
+XRtn12 closuren11 outp16 avss rsil w=0.5u l=76.5u b=0
 
 * shared footer
 XMfoot foot pdb avss avss sg13_lv_nmos w=240u l=0.13u ng=24 $ 25 uA/um like every footer, about 14 mV at typical
