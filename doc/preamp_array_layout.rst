@@ -103,7 +103,7 @@ coupling through the gate capacitances.
 
 Figures from one ``signoff run signoff/vibfa_preamp_array.toml -j 2`` on
 the present array (four-finger pairs of 160u/0.5u, 1.45 kOhm loads, 2.9 kOhm
-averaging, 13.6 kOhm closures), which ended with every check passed:
+averaging, 12.6 kOhm closures), which ended with every check passed:
 
 .. list-table::
    :header-rows: 1
@@ -112,19 +112,19 @@ averaging, 13.6 kOhm closures), which ended with every check passed:
      - Value
      - From
    * - area
-     - 435.0 x 127.7 um (55533 um2)
+     - 435.0 x 122.2 um (53140 um2)
      - layout
    * - wiring capacitance
-     - 3392 fF
+     - 3376 fF
      - extracted
    * - bandwidth, typical
-     - 236.8 MHz
+     - 236.9 MHz
      - extracted
    * - bandwidth, slow_cold
-     - 213.5 MHz
+     - 214.7 MHz
      - extracted
    * - bandwidth, fast_hot
-     - 278.1 MHz
+     - 278.5 MHz
      - extracted
 
 The worst output is 0, at the low end (x = 2). The pairs set a pitch of
