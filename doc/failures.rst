@@ -340,3 +340,79 @@ Icarus cannot go back. The ramp deck now keeps the trtol of 1 that ngspice
 sets with XSPICE devices, which was the setting of every earlier clean ramp.
 The convert and sine decks keep 7, and their runs have not shown it.
 
+
+Input pairs in triode at fast transistors and the low supply
+------------------------------------------------------------
+
+At the crossed corner ff, 1.08 V, 85 C with fast passives, the convert bench
+read 12 settled samples wrong (``signoff sim benches/blocks/crossed.toml
+convert --corner ff_lowv_hot``, extracted array). The code was one low at
+x = 5.5 and one high at x = 59.5, 60.5 and 61.5, three samples each. The
+misreads at x = 11.5, 23.5, 47.5 and 53.5 that we first took for middle-fold
+failures are the first sample after a jump of 5 or 6 LSB. The convert post
+script does not count that sample, because 2.4 ns after the step the fine
+signals are still within half an LSB of their old value. The convert run at
+typical shows the same at seven steps.
+
+The settled errors are the DC crossings. The nominal crossing sweep at that
+corner (extracted array) puts crossing 5 at x = 5.52 and crossings 60, 61
+and 62 at 59.49, 60.42 and 61.46, so every counted error is a crossing more
+than 0.5 LSB inward in an end fold. A short transient of the core with its
+internal nodes saved (steps to 5.5, 30.5 and 41.5) showed every comparator
+deciding the sign of its fine signal from the second sample after a step,
+at 2.5 mV of input and more. The comparators, the clock and the encoder's
+correction are therefore not involved.
+
+The end folds move because the input pairs run out of drain voltage. In an
+operating point at x = 4, pair B of preamps 0 to 3 has both gates between
+0.97 and 1.0 V. The weak-inversion pairs need only 0.21 V of VGS at ff and
+85 C, so their tails sit at 0.73 to 0.76 V, while the outputs sit 0.23 V
+below the 1.075 V supply. That leaves 0.04 to 0.11 V of VDS against a VDSsat
+of 0.14 V, and the pair's output conductance (up to 1.6 mS) shunts the
+0.77 mS of the loads. Two front-end sweeps (schematic array) separate the
+causes. With the preamp array alone on a supply 120 mV higher, the worst
+error fell to 0.25 LSB at x = 0, and the crossings from 1 to 63 came
+within 0.11 LSB. With the folders on that higher supply instead, nothing
+improved (0.63 LSB).
+
+Trading gain for headroom does not help, because the end-fold error grows as
+fast with lower preamp gain (front-end sweeps, schematic array). Input pairs
+of 80u/1u, the same area with 57 mV more VGS, gave 0.60 LSB at ff_lowv_hot
+and 0.37 LSB at typical. Preamp tails at 0.7, 0.8 and 0.9 times their
+current gave 0.51, 0.43 and 0.45 LSB at ff_lowv_hot.
+
+The fix keeps the load drop off the resistors instead. A PMOS source of
+40u/1u on each preamp output, biased from a 70 uA copy of the preamp
+reference, supplies about 33 uA, a fifth of the load current. A balanced
+preamp's outputs then sit 43 mV higher at ff_lowv_hot at the same gain, and
+pair B of preamp 1 at x = 4 gets 0.08 and 0.13 V of VDS (operating points,
+schematic array). The
+bleed sources turn off on the idle side of a saturated preamp, so a
+saturated preamp swings about 10% less, and the crossed closure carried
+that much less current. With the closure unchanged the end crossings moved
+0.05 LSB inward at every corner (0.120, 0.140 and 0.210 LSB at typical,
+slow_cold and fast_hot, schematic array). The closure segments went from
+82 to 76.5 um (13.5 to 12.6 kOhm), which restores it.
+
+The runs after the fix, each with ``signoff sim`` at one corner, the drawn
+array extracted and everything else schematic, two at a time:
+
+=============  ============  ============================  ============
+bench          corner        figure                        wall time
+=============  ============  ============================  ============
+convert        ff_lowv_hot   0 code errors in 23 steps     317 s
+convert        typical       0 code errors in 23 steps     328 s
+convert        slow_cold     0 code errors in 23 steps     349 s
+convert        fast_hot      0 code errors in 23 steps     369 s
+crossings      ff_lowv_hot   0.288 LSB worst (was 0.578)   26 s
+crossings      typical       0.088 LSB worst (was 0.093)   30 s
+crossings      slow_cold     0.085 LSB worst (was 0.089)   33 s
+crossings      fast_hot      0.177 LSB worst (was 0.183)   28 s
+power          typical       14.33 mW (was 14.2)           174 s
+pd             fast_hot      0.643 uA from AVDD            35 s
+=============  ============  ============================  ============
+
+The 70 uA reference of the bleed sources adds 0.08 mW. The preamp array's
+own sign-off passed again with the shorter closure (DRC, LVS, bandwidth of
+236.9, 214.7 and 278.5 MHz at typical, slow_cold and fast_hot), and the
+array is now 435.0 x 122.2 um. The bleed sources are not drawn yet.
