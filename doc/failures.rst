@@ -410,7 +410,21 @@ crossings      slow_cold     0.085 LSB worst (was 0.089)   33 s
 crossings      fast_hot      0.177 LSB worst (was 0.183)   28 s
 power          typical       14.33 mW (was 14.2)           174 s
 pd             fast_hot      0.643 uA from AVDD            35 s
+wake           slow_cold     70.0 ns, codes in 30.0 ns     317 s
+wake           fast_hot      70.0 ns, codes in 25.0 ns     291 s
+crossings, 40  slow_cold     yield 1.0, worst 0.11-0.26    234 s
+bandwidth      slow_cold     fine 2 at 249 MHz (was 241)   42 s
 =============  ============  ============================  ============
+
+The crossings run with 40 mismatch samples gives a per-crossing sigma of
+0.062 LSB median and 0.087 LSB at its worst crossing (x = 64), so the bleed
+sources add no visible mismatch. In the bandwidth design bench the fine
+signals in mid-range lose 3% (298 to 289 MHz) to the bleed sources' drain
+capacitance, while those at the low end gain 3%, because their pairs have
+left triode. The bias line of the bleed sources slews for about 40 ns after
+power-down is released and is within 14 mV of its final 0.54 V when VALID
+rises at slow_cold (front end alone, schematic array). A reference of
+140 uA did not change the wake figures, so we kept 70 uA.
 
 The 70 uA reference of the bleed sources adds 0.08 mW. The preamp array's
 own sign-off passed again with the shorter closure (DRC, LVS, bandwidth of
