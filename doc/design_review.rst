@@ -245,7 +245,7 @@ These findings hold for it, and the fixes are in the present design.
        and the other block benches.
    * - R20
      - At ff, 1.08 V and 85 C the input pairs with both gates near VREFP
-       keep 0.04 to 0.11 V of VDS and shunt the preamp outputs. The end-fold
+       keep 0.04 to 0.09 V of VDS and shunt the preamp outputs. The end-fold
        crossings move up to 0.58 LSB inward, and convert reads 12 samples
        one code off.
      - serious

@@ -365,11 +365,12 @@ correction are therefore not involved.
 
 The end folds move because the input pairs run out of drain voltage. In an
 operating point at x = 4, pair B of preamps 0 to 3 has both gates between
-0.97 and 1.0 V. The weak-inversion pairs need only 0.21 V of VGS at ff and
+0.93 and 1.0 V. The weak-inversion pairs need only 0.21 V of VGS at ff and
 85 C, so their tails sit at 0.73 to 0.76 V, while the outputs sit 0.23 V
-below the 1.075 V supply. That leaves 0.04 to 0.11 V of VDS against a VDSsat
-of 0.14 V, and the pair's output conductance (up to 1.6 mS) shunts the
-0.77 mS of the loads. Two front-end sweeps (schematic array) separate the
+below the 1.075 V supply. Preamp 1, which crosses there, keeps 0.09 V of VDS
+and its neighbours down to 0.04 V, against a VDSsat of 0.14 V. The output
+conductance of those devices (up to 1.6 mS) shunts the 0.77 mS of the
+loads. Two front-end sweeps (schematic array) separate the
 causes. With the preamp array alone on a supply 120 mV higher, the worst
 error fell to 0.25 LSB at x = 0, and the crossings from 1 to 63 came
 within 0.11 LSB. With the folders on that higher supply instead, nothing
@@ -385,8 +386,8 @@ The fix keeps the load drop off the resistors instead. A PMOS source of
 40u/1u on each preamp output, biased from a 70 uA copy of the preamp
 reference, supplies about 33 uA, a fifth of the load current. A balanced
 preamp's outputs then sit 43 mV higher at ff_lowv_hot at the same gain, and
-pair B of preamp 1 at x = 4 gets 0.08 and 0.13 V of VDS (operating points,
-schematic array). The
+pair B of preamp 1 at x = 4 gets 0.12 V of VDS instead of 0.09 V (operating
+points, schematic array). The
 bleed sources turn off on the idle side of a saturated preamp, so a
 saturated preamp swings about 10% less, and the crossed closure carried
 that much less current. With the closure unchanged the end crossings moved

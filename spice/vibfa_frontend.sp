@@ -34,7 +34,7 @@ Xring finep0 finep1 finep2 finep3 finep4 finep5 finep6 finep7 finep8 finep9 fine
 
 * preamp output bleed
 * At ff, 1.08 V and 85 C the input pairs with both gates near VREFP sat at
-* 0.05 to 0.09 V of VDS and shunted the outputs, which pulled the end-fold
+* 0.04 to 0.09 V of VDS and shunted the outputs, which pulled the end-fold
 * crossings 0.58 LSB inward. A PMOS source on each output takes a fifth of
 * the load current, so the outputs sit about 43 mV higher at the same gain.
 XMbleed_ref bias_bleed bias_pre bleed_foot avss sg13_lv_nmos w=7u l=1u $ 70 uA, the preamp tails' L and density, so the fifth holds at every corner
