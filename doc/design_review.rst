@@ -388,8 +388,8 @@ failures, "Input pairs in triode at fast transistors and the low supply").
 The crossings row was rerun at every crossed corner after that fix
 (``signoff sim benches/blocks/crossed.toml crossings --samples 0``, extracted
 array). Before it the row read 0.578, 0.082, 0.203, 0.106 and 0.114 LSB. The
-convert figure of the first column is also from after the fix, and those of
-the other columns from before it. The comparator and clock buffer runs come
+convert row is also from after the fix, at every crossed corner. The
+comparator and clock buffer runs come
 from the design before the preamp loads went down by 15%, and the pd runs
 from before the bleed sources. Neither change touched the comparators or the
 clock buffer.

@@ -417,6 +417,10 @@ crossings, 40  slow_cold     yield 1.0, worst 0.11-0.26    234 s
 bandwidth      slow_cold     fine 2 at 249 MHz (was 241)   42 s
 =============  ============  ============================  ============
 
+The other four crossed corners of benches/blocks/crossed.toml also convert
+without error after the fix (294 to 328 s each), and their crossings are in
+the design review.
+
 The crossings run with 40 mismatch samples gives a per-crossing sigma of
 0.062 LSB median and 0.087 LSB at its worst crossing (x = 64), so the bleed
 sources add no visible mismatch. In the bandwidth design bench the fine
