@@ -349,10 +349,11 @@ read 12 settled samples wrong (``signoff sim benches/blocks/crossed.toml
 convert --corner ff_lowv_hot``, extracted array). The code was one low at
 x = 5.5 and one high at x = 59.5, 60.5 and 61.5, three samples each. The
 misreads at x = 11.5, 23.5, 47.5 and 53.5 that we first took for middle-fold
-failures are the first sample after a jump of 5 or 6 LSB. The convert post
-script does not count that sample, because 2.4 ns after the step the fine
-signals are still within half an LSB of their old value. The convert run at
-typical shows the same at seven steps.
+failures are the first sample after a jump of 5 or 6 LSB. That sample comes
+2.4 ns after the step, before the fine signals have settled within half an
+LSB, and the convert post script leaves it out, because it counts only
+samples whose input equals the previous one's. The convert run at typical
+shows the same first samples at seven steps.
 
 The settled errors are the DC crossings. The nominal crossing sweep at that
 corner (extracted array) puts crossing 5 at x = 5.52 and crossings 60, 61
@@ -370,8 +371,8 @@ operating point at x = 4, pair B of preamps 0 to 3 has both gates between
 below the 1.075 V supply. Preamp 1, which crosses there, keeps 0.09 V of VDS
 and its neighbours down to 0.04 V, against a VDSsat of 0.14 V. The output
 conductance of those devices (up to 1.6 mS) shunts the 0.77 mS of the
-loads. Two front-end sweeps (schematic array) separate the
-causes. With the preamp array alone on a supply 120 mV higher, the worst
+loads. Two front-end sweeps (schematic array) separate the causes. With
+the preamp array alone on a supply 120 mV higher, the worst
 error fell to 0.25 LSB at x = 0, and the crossings from 1 to 63 came
 within 0.11 LSB. With the folders on that higher supply instead, nothing
 improved (0.63 LSB).
@@ -387,10 +388,9 @@ The fix keeps the load drop off the resistors instead. A PMOS source of
 reference, supplies about 33 uA, a fifth of the load current. A balanced
 preamp's outputs then sit 43 mV higher at ff_lowv_hot at the same gain, and
 pair B of preamp 1 at x = 4 gets 0.12 V of VDS instead of 0.09 V (operating
-points, schematic array). The
-bleed sources turn off on the idle side of a saturated preamp, so a
-saturated preamp swings about 10% less, and the crossed closure carried
-that much less current. With the closure unchanged the end crossings moved
+points, schematic array). The bleed sources turn off on the idle side of a
+saturated preamp, so a saturated preamp swings about 10% less, and the
+crossed closure carried that much less current. With the closure unchanged the end crossings moved
 0.05 LSB inward at every corner (0.120, 0.140 and 0.210 LSB at typical,
 slow_cold and fast_hot, schematic array). The closure segments went from
 82 to 76.5 um (13.5 to 12.6 kOhm), which restores it.
@@ -422,8 +422,9 @@ without error after the fix (294 to 328 s each), and their crossings are in
 the design review.
 
 The crossings run with 40 mismatch samples gives a per-crossing sigma of
-0.062 LSB median and 0.087 LSB at its worst crossing (x = 64), so the bleed
-sources add no visible mismatch. In the bandwidth design bench the fine
+0.062 LSB median and 0.087 LSB at its worst crossing (x = 64). The earlier
+design gave 0.063 and 0.094 LSB and worst errors of 0.14 to 0.28 LSB, so the
+bleed sources add no visible mismatch. In the bandwidth design bench the fine
 signals in mid-range lose 3% (298 to 289 MHz) to the bleed sources' drain
 capacitance, while those at the low end gain 3%, because their pairs have
 left triode. The bias line of the bleed sources slews for about 40 ns after
