@@ -204,9 +204,9 @@ These findings hold for it, and the fixes are in the present design.
        below), and the preamp reference's power-down switch widened so the
        tails get their full current at slow_cold.
      - ``zero_crossings``: 1.0 over 40 samples at slow_cold with the drawn
-       array, worst errors 0.125 to 0.260 LSB (``signoff sim
+       array, worst errors 0.11 to 0.26 LSB (``signoff sim
        signoff/vibfa.toml crossings``, extracted array). Per-crossing sigma
-       over those samples: median 0.061 LSB, largest 0.091 LSB at x = 64.
+       over those samples: median 0.062 LSB, largest 0.087 LSB at x = 64.
        The schematic array had given 1.0, 0.14 to 0.28 LSB and a median of
        0.063 LSB.
    * - R16
@@ -246,6 +246,17 @@ These findings hold for it, and the fixes are in the present design.
        ``signoff run`` leaves them out.
      - ``signoff sim signoff/vibfa.toml comparator_delay --corner slow_cold``
        and the other block benches.
+   * - R19
+     - VALID rose a fixed 24 clocks (127.5 ns) after release while the codes
+       settled in 17.5 to 22.5 ns.
+     - minor
+     - VALID rises 12 clocks after the reset release, 67.6 ns after PD falls,
+       2.7 times the code settling. Ten clocks left the fold bias line 1.2%
+       short at fast_hot when VALID rose.
+     - ``wake_up``: 70.0 ns at every corner. The codes settle in 25.0 ns, and
+       the fold bias line is 0.21%, 0.14% and 0.49% from its final value when
+       VALID rises (typical, slow_cold, fast_hot; ``signoff sim ... wake``,
+       schematic).
    * - R20
      - At ff, 1.08 V and 85 C the input pairs with both gates near VREFP
        keep 0.04 to 0.09 V of VDS and shunt the preamp outputs. The end-fold
@@ -314,20 +325,10 @@ uncertainty on each figure.
      - 0.060
 
 The class runs were made before the preamp impedance went down by 15%, which
-left the crossings and gains as they were. The signoff run of the present
-design at slow_cold, with 40 samples, gives a per-crossing sigma of 0.063 LSB
-median and 0.094 LSB at its worst crossing (x = 64).
-   * - R19
-     - VALID rose a fixed 24 clocks (127.5 ns) after release while the codes
-       settled in 17.5 to 22.5 ns.
-     - minor
-     - VALID rises 12 clocks after the reset release, 67.6 ns after PD falls,
-       2.7 times the code settling. Ten clocks left the fold bias line 1.2%
-       short at fast_hot when VALID rose.
-     - ``wake_up``: 70.0 ns at every corner. The codes settle in 25.0 ns, and
-       the fold bias line is 0.21%, 0.14% and 0.49% from its final value when
-       VALID rises (typical, slow_cold, fast_hot; ``signoff sim ... wake``,
-       schematic).
+left the crossings and gains as they were. The 40-sample crossing run of the
+present design at slow_cold, with the drawn array extracted, gives a
+per-crossing sigma of 0.062 LSB median and 0.087 LSB at its worst crossing
+(x = 64).
 
 Crossed corners
 ---------------
