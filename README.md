@@ -87,19 +87,21 @@ The design choices that the figures above rest on:
 | block | choice | reason |
 |---|---|---|
 | preamp pairs | 160u/0.5u, four fingers, weak inversion | 80 um^2 for matching, the most gain the load drop allows |
-| preamp loads | 1.45 kOhm, 173 uA tails | 0.24 V drop; the lower impedance keeps the drawn outputs above 200 MHz |
+| preamp loads | 1.45 kOhm, 173 uA tails | about 0.19 V drop; the lower impedance keeps the drawn outputs above 200 MHz |
 | averaging | 2.9 kOhm, twice the load | |
-| closure | 13.6 kOhm of rsil, crossed | rsil's temperature coefficient follows the preamps' slope |
+| closure | 12.6 kOhm of rsil, crossed | rsil's temperature coefficient follows the preamps' slope |
+| preamp output sources | 40u/1u PMOS, 33 uA on each output, from a 70 uA copy of the preamp reference | a fifth of the load current, so the outputs sit 43 mV higher and the input pairs stay out of triode at ff, 1.08 V, 85 C |
 | string | taps 1 and 15 moved 6% of a segment outward | takes out the part of the end-fold error that does not move with the corner |
 | folder pairs | 40u/0.5u, weak inversion | 20 um^2, folds close to sine waves |
 | folder tails | 15.7u/4u, 157 uA from a 450 uA reference | large overdrive and area for matching; the reference current settles the line fast |
 | folder loads | 450 Ohm rppd of 106 um^2 | a load's mismatch is an offset of the whole fold |
 | preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
 
-At slow_cold the 40 mismatch samples of the signoff run give a crossing sigma
-of 0.063 LSB median and 0.094 LSB at the worst crossing. The systematic errors are in the
-end folds, where the folds have no neighbours beyond the range (0.09 to
-0.18 LSB at the three corners, against the own 0.05 LSB budget).
+At slow_cold the 40 mismatch samples of the crossing run, with the drawn array
+extracted, give a crossing sigma of 0.062 LSB median and 0.087 LSB at the worst
+crossing. The systematic errors are in the end folds, where the folds have no
+neighbours beyond the range (0.09 to 0.18 LSB at the three locked corners and
+0.29 LSB at ff, 1.08 V, 85 C, against the own 0.05 LSB budget).
 
 ## Comparator
 
@@ -137,7 +139,7 @@ inputs sit on one net in the schematic, so there is no skew to measure yet.
 On a fresh machine of this project's kind:
 
     make          # fs/8 sine at typical: prints SNDR, writes build/sine_spectrum.png
-    make test     # pytest, the array layout, then signoff run on every configuration in signoff/
+    make test     # pytest, the array layout and its reduced extraction, then signoff run on every configuration in signoff/
 
 `signoff` is a tool the project needs; it is installed on the machine and is
 not part of this repository. The last line of `signoff run` gives the verdict,
@@ -195,9 +197,9 @@ its own supply at AVDD's voltage for that reason.
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
 | rtl/ | the encoder in SystemVerilog |
 | benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
-| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) |
-| tests/ | pytest tests; cases/ holds inputs written by tests/cases/generate.py, faults/ the planted faults |
-| layout/ | the KLayout script that draws the preamp array (`make layout`) |
+| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) and the reduction of the array's extracted netlist |
+| tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
+| layout/ | the KLayout script that draws the preamp array (`make layout`; `make extracted` adds the reduced netlist that the converter simulates) |
 | signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, the preamp array's layout |
 
