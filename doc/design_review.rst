@@ -220,11 +220,7 @@ These findings hold for it, and the fixes are in the present design.
        typical, comparator offset bench). That is 0.26 to 0.42 LSB, still
        above the 0.1 LSB budget.
      - ``comparator-offset`` in the pending list. ``make ramp-mismatch``
-       (converter ramp at typical, 10 mismatch draws of seed 3, schematic,
-       before the last 15% change of the preamp impedance): all 64 codes in
-       5 draws, 62 codes in one, 58 codes with 3 backward steps in one
-       (largest DNL 2.2 LSB). Three draws stopped with a time reversal in
-       the Icarus shim and gave no codes.
+       with the drawn array: all 64 codes in 3 of 10 draws (table below).
    * - R17
      - A clean-clone .ci/run took 28 minutes on 8 cores, the ramp at fast_hot
        about 28 minutes and the sine at typical 12. The encoder's bridges
@@ -234,10 +230,13 @@ These findings hold for it, and the fixes are in the present design.
        The code benches set it back to 7 (``set xtrtol=7``), the transient
        benches use KLU, the code edges are 200 ps, and the power bench runs
        without the encoder, which it never read. The crossing sweeps run the
-       front end alone, because the comparators draw no DC current. Every
-       figure stayed the same in the runs before and after.
-     - CI's wall and user time in the closing note and in README (Run
-       times).
+       front end alone, because the comparators draw no DC current. The
+       encoder's output delay is 0.5 ns, the largest time step, so d_cosim
+       never cuts a step back behind Icarus and the ramp runs at trtol 7 as
+       well. Every figure stayed the same in the runs before and after.
+     - A clean-clone .ci/run with the drawn array and the ff_lowv_hot corner
+       took 25 min 47 s and 120.2 core-minutes. The ramp took 798 to 884 s a
+       corner, still over the 10 minutes planned for a bench (pending).
    * - R18
      - Block benches were copied once per corner and printed no figures.
      - minor
@@ -330,6 +329,73 @@ present design at slow_cold, with the drawn array extracted, gives a
 per-crossing sigma of 0.062 LSB median and 0.087 LSB at its worst crossing
 (x = 64).
 
+Converter ramp over mismatch draws
+----------------------------------
+
+``make ramp-mismatch`` runs the converter ramp at typical over 10 mismatch
+draws of seed 3, with the kit's mismatch models on every device, the
+comparators included, and the drawn array extracted. The run was made on the
+design before the preamp output sources of R20 and with the ramp deck at
+trtol 1. It took 133 minutes of wall time with two draws at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Codes present
+     - Backward steps
+     - Largest DNL (LSB)
+   * - nominal
+     - 64
+     - 0
+     - 0.23
+   * - 1
+     - 63
+     - 0
+     - 1.00
+   * - 2
+     - 64
+     - 0
+     - 0.77
+   * - 3
+     - 63
+     - 0
+     - 1.03
+   * - 4
+     - 61
+     - 1
+     - 1.02
+   * - 5
+     - 60
+     - 0
+     - 1.08
+   * - 6
+     - 63
+     - 0
+     - 1.05
+   * - 7
+     - 60
+     - 0
+     - 1.05
+   * - 8
+     - 60
+     - 0
+     - 1.02
+   * - 9
+     - 64
+     - 0
+     - 1.02
+   * - 10
+     - 64
+     - 0
+     - 0.77
+
+A DNL of 1 LSB or more is a code twice its width next to a missing one.
+The comparators' offset of 0.26 to 0.42 LSB sigma at the crossings (R16)
+still costs codes. The earlier run of this target, on the schematic array
+before the preamp impedance went down by 15%, gave 64 codes in 5 of the 7
+draws that finished.
+
 Crossed corners
 ---------------
 
@@ -388,6 +454,9 @@ There the input pairs with both gates near VREFP ran out of drain voltage, the
 end folds carried 0.58 LSB, and convert read 12 settled samples one code off
 at x = 5.5, 59.5, 60.5 and 61.5. The bleed sources of R20 mend it (design
 failures, "Input pairs in triode at fast transistors and the low supply").
+That corner is now an own corner of signoff/vibfa.toml with its own row
+``convert_ff_lowv_hot``, so CI also runs every row that names no corners
+there (convert, ramp, wake and the nominal crossings).
 
 The crossings row was rerun at every crossed corner after that fix
 (``signoff sim benches/blocks/crossed.toml crossings --samples 0``, extracted

@@ -25,42 +25,46 @@ IBIAS --> bias generator --> every tail    CLK --> clock buffer --> 17 comparato
 
 ## Results
 
-The converter's figures come from the schematic: hand-written SPICE blocks with
-the kit's devices, junction areas and estimated wire loads, simulated in ngspice
-by `signoff run signoff/vibfa.toml`. The preamp array is drawn, extracted and
-signed off on its own (below), but the converter still simulates its
-schematic, and the model does not exist yet. Transient SNDR contains no device
-noise, because ngspice's devices are silent in transient analysis.
+The converter's figures come from hand-written SPICE blocks with the kit's
+devices, junction areas and estimated wire loads, with the preamp array
+simulated from its drawn layout: Magic's extraction, reduced by
+`python3 -m vibfa.netlist` and matched to the schematic by LVS before the
+benches run (doc/preamp_array_layout.rst). signoff's tables label such mixed
+runs "schematic". The model does not exist yet. Transient SNDR contains no
+device noise, because ngspice's devices are silent in transient analysis.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| convert_typical | 0 code errors | 0 of 23 steps | typical | schematic |
-| convert_corners | 0 code errors | 0 at each corner | typical, slow_cold, fast_hot | schematic |
-| sndr_fs8 | at least 34 dB | 35.8 dB (SFDR 41.3 dB, ENOB 5.65) | typical | schematic |
-| ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot | schematic, array not extracted |
-| ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot | schematic, array not extracted |
-| zero_crossings | yield at least 0.9 | 1.0 (40 of 40) | slow_cold | schematic, array not extracted |
-| wake_up | at most 150 ns | 70.0 ns at each corner | typical, slow_cold, fast_hot | schematic |
-| pd_current | at most 5 uA | 0.64 uA | fast_hot | schematic |
-| active_power | at most 16 mW | 14.2 mW | typical | schematic |
-| crossing_systematic (own) | at most 0.05 LSB | 0.093, 0.089, 0.183 LSB | typical, slow_cold, fast_hot | schematic |
+| convert_typical | 0 code errors | 0 of 23 steps | typical | schematic, array extracted |
+| convert_corners | 0 code errors | 0 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| sndr_fs8 | at least 34 dB | 36.9 dB (SFDR 43.6 dB, ENOB 5.84) | typical | schematic, array extracted |
+| ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| zero_crossings | yield at least 0.9 | 1.0 (40 of 40, worst errors 0.11 to 0.26 LSB) | slow_cold | schematic, array extracted |
+| wake_up | at most 150 ns | 70.0 ns at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| pd_current | at most 5 uA | 0.64 uA | fast_hot | schematic, array extracted |
+| active_power | at most 16 mW | 14.3 mW | typical | schematic, array extracted |
+| convert_ff_lowv_hot (own) | 0 code errors | 0 of 23 steps | ff_lowv_hot | schematic, array extracted |
+| crossing_systematic (own) | at most 0.05 LSB | 0.088, 0.085, 0.177, 0.288 LSB | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | model_agreement | within 1.5 dB | not built | typical | model |
 | model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
 | logic rows | bench, reset, slack, routing | not built | | logic |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside one
-`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN. The corners are typical (tt, 1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -20 C, high resistance and capacitance) and fast_hot (ff,
-1.32 V, 85 C, low resistance and capacitance).
+`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN. The corners
+are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
+and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
+and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
+capacitance), where the input pairs once ran out of drain voltage.
 
 The wake-up figure is set by VALID, which rises 12 clocks after the reset is
 released. The codes themselves are within 1 LSB of their settled value 25 to
-30 ns after PD falls, and the fold bias line is within 0.7% of its final value
-when VALID rises, the preamp line within 0.03%. In power-down the IBIAS pin
+30 ns after PD falls, and the fold bias line is within 1.0% of its final value
+when VALID rises (0.2 to 0.7% at the three locked corners). In power-down the IBIAS pin
 rises to 1.316 V at fast_hot and takes 1.85 uA, 1.32 uA of it in the
 testbench's own 1 MOhm. DVDD draws 0.35 uA in power-down at fast_hot. Active
-power splits into 13.80 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
+power splits into 13.90 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
 references and 0.05 mW from IBIAS.
 
 The drawn preamp array is signed off by `signoff run
@@ -70,9 +74,9 @@ doc/preamp_array_layout.rst describes the layout.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| preamp_bandwidth | at least 200 MHz | 236.8, 213.5, 278.1 MHz | typical, slow_cold, fast_hot | extracted array |
-| area | | 435.0 x 127.7 um | | layout |
-| wiring | | 3392 fF | | extracted array |
+| preamp_bandwidth | at least 200 MHz | 236.9, 214.7, 278.5 MHz | typical, slow_cold, fast_hot | extracted array |
+| area | | 435.0 x 122.2 um | | layout |
+| wiring | | 3376 fF | | extracted array |
 
 The rows whose bench or part does not exist yet, and every unmet figure, are
 listed with their reasons in `signoff/pending`, which CI prints. The design
@@ -157,15 +161,15 @@ Design runs outside CI:
 
 ## Run times
 
-One `.ci/run` on a clean clone with an empty HOME took 26 min 24 s of wall
-time and 105.7 core-minutes of user time on eight cores (2026-12-20). Inside
-it, with eight benches at a time, ngspice took 244 to 255 s for convert at
-each corner, 376 s for the sine, 220 to 247 s for wake, 116 s for power and
-15 s for pd. A crossing sweep of the front end takes 11 s on average, so the
-40 mismatch samples take about 7 core-minutes. The ramp took 1125 to 1256 s
-at each corner, over the 10 minutes planned for a bench, because it keeps
-ngspice's trtol of 1 (doc/failures.rst). The planted fault's convert took
-236 s, and the preamp array's own sign-off about 2 minutes.
+One `.ci/run` on a clean clone with an empty HOME took 25 min 47 s of wall
+time and 120.2 core-minutes of user time on eight cores (2026-12-20). For
+its first 24 minutes one other ngspice run shared the machine. Inside it,
+with eight benches at a time, ngspice took 315 to 331 s for convert at each
+corner, 519 s for the sine, 284 to 321 s for wake, 138 s for power and 23 s
+for pd. A crossing sweep of the front end took 21 s on average, so the 40
+mismatch samples took about 14 core-minutes. The ramp took 798 to 884 s at
+each corner, over the 10 minutes planned for a bench. The planted fault's
+convert took 296 s, and the preamp array's own sign-off about 2 minutes.
 
 ## Pins
 
