@@ -235,7 +235,7 @@ These findings hold for it, and the fixes are in the present design.
        never cuts a step back behind Icarus and the ramp runs at trtol 7 as
        well. Every figure stayed the same in the runs before and after.
      - A clean-clone .ci/run with the drawn array and the ff_lowv_hot corner
-       took 25 min 47 s and 120.2 core-minutes. The ramp took 798 to 884 s a
+       took 24 min 30 s and 126.2 core-minutes. The ramp took 727 to 847 s a
        corner, still over the 10 minutes planned for a bench (pending).
    * - R18
      - Block benches were copied once per corner and printed no figures.

@@ -52,7 +52,8 @@ device noise, because ngspice's devices are silent in transient analysis.
 | logic rows | bench, reset, slack, routing | not built | | logic |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside one
-`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN. The corners
+`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN, and a
+second such run gave the same figures. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
 and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
 and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
@@ -161,15 +162,17 @@ Design runs outside CI:
 
 ## Run times
 
-One `.ci/run` on a clean clone with an empty HOME took 25 min 47 s of wall
-time and 120.2 core-minutes of user time on eight cores (2026-12-20). For
-its first 24 minutes one other ngspice run shared the machine. Inside it,
-with eight benches at a time, ngspice took 315 to 331 s for convert at each
-corner, 519 s for the sine, 284 to 321 s for wake, 138 s for power and 23 s
-for pd. A crossing sweep of the front end took 21 s on average, so the 40
-mismatch samples took about 14 core-minutes. The ramp took 798 to 884 s at
+One `.ci/run` on a clean clone with an empty HOME took 24 min 30 s of wall
+time and 126.2 core-minutes of user time on eight cores (2026-12-20). Inside
+it, with eight benches at a time, ngspice took 296 to 311 s for convert at
+each corner, 488 s for the sine, 280 to 315 s for wake, 129 s for power and
+17 s for pd. A crossing sweep of the front end took 19 s on average, so the
+40 mismatch samples took about 13 core-minutes. The ramp took 727 to 847 s at
 each corner, over the 10 minutes planned for a bench. The planted fault's
-convert took 296 s, and the preamp array's own sign-off about 2 minutes.
+convert took 302 s, and the preamp array's own sign-off about 2 minutes. An
+earlier run of the same circuits, with one other ngspice run beside it for
+most of its time, took 25 min 47 s and 120.2 core-minutes, and gave the same
+figures.
 
 ## Pins
 
