@@ -368,7 +368,8 @@ runs at a trtol of 1, where no time reversal has been seen. The ramp is back
 at ``xtrtol=7``.
 
 Every run below is one ``signoff sim signoff/vibfa.toml ramp --corner C``
-with the extracted preamp array, unless it says schematic, on a shared
+with the extracted preamp array (its first reduced netlist, with the fingers
+as ng devices), unless it says schematic, on a shared
 8-core machine with up to 12 other ngspice runs, so the times carry noise of
 about 10%. The time is the user time of the whole command, which includes
 about 15 s for the array's extraction, and the time points are the rows that
@@ -522,7 +523,12 @@ slow_cold and fast_hot, schematic array). The closure segments went from
 82 to 76.5 um (13.5 to 12.6 kOhm), which restores it.
 
 The runs after the fix, each with ``signoff sim`` at one corner, the drawn
-array extracted and everything else schematic, two at a time:
+array extracted and everything else schematic, two at a time. They used the
+first reduced netlist of the array, which wrote the fingers as ng devices
+and lacked about 20% of the drain capacitance (see "Extracted array with the
+fingers written as one device"). The clean-clone CI run on the final netlist
+gave the same convert, crossing, wake, power and pd figures. The bandwidth
+figure is the exception, see below.
 
 =============  ============  ============================  ============
 bench          corner        figure                        wall time
@@ -553,7 +559,9 @@ design gave 0.063 and 0.094 LSB and worst errors of 0.14 to 0.28 LSB, so the
 bleed sources add no visible mismatch. In the bandwidth design bench the fine
 signals in mid-range lose 3% (298 to 289 MHz) to the bleed sources' drain
 capacitance, while those at the low end gain 3%, because their pairs have
-left triode. The bias line of the bleed sources slews for about 40 ns after
+left triode. Those two runs used the first reduced netlist. On the final
+one, with the bleed sources, the bench gives 218 to 248 MHz at slow_cold,
+249 to 255 MHz at typical and 261 to 264 MHz at fast_hot. The bias line of the bleed sources slews for about 40 ns after
 power-down is released and is within 14 mV of its final 0.54 V when VALID
 rises at slow_cold (front end alone, schematic array). A reference of
 140 uA did not change the wake figures, so we kept 70 uA.
