@@ -15,9 +15,9 @@ rtl: $(COSIM)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vibfa_preamp_array.py
 
-# The converter simulates the drawn array from Magic's extraction with its
-# fingers merged back into one device each, which keeps its benches as fast as
-# with the schematic.
+# The converter simulates the drawn array from Magic's extraction, reduced by
+# vibfa.netlist (fingers as m copies, floating metal removed), which keeps its
+# benches as fast as with the schematic.
 extracted: layout
 	$(SIGNOFF) extract signoff/vibfa_preamp_array.toml
 	$(PYTHON) -m vibfa.netlist build/extracted/vibfa_preamp_array.spice build/merged/vibfa_preamp_array.spice

@@ -163,7 +163,7 @@ def merge_netlist(text):
             if ports is not None:
                 raise NetlistError("more than one .subckt")
             ports = set(tokens[2:])
-        elif head[0] == "c" and not head.startswith("*"):
+        elif head[0] == "c":
             if len(tokens) != 4:
                 raise NetlistError(f"unreadable capacitor: {line}")
             capacitors[(tokens[1], tokens[2])] += parse_value(tokens[3])
