@@ -1,4 +1,4 @@
-* VIBFA crossings: DC sweep of the twelve fine signals
+* VIBFA crossings: DC sweep of the twelve fine signals and the five coarse ones
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -18,6 +18,7 @@ wrdata crossings.txt v(x) v(finep0) v(finep1) v(finep2) v(finep3)
 + v(finep4) v(finep5) v(finep6) v(finep7) v(finep8) v(finep9)
 + v(finep10) v(finep11) v(finen0) v(finen1) v(finen2) v(finen3)
 + v(finen4) v(finen5) v(finen6) v(finen7) v(finen8) v(finen9)
-+ v(finen10) v(finen11)
++ v(finen10) v(finen11) v(coarsep1) v(coarsen1) v(coarsep2) v(coarsen2)
++ v(coarsep3) v(coarsen3) v(coarsep4) v(coarsen4) v(coarsep5) v(coarsen5)
 .endc
 .end

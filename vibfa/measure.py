@@ -347,6 +347,42 @@ def ramp_linearity(x, codes, min_samples=2 * CODES):
     }
 
 
+def interval_linearity(edges, codes):
+    """Presence, order and DNL of a static transfer given as intervals of x.
+
+    Interval i runs from edges[i] to edges[i + 1] and gives codes[i]. Each code's
+    width is the sum of its intervals, and DNL is taken over the inner codes as
+    in ramp_linearity, with widths in place of hits.
+    """
+    edges = np.asarray(edges, dtype=float)
+    codes = np.asarray(codes)
+    if len(edges) != len(codes) + 1:
+        raise ValueError("edges must be one longer than codes")
+    if len(codes) < 2:
+        raise MeasureError("fewer than two intervals")
+    widths = np.diff(edges)
+    if np.any(widths < 0) or not np.all(np.isfinite(edges)):
+        raise MeasureError("interval edges out of order (garbled)")
+    if edges[0] > 0 or edges[-1] < CODES:
+        raise MeasureError(f"intervals span {edges[0]:.3f} to {edges[-1]:.3f}, short of 0 to {CODES}")
+    if codes.min() < 0 or codes.max() >= CODES:
+        raise MeasureError("code outside 0 to 63")
+
+    breaks = int(np.count_nonzero(np.diff(codes) < 0))
+    width = np.bincount(codes, weights=widths, minlength=CODES)
+    present = int(np.count_nonzero(width > 0))
+    inner = width[1:-1]
+    if inner.sum() <= 0:
+        raise MeasureError("no inner code seen, DNL undefined")
+    dnl = inner / inner.mean() - 1
+    return {
+        "codes_present": present,
+        "order_breaks": breaks,
+        "missing_codes_count": CODES - present,
+        "max_dnl_lsb": float(np.abs(dnl).max()),
+    }
+
+
 # Fine zero crossings
 
 

@@ -1,0 +1,476 @@
+"""The model's command benches: block runs give the parameters, the model gives the figures.
+
+Run from the project's root by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from vibfa import measure
+from vibfa.measure import MeasureError
+from vibfa.post import format_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNELS = 17
+FINE = 12
+PERIOD_S = 5e-9
+SINE_BIN = 17
+HF_BIN = 57
+SINE_AMPLITUDE = 30.21
+MAX_CROSSINGS = 8
+MC_DRAWS = 1000
+MC_SEED = 1
+MISMATCH_SAMPLES = 8
+OFFSET_SAMPLES = 6
+MODEL_SOURCES = ["model/vibfa_model_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
+
+
+# Decks bound to signoff's header and cells
+
+
+def subckt_names(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def _inline(path, leaves, lines):
+    """Copy a deck or include file, inlining its includes.
+
+    A file that defines one of the leaves is left out, because the cells come
+    from signoff's netlist, extracted where drawn.
+    """
+    path = Path(path)
+    if subckt_names(path) & leaves:
+        return
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            continue
+        if words and words[0].lower() == ".include":
+            _inline((path.parent / words[1].strip("'\"")).resolve(), leaves, lines)
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+
+
+def bind_deck(deck, folder, header, netlist):
+    """Write deck into folder as run.sp, on the corner's header and cells.
+
+    The header goes last, so its parameters (vdd, dvdd) override the deck's.
+    """
+    deck = Path(deck)
+    leaves = subckt_names(netlist)
+    lines = []
+    _inline(deck, leaves, lines)
+    title, body = lines[0], lines[1:]
+    end = max(i for i, line in enumerate(body) if line.strip().lower() == ".end")
+    text = [title, f".include {netlist}"] + body[:end] + [f".include {header}", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    run = folder / "run.sp"
+    run.write_text("\n".join(text) + "\n")
+    return run
+
+
+def mismatch_header(header, folder, seed):
+    """The corner's header with the kit's mismatch sections and another seed."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib" and words[-1].split("_")[0] in ("mos", "res", "cap", "hbt"):
+            line = f"{line}_mismatch"
+        line = re.sub(r"seed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+
+    def run(self, deck, name, header=None, params=None):
+        """Run a deck in its own folder; returns the folder and the log's text."""
+        folder = self.folder / name
+        run = bind_deck(ROOT / deck, folder, header or self.header, self.netlist)
+        if params:
+            text = run.read_text().replace(".end\n", "".join(f".param {k}={v}\n" for k, v in params.items()) + ".end\n")
+            run.write_text(text)
+        log = folder / "run.log"
+        with open(log, "w") as out:
+            status = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        text = log.read_text()
+        if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise MeasureError(f"ngspice failed on {deck} ({log})")
+        return folder, text
+
+
+def printed(text, name, source):
+    """The last value that a log prints as name = number."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{source} printed no {name}")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise MeasureError(f"{source}: {name} is {value}")
+    return value
+
+
+def corner_from_environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{' '.join(missing)} not set; the model runs as a signoff command bench")
+    return Corner(*(Path(os.environ[name]) for name in names))
+
+
+# Parameters from block runs
+
+
+@dataclass
+class Parameters:
+    x: np.ndarray              # grid of the DC sweep, LSB
+    transfer: np.ndarray       # CHANNELS rows, volts
+    pole_hz: float = 0.0
+    wake_delay_ns: float = 0.0
+    wake_tau_ns: float = 0.0
+    decision_ns: float = 0.5
+    regeneration_ns: float = 0.05
+    reference_mv: float = 10.0
+
+    def write(self, path, offsets=None):
+        offsets = np.zeros(CHANNELS) if offsets is None else offsets
+        step = (self.x[-1] - self.x[0]) / (len(self.x) - 1)
+        if np.abs(np.diff(self.x) - step).max() > 1e-6:
+            raise MeasureError("the sweep's grid is not uniform")
+        lines = [f"{self.x[0]:.6f} {step:.8f} {len(self.x)} {self.pole_hz:.6e} {self.wake_delay_ns:.6f} "
+                 f"{self.wake_tau_ns:.6f} {self.decision_ns:.6f} {self.regeneration_ns:.6f} {self.reference_mv:.6f}",
+                 " ".join(f"{value:.6e}" for value in offsets)]
+        lines += [" ".join(f"{value:.6e}" for value in column) for column in self.transfer.T]
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    def static(self):
+        return Parameters(self.x, self.transfer, 0.0, 0.0, 0.0, self.decision_ns, self.regeneration_ns,
+                          self.reference_mv)
+
+
+def transfer_from_table(table):
+    """x and the seventeen channels (fine 0 to 11, coarse 1 to 5) of a crossings table."""
+    x, fine = measure.fine_from_table(table)
+    coarse = [table.column(f"coarsep{k}") - table.column(f"coarsen{k}") for k in range(1, 6)]
+    return x, np.vstack([fine, coarse])
+
+
+def sweep(corner, name="sweep", header=None):
+    folder, _ = corner.run("benches/crossings.sp", name, header)
+    return transfer_from_table(measure.read_table(folder / "crossings.txt"))
+
+
+def bandwidth_hz(corner):
+    """One pole for every channel: the mean -3 dB frequency of the fine signals."""
+    _, text = corner.run("benches/blocks/bandwidth.sp", "bandwidth")
+    names = ["fine8_mid_hz", "fine9_mid_hz", "fine2_end_hz", "fine3_end_hz"]
+    return float(np.mean([printed(text, name, "bandwidth") for name in names]))
+
+
+def regeneration(corner):
+    """Decision delay at 10 mV and the regeneration constant from the delay at 1 mV."""
+    _, text = corner.run("benches/blocks/comparator_regeneration.sp", "regeneration")
+    small = printed(text, "delay_1mv_ns", "comparator_regeneration")
+    large = printed(text, "delay_10mv_ns", "comparator_regeneration")
+    if not 0 < large < small:
+        raise MeasureError(f"comparator delays {small:g} ns at 1 mV and {large:g} ns at 10 mV out of order")
+    return large, (small - large) / math.log(10.0), 10.0
+
+
+def wake_fit(table):
+    """Delay and time constant of the fine signals' swing after PD's release, in ns.
+
+    The swing is the sum of the fine signals' magnitudes at the DC input, as a
+    share of its last value; its 10% and 90% times give the exponential.
+    """
+    time = table.column("time")
+    level = table.column("pd").max() / 2
+    releases = measure.falling_crossings(time, table.column("pd"), level)
+    if len(releases) != 1:
+        raise MeasureError(f"PD falls {len(releases)} times, exactly one release expected")
+    swing = sum(np.abs(table.column(f"finep{j}") - table.column(f"finen{j}")) for j in range(FINE))
+    if swing[-1] <= 0:
+        raise MeasureError("no fine swing at the end of the record")
+    share = swing / swing[-1]
+    after = time > releases[0]
+    late = measure.rising_crossings(time[after], share[after], 0.9)
+    if len(late) == 0:
+        raise MeasureError("the fine swing never reaches 90% of its final value")
+
+    # The outputs kick at the release itself, so the 10% point is the last one before 90%.
+    early = measure.rising_crossings(time[after], share[after], 0.1)
+    early = early[early < late[0]]
+    if len(early) == 0:
+        raise MeasureError("the fine swing passes 90% without passing 10%")
+    times = [early[-1] - releases[0], late[0] - releases[0]]
+    tau = (times[1] - times[0]) / math.log(9.0)
+    delay = times[0] - tau * math.log(1 / 0.9)
+    return max(delay, 0.0) * 1e9, tau * 1e9
+
+
+def wake(corner):
+    folder, _ = corner.run("benches/blocks/frontend_wake.sp", "wake")
+    return wake_fit(measure.read_table(folder / "wake.txt"))
+
+
+def parameters(corner):
+    x, transfer = sweep(corner)
+    params = Parameters(x, transfer)
+    params.pole_hz = bandwidth_hz(corner)
+    params.decision_ns, params.regeneration_ns, params.reference_mv = regeneration(corner)
+    params.wake_delay_ns, params.wake_tau_ns = wake(corner)
+    return params
+
+
+def ideal_parameters(start=-4.0, end=68.0, step=0.05, swing=0.03, coarse_width=3.0):
+    """Parameters of an ideal front end, for the logic benches.
+
+    Fine signal j is a sine of period 24 LSB crossing upward at x = j, and
+    coarse signal k a tanh crossing at x = 12 k, both with no bandwidth limit.
+    The folds continue beyond the range, so the encoder's clamp is exercised.
+    """
+    x = np.round(np.arange(start, end + step / 2, step), 9)
+    fine = [swing * np.sin(np.pi * (x - j) / FINE) for j in range(FINE)]
+    coarse = [swing * np.tanh((x - FINE * k) / coarse_width) for k in range(1, 6)]
+    return Parameters(x, np.vstack(fine + coarse), decision_ns=0.5, regeneration_ns=0.05, reference_mv=10.0)
+
+
+def parameter_figures(params):
+    return {
+        "pole_mhz": params.pole_hz / 1e6,
+        "decision_ns": params.decision_ns,
+        "regeneration_ns": params.regeneration_ns,
+        "wake_delay_ns": params.wake_delay_ns,
+        "wake_tau_ns": params.wake_tau_ns,
+    }
+
+
+# Model runs
+
+
+def compile_model(folder):
+    binary = folder / "model.vvp"
+    command = ["iverilog", "-g2012", "-s", "vibfa_model_tb", "-o", str(binary)] + [str(ROOT / s) for s in MODEL_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, params_path, record, **plusargs):
+    binary = compile_model(folder)
+    arguments = [f"+params={params_path}", f"+record={record}"] + [f"+{k}={v}" for k, v in plusargs.items()]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{Path(record).stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasureError(f"the model failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return Path(folder) / record
+
+
+def model_sine(folder, params, signal_bin, name):
+    path = folder / f"{name}.params"
+    params.write(path)
+    record = run_model(folder, path, f"{name}.txt", mode="sine", bin=signal_bin, amplitude=SINE_AMPLITUDE,
+                       samples=128, lead_in=8)
+    codes = measure.read_codes(record).codes
+    spectrum = measure.sine_spectrum(codes, signal_bin, 128)
+    measure.write_spectrum(folder / f"{name}_spectrum.txt", spectrum)
+    return spectrum
+
+
+# Commands
+
+
+def fs8(corner):
+    params = parameters(corner)
+    folder, _ = corner.run("benches/sine.sp", "sine")
+    transistor = measure.sine_spectrum(measure.read_codes(folder / "codes.txt").codes, SINE_BIN, 128)
+    model = model_sine(corner.folder, params, SINE_BIN, "model_sine")
+    figures = {
+        "sndr_gap_db": model.sndr_db - transistor.sndr_db,
+        "model_sndr_db": model.sndr_db,
+        "transistor_sndr_db": transistor.sndr_db,
+        "model_sfdr_db": model.sfdr_db,
+    }
+    figures.update(parameter_figures(params))
+    return figures
+
+
+def hf(corner):
+    params = parameters(corner)
+    model = model_sine(corner.folder, params, HF_BIN, "model_hf")
+    figures = {"sndr_db": model.sndr_db, "sfdr_db": model.sfdr_db, "enob": model.enob,
+               "input_mhz": HF_BIN / 128 / PERIOD_S / 1e6}
+    figures.update(parameter_figures(params))
+    return figures
+
+
+def channel_crossings(x, row):
+    """Zero crossings of one channel in order of x."""
+    return np.array([position for position, _ in measure.zero_crossings(x, row)])
+
+
+def crossing_shifts(x, nominal, drawn):
+    """Shift of every crossing of each channel between two sweeps, in LSB."""
+    shifts = []
+    for j in range(CHANNELS):
+        before, after = channel_crossings(x, nominal[j]), channel_crossings(x, drawn[j])
+        if len(before) != len(after):
+            raise MeasureError(f"channel {j} crosses {len(before)} times nominally and {len(after)} times drawn")
+        shifts.append(after - before)
+    return shifts
+
+
+def mismatch_sigmas(corner, nominal):
+    """Sigma of the fine and coarse crossings and of a comparator's offset, from seeded runs."""
+    fine, coarse = [], []
+    for seed in range(1, MISMATCH_SAMPLES + 1):
+        header = mismatch_header(corner.header, corner.folder, seed)
+        x, drawn = sweep(corner, f"sweep_seed{seed}", header)
+        shifts = crossing_shifts(x, nominal, drawn)
+        fine += [value for row in shifts[:FINE] for value in row]
+        coarse += [value for row in shifts[FINE:] for value in row]
+    offsets = []
+    for seed in range(1, OFFSET_SAMPLES + 1):
+        header = mismatch_header(corner.header, corner.folder, seed)
+        _, text = corner.run("benches/blocks/comparator_offset.sp", f"offset_seed{seed}", header)
+        offsets.append(printed(text, "offset_mv", "comparator_offset"))
+    return float(np.sqrt(np.mean(np.square(fine)))), float(np.sqrt(np.mean(np.square(coarse)))), \
+        float(np.std(offsets, ddof=1))
+
+
+def decision_points(x, transfer, offsets, shifts):
+    """Where each comparator's decision can change in the static model, in x.
+
+    Comparator j decides on transfer_j(x - s) + offset_j, where s is the shift of
+    the crossing of channel j nearest x, so each zero of transfer_j + offset_j
+    moves by the shift of its own crossing.
+    """
+    points = []
+    for j in range(CHANNELS):
+        nominal = channel_crossings(x, transfer[j])
+        for zero in channel_crossings(x, transfer[j] + offsets[j]):
+            nearest = int(np.argmin(np.abs(nominal - zero))) if len(nominal) else 0
+            points.append(zero + (shifts[j][nearest] if nearest < MAX_CROSSINGS else 0.0))
+    return np.array(points)
+
+
+def interval_edges(points, start=-0.5, end=64.5):
+    inside = np.sort(points[(points > start) & (points < end)])
+    return np.concatenate([[start], inside, [end]])
+
+
+def read_code_lines(path, counts):
+    """Code lines of the model's static points, one a draw."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) != len(counts):
+        raise MeasureError(f"{path}: {len(lines)} lines of codes for {len(counts)} draws")
+    rows = []
+    for number, (line, count) in enumerate(zip(lines, counts), 1):
+        try:
+            row = [int(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not a line of codes") from None
+        if len(row) != count:
+            raise MeasureError(f"{path}: line {number} has {len(row)} codes, {count} expected")
+        rows.append(np.array(row))
+    return rows
+
+
+def static_transfers(folder, params, offsets, shifts, name):
+    """Static transfer of each draw, as interval edges and the model's code in each.
+
+    A comparator's decision changes only at its decision points, so the model is
+    read once in the middle of every interval between them.
+    """
+    path = folder / f"{name}.params"
+    params.static().write(path)
+    edges = [interval_edges(decision_points(params.x, params.transfer, o, s)) for o, s in zip(offsets, shifts)]
+    (folder / f"{name}.points").write_text("".join(
+        f"{len(e) - 1} " + " ".join(f"{value:.9f}" for value in (e[:-1] + e[1:]) / 2) + "\n" for e in edges))
+    draws = folder / f"{name}.draws"
+    draws.write_text("".join(" ".join(f"{value:.9e}" for value in np.concatenate([o, np.ravel(s)])) + "\n"
+                             for o, s in zip(offsets, shifts)))
+    record = run_model(folder, path, f"{name}.txt", mode="points", points=folder / f"{name}.points",
+                       draws=draws, draw_count=len(edges))
+    return edges, read_code_lines(record, [len(e) - 1 for e in edges])
+
+
+def draw_mismatch(count, seed, fine_lsb, coarse_lsb, offset_mv):
+    """Comparator offsets in V and crossing shifts in LSB, one entry a draw."""
+    generator = np.random.default_rng(seed)
+    offsets, shifts = [], []
+    for _ in range(count):
+        offsets.append(generator.normal(0.0, offset_mv * 1e-3, CHANNELS))
+        shifts.append(np.vstack([generator.normal(0.0, fine_lsb if j < FINE else coarse_lsb, MAX_CROSSINGS)
+                                 for j in range(CHANNELS)]))
+    return offsets, shifts
+
+
+def static(corner):
+    """The model's static transfer from the nominal sweep."""
+    x, transfer = sweep(corner)
+    params = Parameters(x, transfer)
+    params.decision_ns, params.regeneration_ns, params.reference_mv = regeneration(corner)
+    edges, codes = static_transfers(corner.folder, params, [np.zeros(CHANNELS)],
+                                    [np.zeros((CHANNELS, MAX_CROSSINGS))], "static")
+    return measure.interval_linearity(edges[0], codes[0])
+
+
+def mc(corner):
+    x, transfer = sweep(corner)
+    params = Parameters(x, transfer)
+    params.decision_ns, params.regeneration_ns, params.reference_mv = regeneration(corner)
+    fine_lsb, coarse_lsb, offset_mv = mismatch_sigmas(corner, transfer)
+    offsets, shifts = draw_mismatch(MC_DRAWS, MC_SEED, fine_lsb, coarse_lsb, offset_mv)
+    edges, codes = static_transfers(corner.folder, params, offsets, shifts, "mc")
+    results = [measure.interval_linearity(e, c) for e, c in zip(edges, codes)]
+    good = [r["codes_present"] == measure.CODES and r["max_dnl_lsb"] <= 0.5 for r in results]
+    worst = [r["max_dnl_lsb"] if r["codes_present"] == measure.CODES else 1.0 for r in results]
+    return {
+        "dnl_yield": float(np.mean(good)),
+        "median_max_dnl_lsb": float(np.median(worst)),
+        "monotonic_share": float(np.mean([r["order_breaks"] == 0 for r in results])),
+        "crossing_sigma_lsb": fine_lsb,
+        "coarse_sigma_lsb": coarse_lsb,
+        "comparator_sigma_mv": offset_mv,
+        "draws": len(results),
+    }
+
+
+def main():
+    commands = {"fs8": fs8, "hf": hf, "mc": mc, "static": static}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        print(f"usage: python3 -m vibfa.model {'|'.join(commands)}", file=sys.stderr)
+        sys.exit(2)
+    try:
+        corner = corner_from_environment()
+        lines = format_figures(commands[sys.argv[1]](corner))
+    except (MeasureError, OSError) as error:
+        print(f"vibfa.model: error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for line in lines:
+        print(line)
+
+
+if __name__ == "__main__":
+    main()
