@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency clean
 
 all: sine
 
@@ -60,6 +60,11 @@ crossed-corners: rtl extracted
 	status=0; for bench in crossings comparator_delay clock_buffer pd convert; do \
 	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || status=1; \
 	done; exit $$status
+
+# Model SNDR across input frequency at typical, with transistor sines at 7, 17
+# and 59 of 128 bins; writes sndr_frequency.txt in the run folder
+sndr-frequency: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) model_frequency --corner typical --out build/sndr-frequency
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ module vibfa_model_tb;
 
     string mode, record_path, draws_path, points_path;
     int    record, draws, samples, lead_in, draw_count;
-    real   signal_bin, amplitude, level, release_ns;
+    real   signal_bin, amplitude, phase_deg, level, release_ns;
 
     // Record rows
     // One row just before and one at each rising edge carry the edge, in seconds.
@@ -40,7 +40,7 @@ module vibfa_model_tb;
         frequency = signal_bin / 128.0 / (PeriodPs * 1.0e-12);
         fork
             forever begin
-                x = 32.0 + amplitude * $sin(2.0 * Pi * frequency * $realtime * 1.0e-12);
+                x = 32.0 + amplitude * $sin(2.0 * Pi * frequency * $realtime * 1.0e-12 + phase_deg * Pi / 180.0);
                 #10;
             end
             begin
@@ -122,6 +122,7 @@ module vibfa_model_tb;
         if (!$value$plusargs("lead_in=%d", lead_in)) lead_in = 8;
         if (!$value$plusargs("bin=%f", signal_bin)) signal_bin = 17;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 30.21;
+        if (!$value$plusargs("phase_deg=%f", phase_deg)) phase_deg = 0.0;
         if (!$value$plusargs("level=%f", level)) level = 40.5;
         if (!$value$plusargs("release_ns=%f", release_ns)) release_ns = 102.5;
         if (!$value$plusargs("points=%s", points_path)) points_path = "";

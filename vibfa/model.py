@@ -24,7 +24,10 @@ FINE = 12
 PERIOD_S = 5e-9
 SINE_BIN = 17
 HF_BIN = 57
+FREQUENCY_BINS = [3, 7, 11, 17, 23, 29, 35, 41, 47, 53, 57, 59, 63]
+TRANSISTOR_BINS = [7, 17, 59]
 SINE_AMPLITUDE = 30.21
+SINE_PHASE_DEG = 17
 MAX_CROSSINGS = 8
 MC_DRAWS = 1000
 MC_SEED = 1
@@ -102,20 +105,29 @@ class Corner:
     netlist: Path
     folder: Path
 
-    def run(self, deck, name, header=None, params=None):
-        """Run a deck in its own folder; returns the folder and the log's text."""
+    def start(self, deck, name, header=None, params=None):
+        """Start a deck in its own folder; returns the folder and the process."""
         folder = self.folder / name
         run = bind_deck(ROOT / deck, folder, header or self.header, self.netlist)
         if params:
             text = run.read_text().replace(".end\n", "".join(f".param {k}={v}\n" for k, v in params.items()) + ".end\n")
             run.write_text(text)
+        with open(folder / "run.log", "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        return folder, process
+
+    def finish(self, deck, folder, process):
+        """Wait for a run; returns the folder and the log's text."""
+        status = process.wait()
         log = folder / "run.log"
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
         text = log.read_text()
         if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
             raise MeasureError(f"ngspice failed on {deck} ({log})")
         return folder, text
+
+    def run(self, deck, name, header=None, params=None):
+        """Run a deck in its own folder; returns the folder and the log's text."""
+        return self.finish(deck, *self.start(deck, name, header, params))
 
 
 def printed(text, name, source):
@@ -211,6 +223,9 @@ def wake_fit(table):
     if swing[-1] <= 0:
         raise MeasureError("no fine swing at the end of the record")
     share = swing / swing[-1]
+    tail = time >= time[-1] - 0.2 * (time[-1] - releases[0])
+    if np.abs(share[tail] - 1).max() > 0.01:
+        raise MeasureError("the fine swing still moves by over 1% in the last fifth of the record")
     after = time > releases[0]
     late = measure.rising_crossings(time[after], share[after], 0.9)
     if len(late) == 0:
@@ -290,7 +305,7 @@ def model_sine(folder, params, signal_bin, name):
     path = folder / f"{name}.params"
     params.write(path)
     record = run_model(folder, path, f"{name}.txt", mode="sine", bin=signal_bin, amplitude=SINE_AMPLITUDE,
-                       samples=128, lead_in=8)
+                       phase_deg=SINE_PHASE_DEG, samples=128, lead_in=8)
     codes = measure.read_codes(record).codes
     spectrum = measure.sine_spectrum(codes, signal_bin, 128)
     measure.write_spectrum(folder / f"{name}_spectrum.txt", spectrum)
@@ -321,6 +336,31 @@ def hf(corner):
     figures = {"sndr_db": model.sndr_db, "sfdr_db": model.sfdr_db, "enob": model.enob,
                "input_mhz": HF_BIN / 128 / PERIOD_S / 1e6}
     figures.update(parameter_figures(params))
+    return figures
+
+
+def frequency(corner):
+    """Model SNDR across input frequency, with transistor sines at a few bins.
+
+    Writes sndr_frequency.txt for the datasheet's plot. The transistor sines run
+    side by side, one ngspice each.
+    """
+    params = parameters(corner)
+    started = {bin: corner.start("benches/sine.sp", f"sine_bin{bin}", params={"sine_bin": bin})
+               for bin in TRANSISTOR_BINS}
+    transistor = {}
+    for bin, (folder, process) in started.items():
+        corner.finish("benches/sine.sp", folder, process)
+        codes = measure.read_codes(folder / "codes.txt").codes
+        transistor[bin] = measure.sine_spectrum(codes, bin, 128).sndr_db
+    lines = ["frequency_mhz model_sndr_db transistor_sndr_db"]
+    figures = {}
+    for bin in sorted(set(FREQUENCY_BINS) | set(TRANSISTOR_BINS)):
+        sndr = model_sine(corner.folder, params, bin, f"model_bin{bin}").sndr_db
+        lines.append(f"{bin / 128 / PERIOD_S / 1e6:.4f} {sndr:.3f} {transistor.get(bin, float('nan')):.3f}")
+        figures[f"model_bin{bin}_sndr_db"] = sndr
+    (corner.folder / "sndr_frequency.txt").write_text("\n".join(lines) + "\n")
+    figures.update({f"transistor_bin{bin}_sndr_db": value for bin, value in transistor.items()})
     return figures
 
 
@@ -458,7 +498,7 @@ def mc(corner):
 
 
 def main():
-    commands = {"fs8": fs8, "hf": hf, "mc": mc, "static": static}
+    commands = {"fs8": fs8, "hf": hf, "mc": mc, "static": static, "frequency": frequency}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         print(f"usage: python3 -m vibfa.model {'|'.join(commands)}", file=sys.stderr)
         sys.exit(2)
