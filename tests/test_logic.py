@@ -1,0 +1,71 @@
+"""The logic benches' runner: reading their output, and failing when it can't."""
+
+from pathlib import Path
+
+import pytest
+
+from vibfa import logic
+from vibfa.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def output(name):
+    return (CASES / name).read_text()
+
+
+def test_bench_good():
+    assert logic.bench_figures(output("bench_good.log")) == {"checks": 3090, "failures": 0, "codes_covered": 64}
+
+
+def test_bench_failures_are_counted():
+    found = logic.bench_figures(output("bench_failures.log"))
+    assert found["failures"] == 12
+    assert found["codes_covered"] == 64
+
+
+@pytest.mark.parametrize("name", ["bench_missing.log", "bench_garbled.log", "bench_fatal.log"])
+def test_bench_bad_output(name):
+    with pytest.raises(MeasureError):
+        logic.bench_figures(output(name))
+
+
+def test_figure_printed_twice():
+    with pytest.raises(MeasureError, match="twice"):
+        logic.bench_figures(output("bench_good.log") + "failures = 0\n")
+
+
+def test_fatal_fails_the_run():
+    with pytest.raises(MeasureError, match="error"):
+        logic.check_run(output("bench_fatal.log"), 0, "vibfa_logic_tb")
+
+
+def test_exit_status_fails_the_run():
+    with pytest.raises(MeasureError, match="status 1"):
+        logic.check_run(output("bench_good.log"), 1, "vibfa_logic_tb")
+
+
+def test_reset_good():
+    assert logic.reset_figures(output("reset_good.log")) == {"samples": 169, "unknown_outputs": 0}
+
+
+def test_reset_unknown_outputs_are_counted():
+    assert logic.reset_figures(output("reset_unknown.log"))["unknown_outputs"] == 2
+
+
+def test_reset_missing():
+    with pytest.raises(MeasureError, match="unknown_outputs"):
+        logic.reset_figures(output("reset_missing.log"))
+
+
+# With no sources iverilog fails, and so must the command.
+def test_runner_exits_non_zero_without_sources(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["vibfa.logic", "reset"])
+    with pytest.raises(SystemExit) as exit_info:
+        logic.main()
+    assert exit_info.value.code == 1
+    captured = capsys.readouterr()
+    assert "iverilog failed" in captured.err
+    assert "unknown_outputs" not in captured.out

@@ -49,9 +49,10 @@ device noise, because ngspice's devices are silent in transient analysis.
 | model_agreement | within 1.5 dB | not built | typical | model |
 | model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
-| logic rows | bench, reset, slack, routing | not built | | logic |
+| logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 (Logic below) | | model on an ideal front end, RTL |
+| logic slack and routing | | not built | | logic |
 
-Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside one
+Every figure except those of the logic comes from the `signoff run signoff/vibfa.toml -j 8` inside one
 `.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN, and a
 second such run gave the same figures. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
@@ -139,6 +140,61 @@ The clock buffer gives 0.20 ns from the pin to the comparators and 0.11 ns
 and 0.09 ns rise and fall times at typical (clock_buffer). All 17 clock
 inputs sit on one net in the schematic, so there is no skew to measure yet.
 
+## Logic
+
+The encoder registers the twelve fine and five coarse comparator bits on the
+falling edge of CLK and the code on the next one. The fine word gives the fold
+parity and the position in the fold (0 to 11). Where the coarse count's parity
+disagrees with the fine word, the count is moved up a fold when the position is
+below 6 and down a fold otherwise, so a coarse crossing may sit up to just under
+6 LSB late or early. The code is 12 times the fold plus the position, clamped to
+0..63.
+
+The logic bench (benches/logic/vibfa_logic_tb.sv) runs the real-number model
+around the RTL encoder, on an ideal front end whose fine signals cross at the
+integer codes and whose coarse signals cross at 12, 24, 36, 48 and 60 LSB. It
+sweeps x from -2 to 66 at 0.05, 0.1, 0.5, 0.9 and 0.95 LSB above each code's
+lower edge, and expects VALID high and the code clamp(floor(x), 0, 63) two clocks
+later. Every wrong code counts as a failure, and a code counts as covered when
+it came out right at least once. The sweep runs on the ideal front end, then
+with the coarse crossings moved as below, and again after a power-down.
+
+| draw | shifts of coarse crossings 1 to 5 (LSB) |
+|---|---|
+| 1 | +5 each |
+| 2 | -5 each |
+| 3 | +5, -5, +5, -5, +5 |
+| 4 | -5, +5, -5, +5, -5 |
+| 5 | +5.5 each |
+| 6 | -5.5 each |
+| 7 | +5.5, -5.5, +3, -3, 0 |
+
+The same bench holds PD high from power-up and again while converting, and
+checks that CODE and VALID are 0 one picosecond after every clock edge and
+after PD rises. VALID must then rise on the 14th falling edge after PD falls
+(two in the synchroniser and 12 wake cycles), for releases 1.2 ns and 2.3 ns
+after a rising edge.
+
+The reset test (benches/logic/vibfa_reset_tb.sv) runs the encoder alone,
+because the model's comparator word starts at 0. PD is unknown until it is
+asserted at 1 ns, and the comparator bits are unknown until their first
+decision after each release. Every bit of CODE and VALID is read after every
+clock edge and every change of PD, through three power-downs, one of them
+released while the clock is stopped.
+
+| row | limit | figure | from |
+|---|---|---|---|
+| logic_bench | 0 failures | 0 in 3090 checks | model on the ideal front end, RTL encoder |
+| logic_bench_codes | at least 64 codes | 64 | model on the ideal front end, RTL encoder |
+| logic_reset | 0 unknown outputs | 0 of 7 bits, in 169 samples | RTL encoder |
+
+The figures come from `signoff sim signoff/vibfa.toml logic_bench --out
+build/lb` and the same for logic_reset on 2026-12-20, which took 3.2 s and 1.9 s.
+`python3 -m vibfa.logic bench` (or `reset`) runs the same benches outside
+signoff, in build/logic. The planted fault tests/faults/correction_off_by_one.patch
+puts position 6 on the late side of the correction. It gives 12 failures, all
+in draws 6 and 7, where a coarse crossing is more than 5 LSB early.
+
 ## Using it
 
 On a fresh machine of this project's kind:
@@ -203,8 +259,8 @@ its own supply at AVDD's voltage for that reason.
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
 | rtl/ | the encoder in SystemVerilog |
-| benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
-| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) and the reduction of the array's extracted netlist |
+| benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
+| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the reduction of the array's extracted netlist, the model's and the logic benches' runners |
 | tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
 | layout/ | the KLayout script that draws the preamp array (`make layout`; `make extracted` adds the reduced netlist that the converter simulates) |
 | signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
