@@ -3,7 +3,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 dvdd=1.2
-.param encoder_delay=10p
+.param encoder_delay=0.5n
 .include ../spice/vibfa_core.sp
 .include fixture.inc
 .include encoder.inc
@@ -30,7 +30,10 @@ Vx x 0 40.5
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xcore.xfront.bias_pre) v(xcore.bias_fold)
-tran 0.5n 300n
+* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device. The largest
+* step must not exceed encoder_delay, as in the ramp bench.
+set xtrtol=7
+tran 0.5n 300n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

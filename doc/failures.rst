@@ -570,3 +570,24 @@ The 70 uA reference of the bleed sources adds 0.08 mW. The preamp array's
 own sign-off passed again with the shorter closure (DRC, LVS, bandwidth of
 236.9, 214.7 and 278.5 MHz at typical, slow_cold and fast_hot), and the
 array is now 435.0 x 122.2 um. The bleed sources are not drawn yet.
+
+Wake-up fit caught on the release kick
+--------------------------------------
+
+The first fit of the front end's wake-up gave a delay of 0 and a time
+constant of 16.3 ns at typical (``frontend_wake``, schematic blocks with the
+drawn array extracted). The fine outputs kick for about 0.5 ns when PD falls,
+and the summed swing passed 10% of its final value in that kick, 0.05 ns
+after the release. The fit now takes the last 10% point before the 90% point,
+which gives 10.4 ns and 11.0 ns, and it fails when the swing still moves by
+more than 1% over the last fifth of the record.
+
+Model ramp too slow for 1000 draws
+----------------------------------
+
+The model's first static transfer was a ramp of 32 points an LSB. Icarus
+took 0.3 ms a clock for it, 25 s for 20 mismatch draws, so 1000 draws would
+have taken about 20 minutes. The static transfer now reads the model once
+between each pair of neighbouring decision points, about 70 points a draw,
+and gives each code's width exactly (doc/model.rst). The 100 draws of the
+trial took 7 s.
