@@ -28,8 +28,11 @@ Vx x 0 PWL(0 0.5 40n 0.5 40.1n 1.5 60n 1.5 60.1n 5.5 80n 5.5 80.1n 11.5 100n 11.
 + 340.1n 48.5 360n 48.5 360.1n 53.5 380n 53.5 380.1n 59.5 400n 59.5 400.1n 60.5 420n 60.5
 + 420.1n 61.5 440n 61.5 440.1n 62.5 460n 62.5 460.1n 63.5 480n 63.5)
 
+* IBIAS pin voltage while converting, for the current source's compliance
+.meas tran ibias_pin_v avg v(ibias) from=40n to=480n
+
 .control
-save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ibias)
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
 * doubled the time points here.
 set xtrtol=7

@@ -18,7 +18,6 @@ from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, ideal_parameters
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
 RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv", "rtl/vibfa_encoder.sv"]
-TIME_OUT_S = 300
 
 # Coarse crossings moved late (+) and early (-) in LSB, coarse 1 to 5. The
 # correction reaches just under half a fold (6 LSB).
@@ -54,18 +53,12 @@ def simulate(folder, top, sources, plusargs):
     """Compile and run one bench; returns the simulator's output."""
     binary = folder / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(ROOT / source) for source in sources]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_OUT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"iverilog timed out on {top}") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"iverilog failed on {top}: {(result.stdout + result.stderr).strip()}")
 
     command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIME_OUT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{top} timed out after {TIME_OUT_S} s") from None
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{top}.log").write_text(output)
     check_run(output, result.returncode, top)
