@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch flow clean
 
 all: sine
 
@@ -60,6 +60,10 @@ crossed-corners: rtl extracted
 	status=0; for bench in crossings comparator_delay clock_buffer pd convert; do \
 	  $(SIGNOFF) sim benches/blocks/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed-$$bench || status=1; \
 	done; exit $$status
+
+# The encoder through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

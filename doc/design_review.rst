@@ -143,7 +143,9 @@ Cases of the second review
        earliest and the latest arrival after CLK at the macro pin, from
        comparator runs at each corner.
      - ``tests/test_encoder.py`` checks that outputs change only after falling
-       edges. The flow is not built yet (pending).
+       edges. The stock flow (bench ``logic_flow``) times the routed encoder
+       with 0.40 to 1.55 ns after CLK's rising edge at the input pins, from
+       the clock buffer and comparator delay benches at each corner.
    * - C2
      - A cut reference drives an ideal IBIAS source's pin to about 100 V, and
        the stored charge makes wake-up look fast.

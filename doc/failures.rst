@@ -570,3 +570,15 @@ The 70 uA reference of the bleed sources adds 0.08 mW. The preamp array's
 own sign-off passed again with the shorter closure (DRC, LVS, bandwidth of
 236.9, 214.7 and 278.5 MHz at typical, slow_cold and fast_hot), and the
 array is now 435.0 x 122.2 um. The bleed sources are not drawn yet.
+
+Power of one corner in the flow's metrics
+-----------------------------------------
+
+With CORNERS = slow fast, the stock flow's final report writes the power of
+each corner under one metric name, so 6_report.json keeps only the last
+corner's (fast, 805 uW in the first run of the encoder). A figure read from
+that metric would have been named for both corners. flow/figures.py reads the
+power of both corners from the report_power tables in 6_finish.rpt and prints
+the larger, and fails if either is missing. The slack metrics were checked
+against report_checks at each corner in a session on the final database and
+its extracted parasitics, and they are the worst over both corners.

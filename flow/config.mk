@@ -1,0 +1,35 @@
+# VIBFA encoder on the stock flow, ihp-sg13g2
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME = vibfa_encoder
+export DESIGN_NICKNAME = vibfa_encoder
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/vibfa_encoder.sv)
+export SDC_FILE = $(FLOW_DIR)/vibfa_encoder.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Timing at both Liberty corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold repair aims 50 ps above zero, because timing after the final
+# extraction can differ from the repair's estimate by tens of ps.
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+# Floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# The Liberty fanout limit of 8 holds on the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Tracks on the cells' grid and a 0.3 layer adjustment, because the platform's
+# tracks miss the grid and slow the router down.
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# No decap cells, which are not clean when placed after routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

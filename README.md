@@ -49,9 +49,13 @@ device noise, because ngspice's devices are silent in transient analysis.
 | model_agreement | within 1.5 dB | not built | typical | model |
 | model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
 | model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
-| logic rows | bench, reset, slack, routing | not built | | logic |
+| logic_bench, logic_bench_codes, logic_reset | bench, reset | not built | | logic |
+| logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
+| logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
+| logic_route_drc | 0 violations | 0 | | routed encoder |
 
-Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside one
+The logic rows come from the run given under Logic below. Every other figure
+comes from the `signoff run signoff/vibfa.toml -j 8` inside one
 `.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN, and a
 second such run gave the same figures. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
@@ -139,6 +143,57 @@ The clock buffer gives 0.20 ns from the pin to the comparators and 0.11 ns
 and 0.09 ns rise and fall times at typical (clock_buffer). All 17 clock
 inputs sit on one net in the schematic, so there is no skew to measure yet.
 
+## Logic
+
+The encoder (rtl/vibfa_encoder.sv) is placed and routed as a block of its own
+by the kit's stock OpenROAD-flow-scripts, run where they are installed
+(`$FLOW_HOME`, platform ihp-sg13g2). `flow/run.sh` drives them with
+flow/config.mk and the constraints in flow/vibfa_encoder.sdc, writes everything
+under a work folder of its own, and prints the routed design's figures. The
+bench logic_flow runs it in signoff's run folder, and `make flow` runs it by
+hand into build/flow. Yosys reads the SystemVerilog through read_slang.
+
+The flow times the design at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners at once, with a 5% derate early and late, and repairs
+both. Each slack below is the worst over both corners after the flow's own
+extraction of the routed layout (OpenRCX), recovery and removal included, and
+the routing figure is the detailed router's violation count.
+
+| figure | limit | value |
+|---|---|---|
+| setup slack | at least 0 ns | 0.562 ns (slow: VALID's output budget) |
+| hold slack | at least 0 ns | 0.119 ns (fast: the synchroniser's second flop) |
+| routing violations | 0 | 0 |
+| standard cells | | 259, 3629 um^2, 30 registers |
+| die | | 129.9 x 129.9 um |
+| power | | 810 uW at the fast corner, vectorless |
+
+These come from `signoff sim signoff/vibfa.toml logic_flow --out
+build/flow-sim` on 2026-12-20, on the routed layout with extracted wiring. The
+power uses the flow's default switching activity and is only an estimate.
+
+The comparators decide on CLK's rising edge, and their SR latches hold the
+word until the next one. The encoder registers the word on the falling edge,
+2.5 ns after the decision, and the code on the next falling edge. The input
+delays therefore count from the rising edge at the clk pin, and the timer
+places the capture 2.5 ns later for setup and 2.5 ns earlier for hold. Each
+delay is the clock buffer's rise delay from CLK to the comparators plus the
+comparator's own delay into its 40 fF load, both from `signoff sim` of the
+schematic at the four analog corners. One pair of bounds serves both Liberty
+corners, so each is the extreme over the analog corners, rounded outward.
+
+| bound | delay | corner | clock_buffer | comparator_delay |
+|---|---|---|---|---|
+| latest (-max) | 1.55 ns | slow_cold, 1 mV in, slowest output edge | 0.300 ns | 1.209 ns |
+| earliest (-min) | 0.40 ns | fast_hot, 200 mV in (`--at vid=0.2`), fastest output edge | 0.149 ns | 0.277 ns |
+
+CODE and VALID get a budget for a receiver that registers them on CLK's
+rising edge. It may use 1 ns of the 2.5 ns after the falling edge for its
+setup time, an early clock and the wire, and needs them held for 0.5 ns after
+its edge. PD is asynchronous, so its paths into the synchroniser are false.
+The synchroniser's output then clears the other registers, and the flow times
+recovery and removal on that internal reset.
+
 ## Using it
 
 On a fresh machine of this project's kind:
@@ -158,6 +213,7 @@ Design runs outside CI:
 | `make crossings-corners` | the nominal crossing sweep at the three corners |
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
+| `make flow` | the encoder through the stock OpenROAD flow, into build/flow |
 | `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, skew, comparator and clock buffer benches) |
 
 ## Run times
@@ -173,6 +229,10 @@ convert took 302 s, and the preamp array's own sign-off about 2 minutes. An
 earlier run of the same circuits, with one other ngspice run beside it for
 most of its time, took 25 min 47 s and 120.2 core-minutes, and gave the same
 figures.
+
+The logic flow took 138 s of wall time and 155 s of user time (plus 20 s of
+system time) in the run named under Logic, with two threads on a machine
+shared with other runs.
 
 ## Pins
 
@@ -203,6 +263,7 @@ its own supply at AVDD's voltage for that reason.
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
 | rtl/ | the encoder in SystemVerilog |
+| flow/ | the encoder's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
 | benches/ | ngspice decks of the specification's benches and their post scripts; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
 | vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up) and the reduction of the array's extracted netlist |
 | tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
@@ -219,6 +280,7 @@ for the substrate terminal of its resistors.
 ## Tools
 
 ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the encoder runs
-inside ngspice through d_cosim), Yosys with read_slang, Python 3.11 with NumPy,
+inside ngspice through d_cosim), Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts (under `$FLOW_HOME`), Python 3.11 with NumPy,
 pytest and matplotlib, KLayout 0.30 with the kit's PCells, Magic and Netgen (which `signoff` uses for the array's extraction and LVS), and `signoff`. The
 kit is IHP SG13G2 under `$PDK_ROOT`.
