@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow clean
 
 all: sine
 
@@ -65,6 +65,10 @@ crossed-corners: rtl extracted
 # and 59 of 128 bins; writes sndr_frequency.txt in the run folder
 sndr-frequency: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) model_frequency --corner typical --out build/sndr-frequency
+
+# The encoder through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -591,3 +591,15 @@ have taken about 20 minutes. The static transfer now reads the model once
 between each pair of neighbouring decision points, about 70 points a draw,
 and gives each code's width exactly (doc/model.rst). The 100 draws of the
 trial took 7 s.
+
+Power of one corner in the flow's metrics
+-----------------------------------------
+
+With CORNERS = slow fast, the stock flow's final report writes the power of
+each corner under one metric name, so 6_report.json keeps only the last
+corner's (fast, 805 uW in the first run of the encoder). A figure read from
+that metric would have been named for both corners. flow/figures.py reads the
+power of both corners from the report_power tables in 6_finish.rpt and prints
+the larger, and fails if either is missing. The slack metrics were checked
+against report_checks at each corner in a session on the final database and
+its extracted parasitics, and they are the worst over both corners.
