@@ -94,7 +94,9 @@ Findings of the first review
      - serious
      - Signed fold from -1 to 6, ROM from -12 to 72, 8-bit signed add, clamp
        after the add.
-     - ``tests/test_encoder.py`` sweeps x from -2 to 66 in Icarus; ramp rows.
+     - ``logic_bench``: the model with the RTL encoder on an ideal front end,
+       x from -2 to 66 with late and early coarse crossings, 0 failures and
+       64 codes; ``tests/test_encoder.py``; ramp rows.
    * - R11
      - The power split could not buy the bandwidths, and the coarse path ran
        ahead of the fine path.
@@ -113,12 +115,16 @@ Findings of the first review
      - Two-flop synchroniser from PD, CODE and VALID at 0 in power-down, PD
        released in the wake bench half-way between the falling edges that
        clock the synchroniser.
-     - ``tests/test_encoder.py`` (power-down and release); ``wake_up``.
+     - ``logic_reset`` (no unknown output bit from power-up with PD high,
+       through three releases); ``logic_bench`` (CODE and VALID 0 in
+       power-down, VALID on the 14th falling edge); ``wake_up``.
    * - R13
      - The folded frequency was given as 5.3 times the input.
      - minor
      - Corrected to about 7.9 times.
-     - ``model_sndr_hf`` (model not built yet).
+     - ``model_hf`` (stretch row ``model_sndr_hf``), the model's sine at
+       57/128 fs at every corner, with the fine signals' pole applied after
+       the fold.
 
 Cases of the second review
 --------------------------
@@ -246,7 +252,10 @@ These findings hold for it, and the fixes are in the present design.
        ``signoff sim`` and printing ``name = number``. No row uses them, so
        ``signoff run`` leaves them out.
      - ``signoff sim signoff/vibfa.toml comparator_delay --corner slow_cold``
-       and the other block benches.
+       and the other block benches. The model's command benches run the
+       crossing sweep, the bandwidth bench, a regeneration bench of one
+       comparator and a wake-up bench of the front end at their own corner
+       (doc/model.rst).
    * - R19
      - VALID rose a fixed 24 clocks (127.5 ns) after release while the codes
        settled in 17.5 to 22.5 ns.

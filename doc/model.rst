@@ -62,10 +62,10 @@ each deck to the corner and runs it in its own folder.
      - ``benches/blocks/frontend_wake.sp``, front end released from power-down at a DC input
      - 10% and 90% times of the summed fine swing
    * - sigma of s_jm
-     - the crossing sweep in 8 mismatch draws (seeds 1 to 8)
+     - the crossing sweep in 6 mismatch draws (seeds 1 to 6)
      - rms shift of the fine crossings, and separately of the coarse ones
    * - sigma of o_j
-     - ``benches/blocks/comparator_offset.sp`` in 6 mismatch draws (seeds 1 to 6)
+     - ``benches/blocks/comparator_offset.sp`` in 5 mismatch draws (seeds 1 to 5)
      - standard deviation of the offsets
 
 The mismatch draws use the kit's mismatch sections in place of the corner's

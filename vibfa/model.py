@@ -31,8 +31,8 @@ SINE_PHASE_DEG = 17
 MAX_CROSSINGS = 8
 MC_DRAWS = 1000
 MC_SEED = 1
-MISMATCH_SAMPLES = 8
-OFFSET_SAMPLES = 6
+MISMATCH_SAMPLES = 6
+OFFSET_SAMPLES = 5
 MODEL_SOURCES = ["model/vibfa_model_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
 
 
