@@ -12,6 +12,13 @@ Vx x 0 32
 
 .control
 dc Vx -0.5 64.5 0.05
+
+* gain error of the string, at the sweep's first point
+* The crossings are placed on V_str, inside the ladder's switch, so the switch
+* and the references' 5 Ohm show only here.
+let gain_error_pct = 100*((v(xcore.tap16)[0]-v(vrefn)[0])/(v(vrefp_src)[0]-v(vrefn_src)[0])-1)
+print gain_error_pct
+
 set wr_singlescale
 set wr_vecnames
 wrdata crossings.txt v(x) v(finep0) v(finep1) v(finep2) v(finep3)
