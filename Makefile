@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -69,6 +69,12 @@ sndr-frequency: rtl extracted
 # The encoder through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
 flow:
 	bash flow/run.sh build/flow
+
+# The datasheet's curves from the last signoff run, and the SNDR table of
+# make sndr-frequency, since no row runs that bench
+datasheet-plots:
+	$(PYTHON) -m vibfa.plot datasheet build/signoff/vibfa doc/datasheet \
+	  build/sndr-frequency/spec/model_frequency/typical/sndr_frequency.txt
 
 clean:
 	rm -rf build

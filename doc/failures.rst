@@ -603,3 +603,16 @@ power of both corners from the report_power tables in 6_finish.rpt and prints
 the larger, and fails if either is missing. The slack metrics were checked
 against report_checks at each corner in a session on the final database and
 its extracted parasitics, and they are the worst over both corners.
+
+Noise analysis with a save list
+-------------------------------
+
+The first noise bench stopped with "no data saved for Noise analysis", because
+its control block began with a ``save`` of the two fine nodes, as the
+bandwidth bench does. ngspice keeps only the saved vectors, and the noise
+plots are not among them. The noise bench now saves nothing. When we split the
+output noise by device (a summary count of 1 on the noise line and ``print
+all`` in the second plot), the bare per-device lines of the OSDI devices held
+values that did not add up to the total, while the lines that carry a
+noise-source suffix do. For one rppd resistor alone the suffixed lines gave
+4kTR of its 267 Ohm at 27 C, so the kit's resistors do make thermal noise.

@@ -589,3 +589,65 @@ def test_bias_settling_refuses_a_short_record(tmp_path):
     short = measure.Table(table.path, table.names, table.data[:150])
     with pytest.raises(MeasureError, match="ends before"):
         measure.bias_settling(short, ["xcore.bias_pre"])
+
+
+# Ramp INL
+
+
+def counts_ramp(counts):
+    codes = np.repeat(np.arange(64), counts)
+    return np.linspace(-0.5, 64.5, len(codes)), codes
+
+
+def test_inl_known_answer():
+    counts = np.full(64, 4)
+    counts[10], counts[30] = 6, 2
+    result = measure.ramp_inl(*counts_ramp(counts))
+    expected = np.zeros(62)
+    expected[9:29] = 0.5
+    assert np.array_equal(result["codes"], np.arange(1, 63))
+    assert np.allclose(result["inl_lsb"], expected, atol=1e-12)
+    assert result["max_inl_lsb"] == pytest.approx(0.5)
+    assert result["dnl_lsb"][9] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("wide, narrow, sign", [(10, 30, 1), (30, 10, -1)])
+def test_inl_sign_follows_order(wide, narrow, sign):
+    counts = np.full(64, 4)
+    counts[wide], counts[narrow] = 5, 3
+    inl = measure.ramp_inl(*counts_ramp(counts))["inl_lsb"]
+    # code 20 lies between the two, so it carries the wide code's +0.25 LSB
+    assert inl[20 - 1] == pytest.approx(sign * 0.25)
+    assert inl[-1] == pytest.approx(0, abs=1e-12)
+
+
+def test_inl_agrees_with_ramp_linearity():
+    record = codes_of("ramp_good")
+    result = measure.ramp_inl(record.x, record.codes)
+    figures = measure.ramp_linearity(record.x, record.codes)
+    assert np.abs(result["dnl_lsb"]).max() == pytest.approx(figures["max_dnl_lsb"])
+    assert result["inl_lsb"][-1] == pytest.approx(0, abs=1e-9)
+    assert result["max_inl_lsb"] < 0.3
+
+
+def test_inl_of_truncated_or_garbled_ramp_fails(tmp_path):
+    record = codes_of("ramp_short")
+    with pytest.raises(MeasureError, match="short of 0 to 64"):
+        measure.ramp_inl(record.x, record.codes)
+    lines = (CASES / "ramp_good" / "codes.txt").read_text().splitlines(keepends=True)
+    lines[400] = lines[400].replace(" ", " 0.6x", 1)
+    path = tmp_path / "codes.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.read_codes(path)
+
+
+def test_nan_allowed_only_in_named_column(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("a b\n1 nan\n2 3\n")
+    assert np.isnan(measure.read_table(path, nan_columns=["b"]).column("b")[0])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.read_table(path)
+    path.write_text("a b\nnan 1\n2 3\n")
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.read_table(path, nan_columns=["b"])

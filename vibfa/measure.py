@@ -51,11 +51,12 @@ class Table:
         return [column_key(name) for name in self.names]
 
 
-def read_table(path, min_rows=2):
+def read_table(path, min_rows=2, nan_columns=()):
     """Read a wrdata file (header of column names, then rows of numbers).
 
     Leading lines that start with # are skipped. Any row of another length,
-    any token that is not a number and any NaN or infinity raise MeasureError.
+    any token that is not a number and any NaN or infinity raise MeasureError,
+    except a NaN in one of nan_columns, which stands for a point not run.
     """
     path = Path(path)
     if not path.is_file():
@@ -98,6 +99,11 @@ def read_table(path, min_rows=2):
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
     data = np.array(rows)
     bad = ~np.isfinite(data)
+    for name in nan_columns:
+        if column_key(name) not in keys:
+            raise MeasureError(f"{path}: no column {name} (columns: {' '.join(names)})")
+        index = keys.index(column_key(name))
+        bad[:, index] = np.isinf(data[:, index])
     if bad.any():
         row = int(np.flatnonzero(bad.any(axis=1))[0])
         raise MeasureError(f"{path}: line {line_numbers[row]} holds a NaN or infinite value")
@@ -318,6 +324,41 @@ def ramp_linearity(x, codes, min_samples=2 * CODES):
     The ramp's direction comes from x. DNL is taken from the code histogram
     with the end codes left out, as the largest magnitude in LSB.
     """
+    histogram, direction = _ramp_histogram(x, codes, min_samples)
+    steps = np.diff(np.asarray(codes))
+    breaks = int(np.count_nonzero(steps * direction < 0))
+    present = int(np.count_nonzero(histogram))
+    dnl = _histogram_dnl(histogram)
+    return {
+        "codes_present": present,
+        "order_breaks": breaks,
+        "missing_codes_count": CODES - present,
+        "max_dnl_lsb": float(np.abs(dnl).max()),
+    }
+
+
+def ramp_inl(x, codes, min_samples=2 * CODES):
+    """DNL and endpoint INL of the inner codes of a full-scale ramp.
+
+    DNL comes from the same histogram as in ramp_linearity. INL of code k is
+    the running sum of DNL over codes 1 to k, which is the error of the
+    transition at the top of code k. DNL is relative to the mean inner width,
+    so the sum ends at zero, and the reference line runs through the first and
+    the last inner transition (endpoint INL).
+    """
+    histogram, _ = _ramp_histogram(x, codes, min_samples)
+    dnl = _histogram_dnl(histogram)
+    inl = np.cumsum(dnl)
+    return {
+        "codes": np.arange(1, CODES - 1),
+        "dnl_lsb": dnl,
+        "inl_lsb": inl,
+        "max_inl_lsb": float(np.abs(inl).max()),
+    }
+
+
+def _ramp_histogram(x, codes, min_samples):
+    """Code histogram of a full-scale ramp, and the ramp's direction."""
     x = np.asarray(x, dtype=float)
     codes = np.asarray(codes)
     if len(x) != len(codes):
@@ -328,23 +369,15 @@ def ramp_linearity(x, codes, min_samples=2 * CODES):
         raise MeasureError(f"x spans {x.min():.3f} to {x.max():.3f}, short of 0 to {CODES} (truncated record?)")
     if codes.min() < 0 or codes.max() >= CODES:
         raise MeasureError("code outside 0 to 63")
+    return np.bincount(codes, minlength=CODES), np.sign(x[-1] - x[0])
 
-    direction = np.sign(x[-1] - x[0])
-    steps = np.diff(codes)
-    breaks = int(np.count_nonzero(steps * direction < 0))
 
-    histogram = np.bincount(codes, minlength=CODES)
-    present = int(np.count_nonzero(histogram))
+def _histogram_dnl(histogram):
+    """DNL of the inner codes 1 to 62, relative to their mean count."""
     inner = histogram[1:-1]
     if inner.sum() == 0:
         raise MeasureError("no inner code seen, DNL undefined")
-    dnl = inner / inner.mean() - 1
-    return {
-        "codes_present": present,
-        "order_breaks": breaks,
-        "missing_codes_count": CODES - present,
-        "max_dnl_lsb": float(np.abs(dnl).max()),
-    }
+    return inner / inner.mean() - 1
 
 
 def interval_linearity(edges, codes):
