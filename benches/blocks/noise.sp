@@ -16,6 +16,8 @@ Vclk clk 0 0
 Vpd pd 0 0
 
 * x = 32 is a zero crossing of fine signal 8, where its comparator decides
+* The fixture makes 1 LSB of x equal to V_str/32 differential, about 1.8% under
+* 12.5 mV (the crossings bench's gain_error_pct). input_noise_uv uses 12.5 mV.
 Vx x 0 DC 32 AC 1
 
 * Output noise is integrated from 1 kHz to 1 GHz, four times the fine signals'

@@ -269,7 +269,8 @@ Design runs outside CI:
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
 | `make flow` | the encoder through the stock OpenROAD flow, into build/flow |
-| `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, skew, comparator and clock buffer benches) |
+| `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
+| `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, comparator and clock buffer benches) |
 
 ## Run times
 
