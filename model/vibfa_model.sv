@@ -1,8 +1,9 @@
-// VIBFA as a real-number model. Each of the seventeen comparator inputs is a static function
-// of the input position x, read from a DC sweep of the transistor front end, scaled by the bias
-// coming up after power-down and passed through one pole at the front end's bandwidth. Each
-// comparator samples its input plus its offset on the rising clock edge and answers after a
-// regeneration delay that grows as the input shrinks. The words drive the RTL encoder itself.
+// VIBFA as a real-number model. The input passes the preamps' pole, and each of the seventeen
+// comparator inputs is then a static function of it, read from a DC sweep of the transistor
+// front end, scaled by the bias coming up after power-down and passed through the folders' pole
+// and the two poles of the comparator's gain stages. Each comparator samples its input plus its
+// offset on the rising clock edge and answers after a regeneration delay that grows as the input
+// shrinks. The words drive the RTL encoder itself.
 `timescale 1ps / 1fs
 
 module vibfa_model #(
@@ -23,7 +24,8 @@ module vibfa_model #(
     real grid_start, grid_step;
     int  grid_points;
     real transfer [Channels][MAX_POINTS];
-    real pole_hz;
+    real input_pole_hz, fold_pole_hz, comparator_pole_hz;
+    bit  dynamic;
     real wake_delay_ns, wake_tau_ns;
 
     // Mismatch: each zero crossing of a channel moves by its own shift in x
@@ -36,24 +38,27 @@ module vibfa_model #(
     real offset_v [Channels];
     real decision_ns, regeneration_ns, reference_mv;
 
-    real channel_v [Channels];
+    real input_x;
+    real fold_v [Channels], stage_v [Channels], channel_v [Channels];
     real step_ps;
     realtime release_time;
     logic [Channels-1:0] word;
 
     // Parameter file
-    // One header line (grid start, step and points; pole; wake delay and time constant;
-    // decision delay, regeneration constant and its reference input), the seventeen
-    // offsets, then one line of seventeen channel voltages for each grid point.
+    // One header line (grid start, step and points; the input, fold and comparator poles;
+    // wake delay and time constant; decision delay, regeneration constant and its reference
+    // input), the seventeen offsets, then one line of seventeen channel voltages for each
+    // grid point. A pole of 0 is left out.
     task automatic load(input string path);
         int  file, count, j, i;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "vibfa_model: cannot open %s", path);
-        count = $fscanf(file, "%f %f %d %f %f %f %f %f %f", grid_start, grid_step, grid_points,
-                        pole_hz, wake_delay_ns, wake_tau_ns, decision_ns, regeneration_ns,
-                        reference_mv);
-        if (count != 9) $fatal(1, "vibfa_model: %s: header has %0d of 9 values", path, count);
+        count = $fscanf(file, "%f %f %d %f %f %f %f %f %f %f %f", grid_start, grid_step, grid_points,
+                        input_pole_hz, fold_pole_hz, comparator_pole_hz, wake_delay_ns, wake_tau_ns,
+                        decision_ns, regeneration_ns, reference_mv);
+        if (count != 11) $fatal(1, "vibfa_model: %s: header has %0d of 11 values", path, count);
+        dynamic = input_pole_hz > 0.0 || fold_pole_hz > 0.0 || comparator_pole_hz > 0.0;
         if (grid_points < 2 || grid_points > MAX_POINTS || grid_step <= 0)
             $fatal(1, "vibfa_model: %s: grid of %0d points, step %g", path, grid_points, grid_step);
         for (j = 0; j < Channels; j++) begin
@@ -145,20 +150,38 @@ module vibfa_model #(
     always @(negedge pd) release_time = $realtime;
 
     // Front end
-    // With no pole the channels follow x at once, for static sweeps.
+    // Each pole is stepped exactly for a constant input over the step. With no pole at all the
+    // channels follow x at once, for static sweeps.
+    function automatic real step_share(real pole);
+        if (pole <= 0.0) return 1.0;
+        return 1.0 - $exp(-2.0 * 3.141592653589793 * pole * step_ps * 1.0e-12);
+    endfunction
+
     initial begin
         string path;
-        real   settle;
+        real   input_share, fold_share, comparator_share, bias;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "vibfa_model: no +params=FILE");
         load(path);
         if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 20.0;
-        for (int j = 0; j < Channels; j++) channel_v[j] = 0.0;
-        if (pole_hz > 0.0) begin
-            settle = 1.0 - $exp(-2.0 * 3.141592653589793 * pole_hz * step_ps * 1.0e-12);
+        for (int j = 0; j < Channels; j++) begin
+            fold_v[j] = 0.0;
+            stage_v[j] = 0.0;
+            channel_v[j] = 0.0;
+        end
+        input_x = x;
+        if (dynamic) begin
+            input_share = step_share(input_pole_hz);
+            fold_share = step_share(fold_pole_hz);
+            comparator_share = step_share(comparator_pole_hz);
             forever begin
                 #(step_ps);
-                for (int j = 0; j < Channels; j++)
-                    channel_v[j] += settle * (bias_share($realtime) * static_v(j, x) - channel_v[j]);
+                input_x += input_share * (x - input_x);
+                bias = bias_share($realtime);
+                for (int j = 0; j < Channels; j++) begin
+                    fold_v[j] += fold_share * (bias * static_v(j, input_x) - fold_v[j]);
+                    stage_v[j] += comparator_share * (fold_v[j] - stage_v[j]);
+                    channel_v[j] += comparator_share * (stage_v[j] - channel_v[j]);
+                end
             end
         end
     end
@@ -180,7 +203,7 @@ module vibfa_model #(
         real input_v;
         if (!pd) begin
             for (int j = 0; j < Channels; j++) begin
-                input_v = ((pole_hz > 0.0) ? channel_v[j] : bias_share($realtime) * static_v(j, x)) + offset_v[j];
+                input_v = (dynamic ? channel_v[j] : bias_share($realtime) * static_v(j, x)) + offset_v[j];
                 word[j] <= #(decision_delay_ps(input_v)) (input_v > 0.0);
             end
         end

@@ -156,7 +156,9 @@ def corner_from_environment():
 class Parameters:
     x: np.ndarray              # grid of the DC sweep, LSB
     transfer: np.ndarray       # CHANNELS rows, volts
-    pole_hz: float = 0.0
+    input_pole_hz: float = 0.0
+    fold_pole_hz: float = 0.0
+    comparator_pole_hz: float = 0.0
     wake_delay_ns: float = 0.0
     wake_tau_ns: float = 0.0
     decision_ns: float = 0.5
@@ -168,15 +170,16 @@ class Parameters:
         step = (self.x[-1] - self.x[0]) / (len(self.x) - 1)
         if np.abs(np.diff(self.x) - step).max() > 1e-6:
             raise MeasureError("the sweep's grid is not uniform")
-        lines = [f"{self.x[0]:.6f} {step:.8f} {len(self.x)} {self.pole_hz:.6e} {self.wake_delay_ns:.6f} "
-                 f"{self.wake_tau_ns:.6f} {self.decision_ns:.6f} {self.regeneration_ns:.6f} {self.reference_mv:.6f}",
+        lines = [f"{self.x[0]:.6f} {step:.8f} {len(self.x)} {self.input_pole_hz:.6e} {self.fold_pole_hz:.6e} "
+                 f"{self.comparator_pole_hz:.6e} {self.wake_delay_ns:.6f} {self.wake_tau_ns:.6f} "
+                 f"{self.decision_ns:.6f} {self.regeneration_ns:.6f} {self.reference_mv:.6f}",
                  " ".join(f"{value:.6e}" for value in offsets)]
         lines += [" ".join(f"{value:.6e}" for value in column) for column in self.transfer.T]
         Path(path).write_text("\n".join(lines) + "\n")
 
     def static(self):
-        return Parameters(self.x, self.transfer, 0.0, 0.0, 0.0, self.decision_ns, self.regeneration_ns,
-                          self.reference_mv)
+        return Parameters(self.x, self.transfer, decision_ns=self.decision_ns, regeneration_ns=self.regeneration_ns,
+                          reference_mv=self.reference_mv)
 
 
 def transfer_from_table(table):
@@ -191,11 +194,35 @@ def sweep(corner, name="sweep", header=None):
     return transfer_from_table(measure.read_table(folder / "crossings.txt"))
 
 
-def bandwidth_hz(corner):
-    """One pole for every channel: the mean -3 dB frequency of the fine signals."""
+def remaining_pole(frequency, poles, count=1):
+    """The pole, count times repeated, that brings a cascade with poles to -3 dB at frequency.
+
+    Returns 0 (no pole) when the given poles alone already reach -3 dB there.
+    """
+    share = 2.0 / np.prod([1 + (frequency / pole) ** 2 for pole in poles])
+    if share <= 1.0 + 1e-9:
+        return 0.0
+    return frequency / math.sqrt(share ** (1.0 / count) - 1.0)
+
+
+def poles_hz(corner):
+    """The preamps' pole, the folders' and ring's, and the comparator gain stages' two.
+
+    The bandwidth bench gives the -3 dB frequency from the input to the preamp
+    outputs, to the fine signals and to the StrongARM's input inside the fine
+    comparators, each as the mean of two channels near mid-scale.
+    """
     _, text = corner.run("benches/blocks/bandwidth.sp", "bandwidth")
-    names = ["fine8_mid_hz", "fine9_mid_hz", "fine2_end_hz", "fine3_end_hz"]
-    return float(np.mean([printed(text, name, "bandwidth") for name in names]))
+
+    def mean(*names):
+        return float(np.mean([printed(text, name, "bandwidth") for name in names]))
+
+    preamp = mean("preamp8_mid_hz", "preamp9_mid_hz")
+    fine = mean("fine8_mid_hz", "fine9_mid_hz")
+    comparator = mean("comparator8_mid_hz", "comparator9_mid_hz")
+    fold = remaining_pole(fine, [preamp])
+    after_fold = [fold] if fold > 0 else []
+    return preamp, fold, remaining_pole(comparator, [preamp] + after_fold, count=2)
 
 
 def regeneration(corner):
@@ -250,7 +277,7 @@ def wake(corner):
 def parameters(corner):
     x, transfer = sweep(corner)
     params = Parameters(x, transfer)
-    params.pole_hz = bandwidth_hz(corner)
+    params.input_pole_hz, params.fold_pole_hz, params.comparator_pole_hz = poles_hz(corner)
     params.decision_ns, params.regeneration_ns, params.reference_mv = regeneration(corner)
     params.wake_delay_ns, params.wake_tau_ns = wake(corner)
     return params
@@ -271,7 +298,9 @@ def ideal_parameters(start=-4.0, end=68.0, step=0.05, swing=0.03, coarse_width=3
 
 def parameter_figures(params):
     return {
-        "pole_mhz": params.pole_hz / 1e6,
+        "input_pole_mhz": params.input_pole_hz / 1e6,
+        "fold_pole_mhz": params.fold_pole_hz / 1e6,
+        "comparator_pole_mhz": params.comparator_pole_hz / 1e6,
         "decision_ns": params.decision_ns,
         "regeneration_ns": params.regeneration_ns,
         "wake_delay_ns": params.wake_delay_ns,

@@ -21,6 +21,7 @@ save v(xcore.xfront.pre_p0) v(xcore.xfront.pre_n0) v(xcore.xfront.pre_p1) v(xcor
 + v(xcore.xfront.pre_p8) v(xcore.xfront.pre_n8) v(xcore.xfront.pre_p9) v(xcore.xfront.pre_n9)
 + v(xcore.finep2) v(xcore.finen2) v(xcore.finep3) v(xcore.finen3)
 + v(xcore.finep8) v(xcore.finen8) v(xcore.finep9) v(xcore.finen9)
++ v(xcore.xfine8.prep) v(xcore.xfine8.pren) v(xcore.xfine9.prep) v(xcore.xfine9.pren)
 
 * mid-scale, x = 32.5: preamps 8 and 9, fine signals 8 and 9 nearest
 ac dec 50 1meg 20g
@@ -36,6 +37,12 @@ meas ac fine8_mid_hz when gain = $&level fall = 1
 let gain = db(v(xcore.finep9) - v(xcore.finen9))
 let level = gain[0] - 3
 meas ac fine9_mid_hz when gain = $&level fall = 1
+let gain = db(v(xcore.xfine8.prep) - v(xcore.xfine8.pren))
+let level = gain[0] - 3
+meas ac comparator8_mid_hz when gain = $&level fall = 1
+let gain = db(v(xcore.xfine9.prep) - v(xcore.xfine9.pren))
+let level = gain[0] - 3
+meas ac comparator9_mid_hz when gain = $&level fall = 1
 
 * near the low end, x = 2.5: preamps 0 and 1, fine signals 2 and 3 nearest
 alter Vx dc = 2.5
