@@ -229,6 +229,9 @@ These findings hold for it, and the fixes are in the present design.
        above the 0.1 LSB budget.
      - ``comparator-offset`` in the pending list. ``make ramp-mismatch``
        with the drawn array: all 64 codes in 3 of 10 draws (table below).
+       ``model_mc`` (1000 draws, sigmas from seeded block runs at typical):
+       DNL within 0.5 LSB in 0.3% of them, the stretch row model_dnl_yield
+       missed.
    * - R17
      - A clean-clone .ci/run took 28 minutes on 8 cores, the ramp at fast_hot
        about 28 minutes and the sine at typical 12. The encoder's bridges

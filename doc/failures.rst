@@ -616,3 +616,20 @@ all`` in the second plot), the bare per-device lines of the OSDI devices held
 values that did not add up to the total, while the lines that carry a
 noise-source suffix do. For one rppd resistor alone the suffixed lines gave
 4kTR of its 267 Ohm at 27 C, so the kit's resistors do make thermal noise.
+
+Model optimistic at high input frequency
+----------------------------------------
+
+The first model put one pole, at the fine signals' 252 MHz bandwidth, after
+the fold. At typical it agreed with the transistors at 7/128 and 17/128 fs
+(37.1 against 37.0 dB, 36.7 against 36.9 dB) but gave 27.7 dB at 59/128 fs,
+where the transistors gave 19.6 dB (``make sndr-frequency``). The bandwidth
+bench then showed that the comparators' two gain stages bring the bandwidth
+from the input to the StrongARM's input down to 159 MHz, against 255 MHz at
+the fine signals. The model now has the preamps' pole before the fold and the
+folders' pole and two gain-stage poles after it, which gives 24.4 dB at
+59/128 fs. A second attempt carried each crossing's delay under a 10 LSB/ns
+ramp (``crossing_delay``, 1.32 to 2.09 ns) as a shift in proportion to the
+input's slope. It gave 31.1, 24.6 and 14.1 dB at 7, 17 and 59 of 128 bins,
+far below the transistors at the two lower frequencies, and was not kept
+(Python trial on the typical sweep, not committed).

@@ -12,17 +12,21 @@ Equations
 ---------
 
 The seventeen comparator inputs are channels j = 0 to 11 (the fine signals)
-and j = 12 to 16 (the coarse signals of preamps 3, 6, 9, 12 and 15). Each
-follows the input through its static transfer T_j, one pole and the bias
-that comes up after power-down:
+and j = 12 to 16 (the coarse signals of preamps 3, 6, 9, 12 and 15). The
+input first passes the preamps' pole. Each channel is then its static transfer
+T_j of that input, scaled by the bias that comes up after power-down, and
+passes the pole of the folders and ring and the two poles of the comparator's
+gain stages:
 
 .. code-block:: none
 
-   tau dv_j/dt = b(t) T_j(x(t) - s_jm) - v_j          tau = 1 / (2 pi f_p)
-   b(t) = 1 - exp(-(t - t_r - t_w) / tau_w)           for t > t_r + t_w, else 0
+   u(t)     = x(t) through one pole at f_in
+   f_j(t)   = b(t) T_j(u(t) - s_jm) through one pole at f_fold
+   v_j(t)   = f_j(t) through two poles at f_cmp
+   b(t)     = 1 - exp(-(t - t_r - t_w) / tau_w)     for t > t_r + t_w, else 0
 
 Here t_r is the release of PD, and s_jm is the mismatch shift of the zero
-crossing m of channel j that lies nearest x, which moves that crossing and
+crossing m of channel j that lies nearest u, which moves that crossing and
 keeps its slope. At a rising clock edge t_k, comparator j decides
 d_j = [v_j(t_k) + o_j > 0] with its offset o_j, and its SR latch shows the
 decision after
@@ -52,9 +56,12 @@ each deck to the corner and runs it in its own folder.
    * - T_j (17 curves)
      - ``benches/crossings.sp``, DC sweep of the front end from x = -0.5 to 64.5 in 0.05 LSB steps
      - each channel's differential voltage on that grid, interpolated linearly
-   * - f_p
+   * - f_in, f_fold, f_cmp
      - ``benches/blocks/bandwidth.sp``, small signal with the comparators as loads
-     - mean -3 dB frequency of fine signals 2, 3, 8 and 9
+     - -3 dB frequencies from the input to preamps 8 and 9 (f_in), to fine
+       signals 8 and 9, and to the StrongARM's input in fine comparators 8
+       and 9; f_fold and f_cmp are the poles that bring the cascade to the
+       second and third
    * - t_0, tau_r, V_ref
      - ``benches/blocks/comparator_regeneration.sp``, one comparator on the clock buffer
      - t_0 is the delay from the CLK pin at 10 mV, tau_r the slope from 1 to 10 mV
@@ -108,13 +115,38 @@ Icarus time a clock, which would have made the 1000 draws take about
 17 minutes. The interval method reads about 70 points a draw and takes about
 a minute for all of them.
 
+Agreement with the transistors
+------------------------------
+
+At typical the bandwidth bench gives 264 MHz to the preamp outputs, 255 MHz
+to the fine signals and 159 MHz to the StrongARM's input, so f_in is
+264 MHz, f_fold 1.35 GHz and f_cmp 354 MHz: the comparators' two gain stages
+take most of the bandwidth of the folded signal. The 128-sample record of the
+fs/8 sine is short, and even an ideal quantiser gives 36.9 to 38.2 dB on it
+as the sampling instants move by 0.1 ns or the amplitude by 1%, so
+model_agreement carries about 0.7 dB of pattern on top of the model's own
+error.
+
+At 59/128 fs (92.2 MHz) the transistors give 19.6 dB and the model 24.4 dB
+at typical (a model of one pole at the fine signals' bandwidth had given
+27.7 dB). Both lose about 5% of the amplitude and lag by 1.2 ns. The
+transistors' extra error lies in the middle of the range, where the input
+moves fastest, at 2 to 4 LSB. A ramp of 10 LSB/ns through the front end and
+the comparators' gain stages (``benches/blocks/crossing_delay.sp``, a design
+bench) delays the 70 crossings by 1.60 ns on average with a spread of
+0.085 ns, and the end folds by as little as 1.32 ns and as much as 2.09 ns.
+Carrying those delays as shifts in proportion to the input's slope made the
+model far too pessimistic (31 dB at 7/128 fs against the transistors'
+37.0 dB), so they are not the delays of a linear filter, and the model leaves
+them out (doc/failures.rst). The stretch row model_sndr_hf is therefore an
+optimistic figure.
+
 Limits of the model
 -------------------
 
-The model applies the whole front end's pole after the fold. A full-scale
-input near 0.45 fs folds to about 700 MHz at the fine signals, far above the
-pole, and there the split between the preamps' pole, which acts before the
-fold, and the folders' and ring's, which act after it, matters. The coarse
-channels take the same pole as the fine ones, because their delay stage is
-matched to the fine path. The model has no noise, as the transistor benches
-have none in transient, and no kickback from the comparators into the ring.
+The poles are fitted to small-signal runs, and every channel shares them, so
+the model has no large-signal delay and no delay that differs from one
+crossing to the next. The coarse channels take the same poles as the fine
+ones, because their delay stage is matched to the fine path. The model has no
+noise, as the transistor benches have none in transient, and no kickback from
+the comparators into the ring.

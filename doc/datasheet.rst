@@ -1,0 +1,334 @@
+VIBFA datasheet
+===============
+
+VIBFA is a 6-bit, 200 MS/s analog-to-digital converter macro on IHP SG13G2,
+built from sg13_lv devices. It is meant for the baseband of a burst-mode UWB
+receiver that powers it down between bursts: PD turns off every tail and the
+reference ladder, and after PD is released the first valid code comes out in
+70 ns. It converts by fractional folding and interpolation, with no
+track-and-hold. Seventeen averaged preamplifiers and three folders give twelve
+interpolated fine signals (64/12 folds), five coarse comparators give the fold,
+and a ROM-and-adder encoder corrects a coarse decision that is up to just under
+6 LSB late or early. README.md describes the circuit.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VINP, VINN
+     - in
+     - differential input, common mode 0.8 V
+   * - VREFP, VREFN
+     - in
+     - references, 1.0 V and 0.6 V, from a buffered source
+   * - IBIAS
+     - in
+     - 100 uA bias current into the pin
+   * - CLK
+     - in
+     - 200 MHz clock; the rising edge is the sampling instant
+   * - PD
+     - in
+     - power-down, active high
+   * - CODE[5:0]
+     - out
+     - output code, 0 in power-down
+   * - VALID
+     - out
+     - high once the converter has woken up
+   * - AVDD, DVDD, AVSS
+     - supply
+     - analog supply, clock and latch supply, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - AVDD, DVDD
+     - 1.08 to 1.32 V, equal
+   * - temperature
+     - -20 to 85 C
+   * - sample rate
+     - 200 MS/s
+   * - VREFP, VREFN
+     - 1.0 V and 0.6 V, through at most 5 Ohm
+   * - input
+     - 0.8 V differential full scale about a 0.8 V common mode, through 50 Ohm a side
+   * - IBIAS
+     - 100 uA from a current source that reaches AVDD
+   * - CLK, PD
+     - DVDD swing, 50 ps edges
+
+Timing
+------
+
+The comparators sample on the rising edge of CLK. The encoder registers their
+decisions on the falling edge and the code on the next falling edge, so the
+code of the sample taken at rising edge k is stable at rising edge k + 2
+(a latency of two clocks), and CODE changes only after a falling edge.
+
+PD resets the encoder at once, and CODE and VALID are 0 while it is high. Its
+release passes a two-flop synchroniser on the falling edges. VALID rises 12
+clocks after that, about 68 ns after PD falls, when the fold bias line is
+within 1% of its final value. The codes themselves settle within 1 LSB 25 to
+30 ns after the release.
+
+Characteristics
+---------------
+
+Each figure below names its source: the schematic (hand-written SPICE blocks
+with junction areas and estimated wire loads, and the preamp array from its
+drawn and extracted layout), the real-number model (doc/model.rst), or the
+routed logic. Transient runs contain no device noise, because ngspice's
+devices are silent in transient. The corners are typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C, high resistance and capacitance), fast_hot (ff,
+1.32 V, 85 C, low resistance and capacitance) and ff_lowv_hot (ff, 1.08 V,
+85 C, low resistance and capacitance).
+
+The rows are those of the specification and the project's own rows (own).
+Every figure of a row comes from the ``signoff run signoff/vibfa.toml`` inside
+the clean-clone ``.ci/run`` named at the end, except those of the logic,
+whose runs are in README.md (Logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 30 20 16
+
+   * - row
+     - limit
+     - figure
+     - corners
+     - source
+   * - convert_typical
+     - 0 code errors
+     - 0 of 23 DC steps
+     - typical
+     - schematic
+   * - convert_corners
+     - 0 code errors
+     - 0 at each corner
+     - all four
+     - schematic
+   * - convert_ff_lowv_hot (own)
+     - 0 code errors
+     - 0
+     - ff_lowv_hot
+     - schematic
+   * - sndr_fs8
+     - at least 34 dB
+     - 36.93 dB (SFDR 43.6 dB, ENOB 5.84)
+     - typical
+     - schematic
+   * - ramp_all_codes
+     - 64 codes
+     - 64 at each corner
+     - all four
+     - schematic
+   * - ramp_monotonic
+     - 0 steps
+     - 0 at each corner
+     - all four
+     - schematic
+   * - zero_crossings
+     - yield at least 0.9
+     - 1.0 (40 of 40, worst errors 0.11 to 0.26 LSB)
+     - slow_cold, 40 mismatch samples
+     - schematic
+   * - crossing_systematic (own)
+     - at most 0.05 LSB
+     - 0.088, 0.085, 0.177 and 0.288 LSB, missed (pending)
+     - all four
+     - schematic
+   * - wake_up
+     - at most 150 ns
+     - 70.0 ns at each corner
+     - all four
+     - schematic
+   * - pd_current
+     - at most 5 uA
+     - 0.643 uA
+     - fast_hot
+     - schematic
+   * - active_power
+     - at most 16 mW
+     - 14.33 mW
+     - typical
+     - schematic
+   * - model_agreement
+     - within 1.5 dB
+     - +1.02 dB (model 37.95 dB, transistors 36.93 dB)
+     - typical
+     - model and schematic
+   * - model_static_dnl (own)
+     - at most 0.5 LSB
+     - 0.060 LSB, 64 codes in order
+     - typical
+     - model
+   * - model_sndr_hf (stretch)
+     - at least 31 dB
+     - 22.5 dB at slow_cold (25.0, 26.9 and 27.7 dB at typical, fast_hot and ff_lowv_hot), missed
+     - all four
+     - model
+   * - model_dnl_yield (stretch)
+     - at least 0.99
+     - 0.003 (median worst DNL 1 LSB), missed
+     - typical, 1000 draws
+     - model
+   * - logic_bench, logic_bench_codes
+     - 0 failures, 64 codes
+     - 0 failures, 64 codes
+     - none
+     - model on an ideal front end
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - none
+     - RTL
+   * - logic_setup_slack, logic_hold_slack
+     - at least 0 ns
+     - 0.562 ns, 0.119 ns
+     - slow and fast Liberty, 5% derate
+     - routed logic
+   * - logic_route_drc
+     - 0 violations
+     - 0
+     - none
+     - routed logic
+   * - preamp array bandwidth (own)
+     - at least 200 MHz
+     - 236.9, 214.7 and 278.5 MHz
+     - typical, slow_cold, fast_hot
+     - extracted layout
+
+The crossed corners (ss and ff with the other extreme of the
+passives) were run once outside CI and are in the design review.
+
+Curves
+------
+
+The curves are drawn by ``python3 -m vibfa.plot datasheet`` (``make
+datasheet-plots``) from the records of the sine, ramp and wake benches in
+the ``signoff run`` of that ``.ci/run``, and from the table of one ``make
+sndr-frequency`` run.
+
+.. figure:: datasheet/spectrum.png
+
+   Output spectrum of the 17/128 fs sine at -0.5 dBFS, 128 codes, typical
+   (schematic, array extracted).
+
+.. figure:: datasheet/dnl_inl.png
+
+   DNL and endpoint INL from the 256-clock ramp at each corner (schematic,
+   array extracted). The ramp gives about four samples a code, so each
+   figure moves in steps of about 0.26 LSB, and an ideal quantiser gives the
+   same sawtooth. The model's static transfer gives the exact widths.
+
+.. figure:: datasheet/sndr_frequency.png
+
+   SNDR against input frequency at typical: the model (line) and the
+   transistors (points at 7, 17 and 59 of 128 bins), from one run of ``make
+   sndr-frequency``. The comparators' gain stages bring the bandwidth from
+   the input to the StrongARM to 159 MHz, so SNDR falls above fs/8. The
+   model is optimistic there: 24.4 dB against the transistors' 19.6 dB at
+   59/128 fs (doc/model.rst).
+
+.. figure:: datasheet/wake.png
+
+   Wake-up at typical: PD, VALID, the output code and the two bias lines
+   after release, with a DC input in the middle of code 40 (schematic, array
+   extracted).
+
+.. figure:: vibfa_preamp_array.png
+
+   The drawn preamp array, 435.0 x 122.2 um (doc/preamp_array_layout.rst).
+
+Power
+-----
+
+At typical, converting the fs/8 sine at 200 MS/s (``power`` bench,
+schematic), VIBFA takes 14.33 mW: 13.90 mW from AVDD, 0.21 mW from DVDD
+(the clock tree and the comparators' latches), 0.17 mW from the references
+and 0.05 mW from IBIAS. The encoder runs in Icarus in the transistor benches, so its own power is not in these figures. The stock flow
+estimates it at 0.81 mW at the fast Liberty corner with its default switching
+activity, an estimate only.
+
+In power-down with CLK held low at fast_hot (``pd`` bench), AVDD draws
+0.643 uA and DVDD 0.35 uA. The bias generator then cuts its reference, so the
+IBIAS pin rises to the supply of the current source (1.316 V, 1.85 uA, of
+which 1.32 uA flows in the testbench's own 1 MOhm).
+
+Analog interface
+----------------
+
+The benches place the input on the string voltage V_str, between the
+string's end taps inside its switch, and every crossing is judged against it.
+The switch and the 5 Ohm reference source therefore show only as a gain error
+at the pins, 100 (V_str / (VREFP - VREFN) - 1) with the source voltages
+(``crossings`` bench, schematic, and the IBIAS pin from the ``convert``
+bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - typical
+     - slow_cold
+     - fast_hot
+     - ff_lowv_hot
+   * - gain error at the pins
+     - -1.77%
+     - -1.71%
+     - -1.82%
+     - -1.77%
+   * - IBIAS pin while converting
+     - 0.482 V
+     - 0.551 V
+     - 0.439 V
+     - 0.443 V
+
+1 LSB at the pins is thus about 12.28 mV rather than 12.5 mV at typical,
+and full scale 0.786 V. No trim is used.
+
+IBIAS must deliver 100 uA into the pin at the voltages in the table's last
+line while converting (``convert`` bench, mean pin voltage over the run), and
+its source must reach AVDD in power-down. The gain error is below the 3%
+budget at every corner.
+
+The input-referred noise of the front end is an estimate from a ``.noise``
+analysis (``noise`` design bench, schematic), because ngspice has no
+periodic noise analysis and its devices are silent in transient. It is taken
+at fine signal 8's crossing with CLK low, integrated from 1 kHz to 1 GHz and
+divided by the low-frequency gain: 0.0125 LSB rms (156 uV) at typical,
+0.0101 LSB at slow_cold and 0.0177 LSB at fast_hot. The comparators' own
+noise is not in it, and integrated to 10 GHz the same figures are 0.022,
+0.017 and 0.033 LSB. Either way the noise is small beside the 0.29 LSB rms of
+quantisation.
+
+Known limitations
+-----------------
+
+Every binding row of the specification is met on the schematic with the
+drawn array extracted, but three own budgets are not, and they matter on a
+chip:
+
+- The comparators' offset is 2.57 mV sigma (20 draws at typical), 0.26 to
+  0.42 LSB at the fine signals' slopes, against a budget of 0.1 LSB. With
+  mismatch the model keeps DNL within 0.5 LSB in only 0.3% of 1000 draws
+  (model_dnl_yield), and the converter ramp at typical over 10 mismatch
+  draws (``make ramp-mismatch``) gave all 64 codes in 3 of them. Missing
+  codes must be expected on silicon.
+- The systematic error of the fine crossings reaches 0.29 LSB in the end
+  folds at ff_lowv_hot, against 0.05 LSB.
+- SNDR falls above fs/8 (curve above), because the comparators' gain stages
+  and the front end leave 159 MHz of bandwidth to the StrongARM at typical.
+
+signoff/pending lists each with its figures and the attempts made.

@@ -30,8 +30,11 @@ devices, junction areas and estimated wire loads, with the preamp array
 simulated from its drawn layout: Magic's extraction, reduced by
 `python3 -m vibfa.netlist` and matched to the schematic by LVS before the
 benches run (doc/preamp_array_layout.rst). signoff's tables label such mixed
-runs "schematic". The model does not exist yet. Transient SNDR contains no
-device noise, because ngspice's devices are silent in transient analysis.
+runs "schematic". The model rows come from the real-number model
+(doc/model.rst), whose parameters come from block runs at the same corner in
+the same command. Transient SNDR contains no device noise, because ngspice's
+devices are silent in transient analysis. doc/datasheet.rst gives every row
+with its run, the main curves and the figures a receiver's designer needs.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
@@ -46,9 +49,10 @@ device noise, because ngspice's devices are silent in transient analysis.
 | active_power | at most 16 mW | 14.3 mW | typical | schematic, array extracted |
 | convert_ff_lowv_hot (own) | 0 code errors | 0 of 23 steps | ff_lowv_hot | schematic, array extracted |
 | crossing_systematic (own) | at most 0.05 LSB | 0.088, 0.085, 0.177, 0.288 LSB | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| model_agreement | within 1.5 dB | not built | typical | model |
-| model_sndr_hf (stretch) | at least 31 dB | not built | worst | model |
-| model_dnl_yield (stretch) | at least 0.99 | not built | typical | model |
+| model_agreement | within 1.5 dB | +1.02 dB (model 37.95 dB, transistors 36.93 dB) | typical | model and schematic |
+| model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
+| model_dnl_yield (stretch) | at least 0.99 | 0.003 of 1000 draws, missed | typical | model |
+| model_static_dnl (own) | at most 0.5 LSB | 0.060 LSB | typical | model |
 | logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model on an ideal front end, RTL |
 | logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
 | logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
@@ -269,8 +273,9 @@ Design runs outside CI:
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
 | `make flow` | the encoder through the stock OpenROAD flow, into build/flow |
+| `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
-| `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, comparator and clock buffer benches) |
+| `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator and clock buffer benches) |
 
 ## Run times
 
@@ -292,26 +297,7 @@ shared with other runs.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| VINP, VINN | in | differential input, common mode 0.8 V |
-| VREFP, VREFN | in | references, 1.0 V and 0.6 V, from a buffered source |
-| IBIAS | in | 100 uA bias current into the pin; compliance to AVDD |
-| CLK | in | 200 MHz clock; the rising edge is the sampling instant |
-| PD | in | power-down, active high |
-| CODE[5:0] | out | output code, 0 in power-down |
-| VALID | out | high once the converter has woken up |
-| AVDD, DVDD, AVSS | supply | analog supply, clock and latch supply, ground |
-
-CODE changes after the falling edge of CLK. The code of the sample taken at
-rising edge k is stable at rising edge k + 2 (latency two clocks). PD resets
-the encoder at once and is released through a two-flop synchroniser. VALID
-rises 12 clocks after the release of the reset, 67.6 ns after PD falls in the
-wake bench.
-
-With PD high the bias generator cuts its reference, so the IBIAS pin rises to
-the supply of the current source. The benches feed IBIAS from a PMOS mirror on
-its own supply at AVDD's voltage for that reason.
+The pins, the operating conditions and the timing are in doc/datasheet.rst.
 
 ## Layout of the repository
 
@@ -319,13 +305,14 @@ its own supply at AVDD's voltage for that reason.
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
 | rtl/ | the encoder in SystemVerilog |
+| model/ | the real-number model of the converter and its testbench (doc/model.rst) |
 | flow/ | the encoder's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
-| benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, skew, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
+| benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
 | vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the reduction of the array's extracted netlist, the model's and the logic benches' runners |
 | tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
 | layout/ | the KLayout script that draws the preamp array (`make layout`; `make extracted` adds the reduced netlist that the converter simulates) |
 | signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, the preamp array's layout |
+| doc/ | the datasheet and its curves, the model, the design review, design failures, the preamp array's layout |
 
 The block table of the plan is followed, with two differences in ports. Tap 0
 of the ladder is VREFN itself, so the ladder has no tap0 port, and the
