@@ -96,8 +96,9 @@ slow_cold (ss, 1.08 V, -20 C, high resistance and capacitance), fast_hot (ff,
 
 The rows are those of the specification and the project's own rows (own).
 Every figure of a row comes from the ``signoff run signoff/vibfa.toml`` inside
-the clean-clone ``.ci/run`` named at the end, except those of the logic,
-whose runs are in README.md (Logic).
+the ``.ci/run`` on a clean clone of commit 4c8673a on 2026-12-20, which
+ended SIGNOFF OPEN with every failure on the pending list. The logic rows of
+that run equal those of the runs in README.md (Logic).
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +171,7 @@ whose runs are in README.md (Logic).
      - model and schematic
    * - model_static_dnl (own)
      - at most 0.5 LSB
-     - 0.060 LSB, 64 codes in order
+     - 0.052 LSB, 64 codes in order
      - typical
      - model
    * - model_sndr_hf (stretch)
@@ -218,7 +219,7 @@ Curves
 The curves are drawn by ``python3 -m vibfa.plot datasheet`` (``make
 datasheet-plots``) from the records of the sine, ramp and wake benches in
 the ``signoff run`` of that ``.ci/run``, and from the table of one ``make
-sndr-frequency`` run.
+sndr-frequency`` run on the same circuits.
 
 .. figure:: datasheet/spectrum.png
 

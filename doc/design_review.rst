@@ -245,9 +245,12 @@ These findings hold for it, and the fixes are in the present design.
        encoder's output delay is 0.5 ns, the largest time step, so d_cosim
        never cuts a step back behind Icarus and the ramp runs at trtol 7 as
        well. Every figure stayed the same in the runs before and after.
-     - A clean-clone .ci/run with the drawn array and the ff_lowv_hot corner
-       took 24 min 30 s and 126.2 core-minutes. The ramp took 727 to 847 s a
-       corner, still over the 10 minutes planned for a bench (pending).
+     - A clean-clone .ci/run with the drawn array, the ff_lowv_hot corner,
+       the model's benches and the logic flow took 26 min 36 s and
+       136.4 core-minutes (commit 4c8673a). The wake bench runs the same way
+       as the ramp and took 169 to 189 s a corner, against 257 to 286 s
+       before. The ramp took 774 to 806 s a corner, still over the
+       10 minutes planned for a bench (pending).
    * - R18
      - Block benches were copied once per corner and printed no figures.
      - minor

@@ -112,7 +112,7 @@ between neighbouring points. Each code's width is then the total width of its
 intervals, and DNL follows as from a ramp's histogram, exactly and without
 the histogram's counting error. A slow ramp through the model took 0.3 ms of
 Icarus time a clock, which would have made the 1000 draws take about
-17 minutes. The interval method reads about 70 points a draw and takes about
+20 minutes. The interval method reads about 70 points a draw and takes about
 a minute for all of them.
 
 Agreement with the transistors

@@ -52,16 +52,17 @@ with its run, the main curves and the figures a receiver's designer needs.
 | model_agreement | within 1.5 dB | +1.02 dB (model 37.95 dB, transistors 36.93 dB) | typical | model and schematic |
 | model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
 | model_dnl_yield (stretch) | at least 0.99 | 0.003 of 1000 draws, missed | typical | model |
-| model_static_dnl (own) | at most 0.5 LSB | 0.060 LSB | typical | model |
+| model_static_dnl (own) | at most 0.5 LSB | 0.052 LSB | typical | model |
 | logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model on an ideal front end, RTL |
 | logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
 | logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
 | logic_route_drc | 0 violations | 0 | | routed encoder |
 
-The logic rows come from the runs given under Logic below. Every other figure
-comes from the `signoff run signoff/vibfa.toml -j 8` inside one
-`.ci/run` on a clean clone on 2026-12-20, which ended SIGNOFF OPEN, and a
-second such run gave the same figures. The corners
+Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
+`.ci/run` on a clean clone of commit 4c8673a on 2026-12-20, which ended
+SIGNOFF OPEN. The logic rows equal those of the runs given under Logic below,
+and the transistor rows those of two earlier clean-clone runs of the same
+circuits. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
 and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
 and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
@@ -279,21 +280,31 @@ Design runs outside CI:
 
 ## Run times
 
-One `.ci/run` on a clean clone with an empty HOME took 24 min 30 s of wall
-time and 126.2 core-minutes of user time on eight cores (2026-12-20). Inside
-it, with eight benches at a time, ngspice took 296 to 311 s for convert at
-each corner, 488 s for the sine, 280 to 315 s for wake, 129 s for power and
-17 s for pd. A crossing sweep of the front end took 19 s on average, so the
-40 mismatch samples took about 13 core-minutes. The ramp took 727 to 847 s at
-each corner, over the 10 minutes planned for a bench. The planted fault's
-convert took 302 s, and the preamp array's own sign-off about 2 minutes. An
-earlier run of the same circuits, with one other ngspice run beside it for
-most of its time, took 25 min 47 s and 120.2 core-minutes, and gave the same
-figures.
+The `.ci/run` named under Results, on a clean clone with nothing beside it
+and an empty HOME, took 26 min 36 s of wall time and 136.4 core-minutes of
+user time on eight cores. Inside it, with eight benches at a time, each bench
+took the time below (one run a corner, from its run folder's files).
 
-The logic flow took 138 s of wall time and 155 s of user time (plus 20 s of
-system time) in the run named under Logic, with two threads on a machine
-shared with other runs.
+| bench | time |
+|---|---|
+| ramp | 774 to 806 s a corner |
+| model_fs8 | 505 s, most of it the transistor sine |
+| sine | 447 s |
+| model_mc | 336 s |
+| convert | 260 to 305 s a corner |
+| wake | 169 to 189 s a corner |
+| power | 172 s |
+| logic_flow | 149 s |
+| model_hf | 66 to 90 s a corner |
+| model_static | 31 s |
+| pd | 20 s |
+| crossings | 13 to 19 s a corner, and 40 mismatch samples of 19 s on average |
+| logic_bench, logic_reset | 4 s and under 1 s |
+
+The spec check took 1216 s, the three planted faults 256 s, and the preamp
+array's own sign-off about 2 minutes. The ramp is over the 10 minutes planned
+for a bench (pending list). The wake bench took 257 to 286 s a corner in the
+run before, until it took up the ramp's trtol of 7 and 0.5 ns encoder delay.
 
 ## Pins
 
