@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from vibfa import logic
+from vibfa import logic, model
 from vibfa.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
@@ -37,12 +37,12 @@ def test_figure_printed_twice():
 
 def test_fatal_fails_the_run():
     with pytest.raises(MeasureError, match="error"):
-        logic.check_run(output("bench_fatal.log"), 0, "vibfa_logic_tb")
+        model.check_run(output("bench_fatal.log"), 0, "vibfa_logic_tb")
 
 
 def test_exit_status_fails_the_run():
     with pytest.raises(MeasureError, match="status 1"):
-        logic.check_run(output("bench_good.log"), 1, "vibfa_logic_tb")
+        model.check_run(output("bench_good.log"), 1, "vibfa_logic_tb")
 
 
 def test_reset_good():
@@ -60,7 +60,7 @@ def test_reset_missing():
 
 # With no sources iverilog fails, and so must the command.
 def test_runner_exits_non_zero_without_sources(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    monkeypatch.setattr(model, "ROOT", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["vibfa.logic", "reset"])
     with pytest.raises(SystemExit) as exit_info:

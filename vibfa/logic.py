@@ -6,14 +6,13 @@ the runs go to build/logic.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from vibfa.measure import MeasureError
-from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, ideal_parameters
+from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, icarus, ideal_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
@@ -51,25 +50,7 @@ def write_draws(path, shifts):
 
 def simulate(folder, top, sources, plusargs):
     """Compile and run one bench; returns the simulator's output."""
-    binary = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(ROOT / source) for source in sources]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed on {top}: {(result.stdout + result.stderr).strip()}")
-
-    command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{top}.log").write_text(output)
-    check_run(output, result.returncode, top)
-    return output
-
-
-def check_run(output, status, top):
-    if status != 0:
-        raise MeasureError(f"{top} exited with status {status}: {output.strip()[-400:]}")
-    if re.search(r"FATAL|^ERROR|^\S+:\d+: error", output, re.MULTILINE):
-        raise MeasureError(f"{top} reported an error: {output.strip()[-400:]}")
+    return icarus(folder, top, sources, plusargs, f"{top}.log")
 
 
 def figures(output, names, source):

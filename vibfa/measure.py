@@ -404,10 +404,7 @@ def interval_linearity(edges, codes):
     breaks = int(np.count_nonzero(np.diff(codes) < 0))
     width = np.bincount(codes, weights=widths, minlength=CODES)
     present = int(np.count_nonzero(width > 0))
-    inner = width[1:-1]
-    if inner.sum() <= 0:
-        raise MeasureError("no inner code seen, DNL undefined")
-    dnl = inner / inner.mean() - 1
+    dnl = _histogram_dnl(width)
     return {
         "codes_present": present,
         "order_breaks": breaks,

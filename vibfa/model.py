@@ -1,7 +1,7 @@
 """The model's command benches: block runs give the parameters, the model gives the figures.
 
 Run from the project's root by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static.
+SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static|frequency.
 """
 
 import math
@@ -165,15 +165,15 @@ class Parameters:
     regeneration_ns: float = 0.05
     reference_mv: float = 10.0
 
-    def write(self, path, offsets=None):
-        offsets = np.zeros(CHANNELS) if offsets is None else offsets
+    def write(self, path):
+        """The model's parameter file. Offsets are written as zero; mismatch draws load their own."""
         step = (self.x[-1] - self.x[0]) / (len(self.x) - 1)
         if np.abs(np.diff(self.x) - step).max() > 1e-6:
             raise MeasureError("the sweep's grid is not uniform")
         lines = [f"{self.x[0]:.6f} {step:.8f} {len(self.x)} {self.input_pole_hz:.6e} {self.fold_pole_hz:.6e} "
                  f"{self.comparator_pole_hz:.6e} {self.wake_delay_ns:.6f} {self.wake_tau_ns:.6f} "
                  f"{self.decision_ns:.6f} {self.regeneration_ns:.6f} {self.reference_mv:.6f}",
-                 " ".join(f"{value:.6e}" for value in offsets)]
+                 " ".join(["0"] * CHANNELS)]
         lines += [" ".join(f"{value:.6e}" for value in column) for column in self.transfer.T]
         Path(path).write_text("\n".join(lines) + "\n")
 
@@ -311,22 +311,37 @@ def parameter_figures(params):
 # Model runs
 
 
-def compile_model(folder):
-    binary = folder / "model.vvp"
-    command = ["iverilog", "-g2012", "-s", "vibfa_model_tb", "-o", str(binary)] + [str(ROOT / s) for s in MODEL_SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
-    return binary
+_compiled = set()
+
+
+def check_run(output, status, top):
+    """Fail on a simulator that exited badly or reported an error."""
+    if status != 0:
+        raise MeasureError(f"{top} exited with status {status}: {output.strip()[-400:]}")
+    if re.search(r"FATAL|^ERROR|^\S+:\d+: error", output, re.MULTILINE):
+        raise MeasureError(f"{top} reported an error: {output.strip()[-400:]}")
+
+
+def icarus(folder, top, sources, plusargs, log_name):
+    """Compile a testbench once in this process and run it in folder; returns its output."""
+    binary = Path(folder) / f"{top}.vvp"
+    if binary not in _compiled:
+        command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(ROOT / source) for source in sources]
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasureError(f"iverilog failed on {top}: {(result.stdout + result.stderr).strip()}")
+        _compiled.add(binary)
+    command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (Path(folder) / log_name).write_text(output)
+    check_run(output, result.returncode, top)
+    return output
 
 
 def run_model(folder, params_path, record, **plusargs):
-    binary = compile_model(folder)
-    arguments = [f"+params={params_path}", f"+record={record}"] + [f"+{k}={v}" for k, v in plusargs.items()]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder, capture_output=True, text=True)
-    (folder / f"{Path(record).stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise MeasureError(f"the model failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    icarus(folder, "vibfa_model_tb", MODEL_SOURCES, {"params": params_path, "record": record, **plusargs},
+           f"{Path(record).stem}.log")
     return Path(folder) / record
 
 
@@ -344,10 +359,15 @@ def model_sine(folder, params, signal_bin, name):
 # Commands
 
 
+def transistor_sine(folder, signal_bin):
+    """Spectrum of the transistor sine bench's record in folder."""
+    return measure.sine_spectrum(measure.read_codes(folder / "codes.txt").codes, signal_bin, 128)
+
+
 def fs8(corner):
     params = parameters(corner)
     folder, _ = corner.run("benches/sine.sp", "sine")
-    transistor = measure.sine_spectrum(measure.read_codes(folder / "codes.txt").codes, SINE_BIN, 128)
+    transistor = transistor_sine(folder, SINE_BIN)
     model = model_sine(corner.folder, params, SINE_BIN, "model_sine")
     figures = {
         "sndr_gap_db": model.sndr_db - transistor.sndr_db,
@@ -380,8 +400,7 @@ def frequency(corner):
     transistor = {}
     for bin, (folder, process) in started.items():
         corner.finish("benches/sine.sp", folder, process)
-        codes = measure.read_codes(folder / "codes.txt").codes
-        transistor[bin] = measure.sine_spectrum(codes, bin, 128).sndr_db
+        transistor[bin] = transistor_sine(folder, bin).sndr_db
     lines = ["frequency_mhz model_sndr_db transistor_sndr_db"]
     figures = {}
     for bin in sorted(set(FREQUENCY_BINS) | set(TRANSISTOR_BINS)):
