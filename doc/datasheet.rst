@@ -274,8 +274,8 @@ The benches place the input on the string voltage V_str, between the
 string's end taps inside its switch, and every crossing is judged against it.
 The switch and the 5 Ohm reference source therefore show only as a gain error
 at the pins, 100 (V_str / (VREFP - VREFN) - 1) with the source voltages
-(``crossings`` bench, schematic, and the IBIAS pin from the ``convert``
-bench):
+(``crossings`` bench, and the IBIAS pin from the ``convert`` bench, both in
+the CI run above, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,8 @@ its source must reach AVDD in power-down. The gain error is below the 3%
 budget at every corner.
 
 The input-referred noise of the front end is an estimate from a ``.noise``
-analysis (``noise`` design bench, schematic), because ngspice has no
+analysis (``noise`` design bench, ``signoff sim`` on 2026-12-20, schematic
+blocks with the array extracted), because ngspice has no
 periodic noise analysis and its devices are silent in transient. It is taken
 at fine signal 8's crossing with CLK low, integrated from 1 kHz to 1 GHz and
 divided by the low-frequency gain: 0.0125 LSB rms (156 uV) at typical,

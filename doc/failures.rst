@@ -633,3 +633,13 @@ ramp (``crossing_delay``, 1.32 to 2.09 ns) as a shift in proportion to the
 input's slope. It gave 31.1, 24.6 and 14.1 dB at 7, 17 and 59 of 128 bins,
 far below the transistors at the two lower frequencies, and was not kept
 (Python trial on the typical sweep, not committed).
+
+Looser tolerance on the ramp
+----------------------------
+
+To bring the ramp under the 10 minutes planned for a bench, it was run once
+with reltol 3e-3 in place of 1e-3 at typical (``signoff sim``, schematic
+blocks with the array extracted). It took 716 s against 867 s, but its code
+histogram changed (largest DNL 0.276 against 0.235 LSB), so the tolerance
+changes what the bench measures and was not kept. The ramp stays over its
+budget (pending list, bench-time).

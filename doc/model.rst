@@ -119,21 +119,26 @@ Agreement with the transistors
 ------------------------------
 
 At typical the bandwidth bench gives 264 MHz to the preamp outputs, 255 MHz
-to the fine signals and 159 MHz to the StrongARM's input, so f_in is
+to the fine signals and 159 MHz to the StrongARM's input (inside model_fs8 of
+the clean-clone CI run of 4c8673a, schematic blocks with the array
+extracted), so f_in is
 264 MHz, f_fold 1.35 GHz and f_cmp 354 MHz: the comparators' two gain stages
 take most of the bandwidth of the folded signal. The 128-sample record of the
 fs/8 sine is short, and even an ideal quantiser gives 36.9 to 38.2 dB on it
-as the sampling instants move by 0.1 ns or the amplitude by 1%, so
+as the sampling instants move by 0.1 ns or the amplitude by 1% (computed in
+Python for the bench's sine), so
 model_agreement carries about 0.7 dB of pattern on top of the model's own
 error.
 
 At 59/128 fs (92.2 MHz) the transistors give 19.6 dB and the model 24.4 dB
-at typical (a model of one pole at the fine signals' bandwidth had given
-27.7 dB). Both lose about 5% of the amplitude and lag by 1.2 ns. The
+at typical (``make sndr-frequency`` on 2026-12-20, schematic blocks with the
+array extracted; a model of one pole at the fine signals' bandwidth had given
+27.7 dB in the same kind of run). Both lose about 5% of the amplitude and lag by 1.2 ns. The
 transistors' extra error lies in the middle of the range, where the input
 moves fastest, at 2 to 4 LSB. A ramp of 10 LSB/ns through the front end and
 the comparators' gain stages (``benches/blocks/crossing_delay.sp``, a design
-bench) delays the 70 crossings by 1.60 ns on average with a spread of
+bench, ``signoff sim`` at typical, schematic blocks with the array
+extracted) delays the 70 crossings by 1.60 ns on average with a spread of
 0.085 ns, and the end folds by as little as 1.32 ns and as much as 2.09 ns.
 Carrying those delays as shifts in proportion to the input's slope made the
 model far too pessimistic (31 dB at 7/128 fs against the transistors'
