@@ -97,7 +97,8 @@ slow_cold (ss, 1.08 V, -20 C, high resistance and capacitance), fast_hot (ff,
 The rows are those of the specification and the project's own rows (own).
 Every figure of a row comes from the ``signoff run signoff/vibfa.toml`` inside
 the ``.ci/run`` on a clean clone of commit 4c8673a on 2026-12-20, which
-ended SIGNOFF OPEN with every failure on the pending list. The logic rows of
+ended SIGNOFF OPEN with every failure on the pending list, and the run of
+commit 6b66715 gave every figure the same. The logic rows of
 that run equal those of the runs in README.md (Logic).
 
 .. list-table::

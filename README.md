@@ -60,7 +60,8 @@ with its run, the main curves and the figures a receiver's designer needs.
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
 `.ci/run` on a clean clone of commit 4c8673a on 2026-12-20, which ended
-SIGNOFF OPEN. The logic rows equal those of the runs given under Logic below,
+SIGNOFF OPEN. The run of commit 6b66715, after a clean-up of the model's and
+the logic's runners, gave every figure the same. The logic rows equal those of the runs given under Logic below,
 and the transistor rows those of two earlier clean-clone runs of the same
 circuits. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
@@ -280,31 +281,32 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` named under Results, on a clean clone with nothing beside it
-and an empty HOME, took 26 min 36 s of wall time and 136.4 core-minutes of
-user time on eight cores. Inside it, with eight benches at a time, each bench
-took the time below (one run a corner, from its run folder's files).
+The `.ci/run` of commit 6b66715, on a clean clone with nothing beside it and
+an empty HOME, took 28 min 4 s of wall time and 136.8 core-minutes of user
+time on eight cores (that of 4c8673a took 26 min 36 s and 136.4). Inside it,
+with eight benches at a time, each bench took the time below (one run a
+corner, from its run folder's files).
 
 | bench | time |
 |---|---|
-| ramp | 774 to 806 s a corner |
-| model_fs8 | 505 s, most of it the transistor sine |
-| sine | 447 s |
-| model_mc | 336 s |
-| convert | 260 to 305 s a corner |
-| wake | 169 to 189 s a corner |
-| power | 172 s |
-| logic_flow | 149 s |
-| model_hf | 66 to 90 s a corner |
-| model_static | 31 s |
-| pd | 20 s |
-| crossings | 13 to 19 s a corner, and 40 mismatch samples of 19 s on average |
+| ramp | 746 to 801 s a corner |
+| model_fs8 | 516 s, most of it the transistor sine |
+| sine | 455 s |
+| model_mc | 343 s |
+| convert | 284 to 307 s a corner |
+| wake | 151 to 167 s a corner |
+| power | 167 s |
+| logic_flow | 148 s |
+| model_hf | 59 to 95 s a corner |
+| model_static | 30 s |
+| pd | 18 s |
+| crossings | 15 to 18 s a corner, and 40 mismatch samples of 17 s on average |
 | logic_bench, logic_reset | 4 s and under 1 s |
 
-The spec check took 1216 s, the three planted faults 256 s, and the preamp
+The spec check took 1210 s, the three planted faults 337 s, and the preamp
 array's own sign-off about 2 minutes. The ramp is over the 10 minutes planned
-for a bench (pending list). The wake bench took 257 to 286 s a corner in the
-run before, until it took up the ramp's trtol of 7 and 0.5 ns encoder delay.
+for a bench (pending list). The wake bench took 257 to 286 s a corner before
+it took up the ramp's trtol of 7 and 0.5 ns encoder delay.
 
 ## Pins
 
