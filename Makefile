@@ -3,6 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
+# The converter's run comes first, because it is the longest. The array's own
+# run goes beside it, since it is mostly serial.
+RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
 .PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
@@ -36,10 +39,17 @@ sine: rtl extracted
 test: rtl extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "--- signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config -j $$(nproc) || exit 1; \
-	done
+	@mkdir -p build; runs=""; status=0; \
+	for config in $(RUN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $$(nproc) > build/$$name.signoff.log 2>&1 & \
+	  runs="$$runs $$name:$$!"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run#*:} || status=1; \
+	  echo "--- signoff run signoff/$${run%%:*}.toml"; cat build/$${run%%:*}.signoff.log; \
+	done; \
+	exit $$status
 
 # Nominal crossings at the three corners, for the design review's systematic errors
 # The own row crossing_systematic is missed, so signoff sim exits non-zero;

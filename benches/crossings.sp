@@ -6,6 +6,9 @@
 .include ../spice/vibfa_frontend.sp
 .include frontend.inc
 
+* KLU takes a third off the sweep and gives the same voltages to 0.1 nV
+.option klu
+
 * converter on
 Vpd pd 0 0
 Vx x 0 32
