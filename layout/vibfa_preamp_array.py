@@ -1,5 +1,6 @@
 # Preamp array layout from the kit's PCells, sized from spice/vibfa_preamp*.sp (make layout)
 
+import json
 import os
 import re
 import sys
@@ -9,11 +10,13 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "vibfa_preamp_array.gds"
+BUSES = GDS.with_suffix(".buses.json")
 PNG = ROOT / "doc" / "vibfa_preamp_array.png"
 LYP = Path(os.environ["KLAYOUT_PATH"].split(":")[0]) / "tech" / "sg13g2.lyp"
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0)}
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 
@@ -78,11 +81,14 @@ def by_gate(parts, port):
 pair_a = by_gate(preamp_parts, "inp") + by_gate(preamp_parts, "refp")
 pair_b = by_gate(preamp_parts, "inn") + by_gate(preamp_parts, "refn")
 tails = by_gate(preamp_parts, "bias")
+footers = by_gate(preamp_parts, "pdb")
 RESISTORS = ("rppd", "rsil")
 loads = {nodes[1]: res_size(values, model) for name, (nodes, model, values) in preamp_parts.items()
          if model in RESISTORS and nodes[0] == "avdd"}
 if len(pair_a) != 2 or len(pair_b) != 2 or len(tails) != 2 or set(loads) != {"outp", "outn"}:
     fail("vibfa_preamp is not two pairs, two tails and two loads")
+if len(footers) != 1 or {nodes[2] for name, nodes, values in tails} != {footers[0][1][0]} or footers[0][1][2] != "avss":
+    fail("vibfa_preamp needs one footer between its tails' sources and avss")
 
 slices = sorted((name for name, (nodes, model, values) in array_parts.items() if model == "vibfa_preamp"),
                 key=lambda name: int(re.sub(r"\D", "", name)))
@@ -90,7 +96,6 @@ slice_nets = [dict(zip(preamp_ports, array_parts[name][0])) for name in slices]
 count = len(slices)
 middle = count // 2
 slice_of = {nets[port]: (k, port) for k, nets in enumerate(slice_nets) for port in ("outp", "outn")}
-foot_net = slice_nets[0]["foot"]
 
 averaging, segments = {}, {}
 for name, (nodes, model, values) in array_parts.items():
@@ -125,11 +130,10 @@ for start in sorted(node for nodes, size in segments.values() for node in nodes 
 if len(closures) != 2 or sum(size["segments"] for _, _, size in closures) != len(segments):
     fail("expected two closures and no other resistors")
 
-footer = [values for nodes, model, values in array_parts.values() if model.endswith("nmos") and nodes[0] == foot_net]
 pulldown = [values for nodes, model, values in array_parts.values() if model.endswith("nmos") and nodes[1] == "pd"]
-if len(footer) != 1 or len(pulldown) != 1:
-    fail("expected one footer and one bias pull-down")
-footer, pulldown = mos_size(footer[0]), mos_size(pulldown[0])
+if len(pulldown) != 1 or any(model.endswith("nmos") for name, (nodes, model, values) in array_parts.items() if nodes[1] != "pd"):
+    fail("expected the bias pull-down as the array's only transistor outside the preamps")
+footer, pulldown = mos_size(footers[0][2]), mos_size(pulldown[0])
 
 
 def matched(devices, what):
@@ -141,8 +145,8 @@ def matched(devices, what):
 
 
 size_a, size_b, size_t = matched(pair_a, "pair A devices"), matched(pair_b, "pair B devices"), matched(tails, "tails")
-if footer["ng"] % 2:
-    fail("the footer is split in two halves and needs an even finger count")
+if footer["ng"] % 4:
+    fail("the footer is split in two halves beside the tails, each with its drain in the middle, and needs a finger count divisible by four")
 
 # drawing helpers
 
@@ -269,6 +273,17 @@ def via1(x, y):
     rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def cuts(name, size, xs, ys):
+    for x in xs:
+        for y in ys:
+            rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def grid(start, stop, pitch):
+    count = int((stop - start) / pitch) + 1
+    return [snap(start + (stop - start - (count - 1) * pitch) / 2 + n * pitch) for n in range(count)]
+
+
 def via2(x, y):
     rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -349,17 +364,35 @@ tallest = max(size["l"] for size in resistors)
 jumper_high = {"outp": resistor_y + tallest + 0.43 + 0.8}
 jumper_high["outn"] = jumper_high["outp"] + JUMPER_GAP
 supply_y = jumper_high["outn"] + 3.0
+avdd_low, avdd_high = supply_y - 1.0, supply_y + 3.0
 CLOSURE_GAP = 2.5
 first, last = centers[0] - 2 * pitch, centers[-1] + 2 * pitch
 
-# tail row: pull-down, footer half, dummy, 17 tails, dummy, footer half, dummy pull-down
-rect("Metal1", first - 12, 0, last + 12, RAIL_TOP)
-ptap(first - 11.5, last + 11.5, 0.15, 0.65)
+# AVSS: the M1 rail with M2 to M5 over it and TopMetal1 over the rail and the tail row
+# The supply is taken to enter at both ends of the TopMetal1 bus. Vias tie every level along the whole
+# rail, so each preamp's footer finds the thick metal within a micron.
+AVSS_LOW = -2.6
+avss_top = tail_y + tail_tallest
+rail = (first - 12, last + 12)
+rect("Metal1", rail[0], AVSS_LOW, rail[1], RAIL_TOP)
+for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
+    rect(name, rail[0], AVSS_LOW, rail[1], 0.9)
+rect("TopMetal1", rail[0], AVSS_LOW, rail[1], avss_top)
+for name in ("Via1", "Via2", "Via3", "Via4"):
+    cuts(name, 0.19, grid(rail[0] + 0.5, rail[1] - 0.5, 1.0), [-2.2, -1.7, -1.2, -0.7, -0.2])
+cuts("TopVia1", 0.42, grid(rail[0] + 0.8, rail[1] - 0.8, 1.0), [-1.95, -0.95, 0.05])
+ptap(rail[0] + 0.5, rail[1] - 0.5, 0.15, 0.65)
+
+# tail row: pull-down, dummy, 17 preamps' tails each between its footer's halves, dummy, dummy pull-down
 tail_total = sum(size["w"] for size in size_t)
 tail_fingers = sum(size["ng"] for size in size_t)
 finger_t = size_t[0]["w"] / size_t[0]["ng"]
-straps_t = {"foot": tail_y + 0.25 * min(finger_t, footer["w"] / footer["ng"]),
-            tails[0][1][0]: tail_y + 0.5 * finger_t, tails[1][1][0]: tail_y + 0.75 * finger_t}
+finger_f = footer["w"] / footer["ng"]
+# The drain straps sit above the footers' gate bars, so the pdb risers can pass under them.
+straps_t = {tails[0][1][0]: snap(tail_y + 0.6 * finger_t), tails[1][1][0]: snap(tail_y + 0.85 * finger_t)}
+if straps_t[tails[0][1][0]] - 0.2 < tail_y + finger_f + 0.7:
+    fail("the tails' fingers are too short for their drain straps above the footer")
+foot_rows = grid(tail_y + 0.45, tail_y + min(finger_t, finger_f) - 0.45, 0.5)
 
 
 def drains(pattern, device):
@@ -382,14 +415,39 @@ def pattern(first_count, second_count):
 
 
 tail_order = pattern(size_t[0]["ng"] // 2, size_t[1]["ng"] // 2)
-foot_xs = []
+half_w, half_ng = footer["w"] / 2, footer["ng"] // 2
+width_f = half_ng * (footer["l"] + 0.38) + 0.3
+width_off = pulldown["ng"] * (pulldown["l"] + 0.38) + 0.3
+FOOT_GAP = 1.0
+pdb_xs, foot_probes, avss_taps, foot_taps = [], [], [], []
 for k, center in enumerate(centers):
     tail = Mos(tail_total, size_t[0]["l"], tail_fingers, center - width_t / 2, tail_y)
     bar = tail.gate_bar(range(tail_fingers), "top", reach=[center])
     rise(center, bar, level["bias"])
+
+    # The foot is an M2 plate over the lower part of the fingers, with a column of vias on each
+    # source and footer drain stripe, so the drop from a footer to the tails stays a fraction of a mV.
     sources = list(range(0, tail_fingers + 1, 2))
-    tail.strap(sources, straps_t["foot"])
-    foot_xs += [tail.stripes[0], tail.stripes[-1]]
+    foot_xs = []
+    for index in sources:
+        for y in foot_rows:
+            via1(tail.stripes[index], y)
+        foot_taps.append((k, tail.stripes[index], (1 if index in (0, tail_fingers) else 2) / tail_fingers))
+    for x in (center - width_t / 2 - FOOT_GAP - width_f, center + width_t / 2 + FOOT_GAP):
+        half = Mos(half_w, footer["l"], half_ng, x, tail_y)
+        bar = half.gate_bar(range(half_ng), "top")
+        rise(x + width_f / 2, bar, level["pdb"])
+        pdb_xs.append(x + width_f / 2)
+        half.to_rail(range(0, half_ng + 1, 2), RAIL_TOP)
+        for index in range(1, half_ng + 1, 2):
+            for y in foot_rows:
+                via1(half.stripes[index], y)
+            foot_xs.append(half.stripes[index])
+            foot_probes.append((k, half.stripes[index]))
+        for index in range(0, half_ng + 1, 2):
+            avss_taps.append((k, half.stripes[index], (1 if index in (0, half_ng) else 2) / footer["ng"]))
+    rect("Metal2", min(foot_xs) - 0.25, foot_rows[0] - 0.25, max(foot_xs) + 0.25, foot_rows[-1] + 0.25)
+
     for device, (name, nodes, values) in zip("AB", tails):
         net = nodes[0]
         tail.strap(drains(tail_order, device), straps_t[net], reach=[center + offset[net]])
@@ -399,21 +457,7 @@ for k, center in enumerate(centers):
 for center in (centers[0] - pitch, centers[-1] + pitch):
     Mos(tail_total, size_t[0]["l"], tail_fingers, center - width_t / 2, tail_y).short(RAIL_TOP)
 
-half_w, half_ng = footer["w"] / 2, footer["ng"] // 2
-width_f = half_ng * (footer["l"] + 0.38) + 0.3
-width_off = pulldown["ng"] * (pulldown["l"] + 0.38) + 0.3
-foot_left = centers[0] - pitch - width_t / 2 - 2.0 - width_f
-foot_right = centers[-1] + pitch + width_t / 2 + 2.0
-for x in (foot_left, foot_right):
-    half = Mos(half_w, footer["l"], half_ng, x, tail_y)
-    bar = half.gate_bar(range(half_ng), "top")
-    rise(x + width_f / 2, bar, level["pdb"])
-    half.to_rail(range(0, half_ng + 1, 2), RAIL_TOP)
-    half.strap(range(1, half_ng + 1, 2), straps_t["foot"])
-    foot_xs += [half.stripes[1], half.stripes[-1]]
-rect("Metal2", min(foot_xs) - 0.25, straps_t["foot"] - 0.2, max(foot_xs) + 0.25, straps_t["foot"] + 0.2)
-
-off_x = foot_left - 4.0 - width_off
+off_x = centers[0] - pitch - width_t / 2 - 4.0 - width_off
 off = Mos(pulldown["w"], pulldown["l"], pulldown["ng"], off_x, tail_y)
 off.to_rail(range(0, pulldown["ng"] + 1, 2), RAIL_TOP)
 off_drain = off_x + width_off + 1.0
@@ -421,11 +465,11 @@ off_gate = off_x - 1.0
 off.strap(range(1, pulldown["ng"] + 1, 2), tail_y + pulldown["w"] / pulldown["ng"] / 2, reach=[off_drain])
 rise(off_drain, tail_y + pulldown["w"] / pulldown["ng"] / 2, level["bias"], from_bar=False)
 rise(off_gate, off.gate_bar(range(pulldown["ng"]), "top", reach=[off_gate]), level["pd"])
-Mos(pulldown["w"], pulldown["l"], pulldown["ng"], foot_right + width_f + 4.0, tail_y).short(RAIL_TOP)
+Mos(pulldown["w"], pulldown["l"], pulldown["ng"], centers[-1] + pitch + width_t / 2 + 4.0, tail_y).short(RAIL_TOP)
 
 bus("Metal4", off_drain, centers[-1], level["bias"])
 bus("Metal4", off_gate - 1.0, off_gate, level["pd"])
-bus("Metal4", foot_left + width_f / 2, foot_right + width_f / 2, level["pdb"])
+bus("Metal4", min(pdb_xs), max(pdb_xs), level["pdb"])
 label("Metal4", "bias", centers[middle], level["bias"])
 label("Metal4", "pd", off_gate - 0.8, level["pd"])
 label("Metal4", "pdb", centers[middle], level["pdb"])
@@ -499,15 +543,18 @@ for (k, out), size in averaging.items():
     x = centers[k] + pitch / 2 + offset[out]
     rows.append((x, size, (outer, out), (inner, out)))
 
-low_xs, high_xs = {}, {}
+low_xs, high_xs, avdd_taps = {}, {}, []
 for x, size, bottom, upper_end in rows:
     pads = sorted(resistor(size, x - size["w"] / 2, resistor_y).boxes("Metal1"), key=lambda box: box.bottom)
     rect("Metal1", x - 0.15, jumper_low[bottom[1]] - 0.2, x + 0.15, pads[0].top)
     via1(x, jumper_low[bottom[1]])
     low_xs.setdefault(bottom, []).append(x)
     if upper_end == "avdd":
-        rect("Metal1", x - 0.15, pads[-1].bottom, x + 0.15, supply_y)
-        via1(x, supply_y)
+        rows = grid(avdd_low + 0.4, avdd_high - 0.6, 0.5)
+        rect("Metal1", x - 0.15, pads[-1].bottom, x + 0.15, rows[-1])
+        for y in rows:
+            via1(x, y)
+        avdd_taps.append((bottom[0], x, 0.5))
     else:
         rect("Metal1", x - 0.15, pads[-1].bottom, x + 0.15, jumper_high[upper_end[1]] + 0.2)
         via1(x, jumper_high[upper_end[1]])
@@ -531,7 +578,15 @@ for side, center, k in ((-1, centers[0] - 2 * step, 0), (1, centers[-1] + 2 * st
         rect("Metal1", x - 0.3, resistor_y - 2.2, x + 0.3, pads[0].top)
         ptap(x - 0.5, x + 0.5, resistor_y - 2.4, resistor_y - 1.6)
 
-rect("Metal2", first, supply_y - 1.0, last, supply_y + 1.0)
+# AVDD: M2 to M5 under the loads' via columns, tied along their length to a TopMetal1 bus that reaches
+# down over the resistor row, fed at both ends like the AVSS bus. It stays clear of the closure tracks above.
+AVDD_THICK = 14.0
+for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
+    rect(name, first, avdd_low, last, avdd_high)
+rect("TopMetal1", first, avdd_high - AVDD_THICK, last, avdd_high)
+for name in ("Via2", "Via3", "Via4"):
+    cuts(name, 0.19, grid(first + 0.5, last - 0.5, 1.0), [avdd_low + 0.5 + n for n in range(4)])
+cuts("TopVia1", 0.42, grid(first + 0.8, last - 0.8, 1.0), [avdd_low + 0.7 + n for n in range(3)])
 label("Metal2", "avdd", centers[middle], supply_y)
 
 # crossed closure: each chain is split into two half meanders, one beside each end of the array
@@ -539,7 +594,7 @@ label("Metal2", "avdd", centers[middle], supply_y)
 # over the top on the outer track, closure 1 the inner columns and the inner track. Only the middle
 # nodes cross the array. They swing in opposite senses, so their tracks are kept 8 um apart.
 span = max(centers[middle] - top.dbbox().left, top.dbbox().right - centers[middle])
-middle_track = [supply_y + 2.0, supply_y + 10.0]
+middle_track = [avdd_high + 3.0, avdd_high + 11.0]
 pad_y = jumper_low["outn"] - 2.0
 for row, (net0, net1, size) in enumerate(sorted(closures, key=lambda closure: slice_of[closure[0]][1], reverse=True)):
     if size["segments"] % 4:
@@ -583,6 +638,18 @@ for k, center in enumerate(centers):
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(GDS))
+
+# where each supply and foot net draws its current, for python3 -m vibfa.buses
+feeds = {"avss": [(rail[0], "TopMetal1"), (rail[1], "TopMetal1")], "avdd": [(first, "TopMetal1"), (last, "TopMetal1")]}
+nets = {"avss": {"probe": [centers[middle], AVSS_LOW + 0.1, "Metal1"], "feeds": feeds["avss"],
+                 "taps": [[k, x, RAIL_TOP, "Metal1", share] for k, x, share in avss_taps]},
+        "avdd": {"probe": [centers[middle], avdd_low + 0.1, "Metal2"], "feeds": feeds["avdd"],
+                 "taps": [[k, x, avdd_low + 0.1, "Metal1", share] for k, x, share in avdd_taps]}}
+for k in range(count):
+    nets[f"foot{k}"] = {"probe": [foot_probes[2 * k][1], foot_rows[0], "Metal2"],
+                        "feeds": [(x, "Metal1") for slice_k, x in foot_probes if slice_k == k],
+                        "taps": [[k, x, foot_rows[0], "Metal1", share] for slice_k, x, share in foot_taps if slice_k == k]}
+BUSES.write_text(json.dumps({"cell": top.name, "slices": count, "nets": nets}, indent=1) + "\n")
 box = top.dbbox()
 print(f"vibfa_preamp_array: {box.width():.1f} x {box.height():.1f} um, pitch {pitch:.2f} um, {GDS}")
 

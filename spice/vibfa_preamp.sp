@@ -1,5 +1,5 @@
 * VIBFA double-differential preamplifier
-.subckt vibfa_preamp inp inn refp refn outp outn bias foot avdd avss
+.subckt vibfa_preamp inp inn refp refn outp outn bias pdb avdd avss
 
 * pair A, input against tap k
 * 160u/0.5u is deep in weak inversion at 80 uA, for the most gain the load
@@ -16,6 +16,10 @@ XM4 outn refn tailB avss sg13_lv_nmos w=160u l=0.5u ng=4
 * L=1u as in the reference diode, so the ratio holds
 XM5 tailA bias foot avss sg13_lv_nmos w=17.3u l=1u ng=2
 XM6 tailB bias foot avss sg13_lv_nmos w=17.3u l=1u ng=2
+
+* footer of this preamp's two tails
+* Each preamp has its own, so no tail current runs along the array.
+XM7 foot pdb avss avss sg13_lv_nmos w=13.84u l=0.13u ng=4 $ 25 uA/um at 346 uA, as the reference's footer
 
 * loads, 1.45 kOhm, about 0.24 V drop at typical
 * Lower than the drop alone asks for, so the outputs keep 200 MHz with the

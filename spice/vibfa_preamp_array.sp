@@ -4,23 +4,23 @@
 + outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 avdd avss
 
 * preamps, k against tap k and tap 16-k
-Xpre0 vinp vinn tap0 tap16 outp0 outn0 bias foot avdd avss vibfa_preamp
-Xpre1 vinp vinn tap1 tap15 outp1 outn1 bias foot avdd avss vibfa_preamp
-Xpre2 vinp vinn tap2 tap14 outp2 outn2 bias foot avdd avss vibfa_preamp
-Xpre3 vinp vinn tap3 tap13 outp3 outn3 bias foot avdd avss vibfa_preamp
-Xpre4 vinp vinn tap4 tap12 outp4 outn4 bias foot avdd avss vibfa_preamp
-Xpre5 vinp vinn tap5 tap11 outp5 outn5 bias foot avdd avss vibfa_preamp
-Xpre6 vinp vinn tap6 tap10 outp6 outn6 bias foot avdd avss vibfa_preamp
-Xpre7 vinp vinn tap7 tap9 outp7 outn7 bias foot avdd avss vibfa_preamp
-Xpre8 vinp vinn tap8 tap8 outp8 outn8 bias foot avdd avss vibfa_preamp
-Xpre9 vinp vinn tap9 tap7 outp9 outn9 bias foot avdd avss vibfa_preamp
-Xpre10 vinp vinn tap10 tap6 outp10 outn10 bias foot avdd avss vibfa_preamp
-Xpre11 vinp vinn tap11 tap5 outp11 outn11 bias foot avdd avss vibfa_preamp
-Xpre12 vinp vinn tap12 tap4 outp12 outn12 bias foot avdd avss vibfa_preamp
-Xpre13 vinp vinn tap13 tap3 outp13 outn13 bias foot avdd avss vibfa_preamp
-Xpre14 vinp vinn tap14 tap2 outp14 outn14 bias foot avdd avss vibfa_preamp
-Xpre15 vinp vinn tap15 tap1 outp15 outn15 bias foot avdd avss vibfa_preamp
-Xpre16 vinp vinn tap16 tap0 outp16 outn16 bias foot avdd avss vibfa_preamp
+Xpre0 vinp vinn tap0 tap16 outp0 outn0 bias pdb avdd avss vibfa_preamp
+Xpre1 vinp vinn tap1 tap15 outp1 outn1 bias pdb avdd avss vibfa_preamp
+Xpre2 vinp vinn tap2 tap14 outp2 outn2 bias pdb avdd avss vibfa_preamp
+Xpre3 vinp vinn tap3 tap13 outp3 outn3 bias pdb avdd avss vibfa_preamp
+Xpre4 vinp vinn tap4 tap12 outp4 outn4 bias pdb avdd avss vibfa_preamp
+Xpre5 vinp vinn tap5 tap11 outp5 outn5 bias pdb avdd avss vibfa_preamp
+Xpre6 vinp vinn tap6 tap10 outp6 outn6 bias pdb avdd avss vibfa_preamp
+Xpre7 vinp vinn tap7 tap9 outp7 outn7 bias pdb avdd avss vibfa_preamp
+Xpre8 vinp vinn tap8 tap8 outp8 outn8 bias pdb avdd avss vibfa_preamp
+Xpre9 vinp vinn tap9 tap7 outp9 outn9 bias pdb avdd avss vibfa_preamp
+Xpre10 vinp vinn tap10 tap6 outp10 outn10 bias pdb avdd avss vibfa_preamp
+Xpre11 vinp vinn tap11 tap5 outp11 outn11 bias pdb avdd avss vibfa_preamp
+Xpre12 vinp vinn tap12 tap4 outp12 outn12 bias pdb avdd avss vibfa_preamp
+Xpre13 vinp vinn tap13 tap3 outp13 outn13 bias pdb avdd avss vibfa_preamp
+Xpre14 vinp vinn tap14 tap2 outp14 outn14 bias pdb avdd avss vibfa_preamp
+Xpre15 vinp vinn tap15 tap1 outp15 outn15 bias pdb avdd avss vibfa_preamp
+Xpre16 vinp vinn tap16 tap0 outp16 outn16 bias pdb avdd avss vibfa_preamp
 
 * averaging, 2.9 kOhm, twice the load
 XRap0 outp0 outp1 avss rppd w=2u l=21.93u b=0
@@ -90,9 +90,6 @@ XRtn9 closuren8 closuren9 avss rsil w=0.5u l=76.5u b=0
 XRtn10 closuren9 closuren10 avss rsil w=0.5u l=76.5u b=0
 XRtn11 closuren10 closuren11 avss rsil w=0.5u l=76.5u b=0
 XRtn12 closuren11 outp16 avss rsil w=0.5u l=76.5u b=0
-
-* shared footer
-XMfoot foot pdb avss avss sg13_lv_nmos w=240u l=0.13u ng=24 $ 25 uA/um like every footer, about 14 mV at typical
 
 * bias pull-down in power-down
 XMoff bias pd avss avss sg13_lv_nmos w=2u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
