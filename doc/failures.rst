@@ -643,3 +643,28 @@ blocks with the array extracted). It took 716 s against 867 s, but its code
 histogram changed (largest DNL 0.276 against 0.235 LSB), so the tolerance
 changes what the bench measures and was not kept. The ramp stays over its
 budget (pending list, bench-time).
+
+Unsized foot strap in the drawn array
+-------------------------------------
+
+The first drawn array fed all 34 tails through one foot strap, a 0.4 um
+Metal2 line about 470 um long with a half of the shared footer at each end.
+A ladder estimate at 88 mOhm/sq put the tails of preamp 8 42 to 47 mV above
+the ends of the strap, so the centre tails ran 21 to 25% low, and the strap
+carried several mA per um of width against the kit's 2 mA/um. With the
+strap's resistance added to the extracted netlist, the nominal crossings
+reached 0.134, 0.207 and 0.395 LSB at typical, slow_cold and ff_lowv_hot,
+and zero_crossings fell to 0.95 over 20 samples. No bench had seen it,
+because the array's extraction holds capacitance only. The AVDD bus (2 um of
+Metal2) and the AVSS rail (1.2 um of Metal1) carried the same current
+unseen.
+
+Each preamp now has its own footer beside its tails, on a plate with via
+columns, and AVSS and AVDD run on Metal2 to Metal5 tied to TopMetal1 buses
+fed at both ends. ``python3 -m vibfa.buses`` estimates the drops from the
+drawn metal at the kit's maximum resistances: at most 0.85 mV along AVSS,
+1.26 mV along AVDD and 1.20 mV from a footer to its tails (fast_hot), every
+current density under a tenth of the kit's limit and every narrow piece under
+half of it. The nominal crossings came out at 0.092, 0.093 and 0.292 LSB at
+typical, slow_cold and ff_lowv_hot. The preamplifier array layout
+document gives the runs (Foot and supply nets, Inside the converter).

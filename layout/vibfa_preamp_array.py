@@ -550,9 +550,9 @@ for x, size, bottom, upper_end in rows:
     via1(x, jumper_low[bottom[1]])
     low_xs.setdefault(bottom, []).append(x)
     if upper_end == "avdd":
-        rows = grid(avdd_low + 0.4, avdd_high - 0.6, 0.5)
-        rect("Metal1", x - 0.15, pads[-1].bottom, x + 0.15, rows[-1])
-        for y in rows:
+        via_ys = grid(avdd_low + 0.4, avdd_high - 0.6, 0.5)
+        rect("Metal1", x - 0.15, pads[-1].bottom, x + 0.15, via_ys[-1])
+        for y in via_ys:
             via1(x, y)
         avdd_taps.append((bottom[0], x, 0.5))
     else:
