@@ -8,7 +8,7 @@ CONFIG := signoff/vibfa.toml
 RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -25,6 +25,13 @@ extracted: layout
 	$(SIGNOFF) extract signoff/vibfa_preamp_array.toml
 	$(PYTHON) -m vibfa.netlist build/extracted/vibfa_preamp_array.spice build/merged/vibfa_preamp_array.spice
 
+# IR drop and current density of the array's foot and supply buses, from the
+# drawn metal and each corner's tail current
+IR_DROP := $(PYTHON) -m vibfa.buses build/gds/vibfa_preamp_array.gds build/gds/vibfa_preamp_array.buses.json \
+  typical slow_cold fast_hot ff_lowv_hot
+ir-drop: layout
+	$(IR_DROP)
+
 # The wrapper comes first, so the encoder takes its timescale.
 $(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
 	mkdir -p $(dir $@)
@@ -38,6 +45,7 @@ sine: rtl extracted
 
 test: rtl extracted
 	$(PYTHON) -m pytest -q tests
+	$(IR_DROP)
 	@echo "--- signoff/pending"; cat signoff/pending
 	@mkdir -p build; runs=""; status=0; \
 	for config in $(RUN_CONFIGS); do \

@@ -56,6 +56,8 @@ CORNERS = {"typical": 27, "slow_cold": -20, "fast_hot": 85, "ff_lowv_hot": 85}
 SECTIONS = {"typical": ("mos_tt", "res_typ", 1.2), "slow_cold": ("mos_ss", "res_wcs", 1.08),
             "fast_hot": ("mos_ff", "res_bcs", 1.32), "ff_lowv_hot": ("mos_ff", "res_bcs", 1.08)}
 DBU = 0.001
+# the array's own budget for any bus, worst tap against its feed
+MAX_DROP_MV = 2.0
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_PORTS = ("vinp vinn " + " ".join(f"tap{k}" for k in range(17)) + " bias pd pdb "
                + " ".join(f"outp{k}" for k in range(17)) + " " + " ".join(f"outn{k}" for k in range(17)) + " avdd_array 0")
@@ -354,7 +356,10 @@ def main(argv):
             or any(value > CUT_CURRENT[via] for via, value in row["per_cut"].items())]
     for row in over:
         print(f"over the kit's current limit: {row['net']} at {row['corner']}")
-    return 1 if over else 0
+    dropped = [row for row in shown.values() if row["worst_mv"] > MAX_DROP_MV]
+    for row in dropped:
+        print(f"over the {MAX_DROP_MV:g} mV drop budget: {row['net']} at {row['corner']}")
+    return 1 if over or dropped else 0
 
 
 if __name__ == "__main__":
