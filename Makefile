@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
-.PHONY: all rtl layout extracted sine test crossings-corners crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -48,6 +48,16 @@ crossings-corners: extracted
 	status=0; for corner in typical slow_cold fast_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) crossings --corner $$corner --samples 0 --out build/crossings-$$corner || status=1; \
 	done; exit $$status
+
+# Per-crossing sigma of the fine zero crossings over the zero_crossings row's
+# mismatch samples at slow_cold: the median and the worst over the 65 crossings.
+# signoff sim exits non-zero here because the own row crossing_systematic is
+# missed at slow_cold, so its status is not taken. The sigma step reads every
+# sample's record instead, and fails on one that is missing or cut short.
+CROSSING_SAMPLES ?= 40
+crossing-sigma: extracted
+	-$(SIGNOFF) sim $(CONFIG) crossings --corner slow_cold --samples $(CROSSING_SAMPLES) -j 2 --out build/crossing-sigma
+	$(PYTHON) -m vibfa.measure crossing-sigma build/crossing-sigma/spec/crossings slow_cold $(CROSSING_SAMPLES)
 
 # Converter ramp at typical over 10 fixed mismatch draws, comparators included,
 # for the comparators' share of each code transition

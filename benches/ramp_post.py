@@ -9,7 +9,7 @@ from vibfa import measure, post
 
 
 def compute():
-    record = measure.read_codes(post.run_file("codes.txt"))
+    record = post.read_codes()
     return measure.ramp_linearity(measure.input_positions(record), record.codes)
 
 

@@ -19,7 +19,9 @@ Rclk clk_src clk 50
 Vpd pd_src 0 PWL(0 0 0.2n 0 0.25n {dvdd} 0.5n {dvdd} 0.55n 0)
 Rpd pd_src pd 50
 
-* bin 17 of 128 (26.5625 MHz), 30.2 LSB peak, 17 degrees, 136 clocks with 8 of lead-in
+* bin 17 of 128 (26.5625 MHz), 30.2 LSB peak, 17 degrees
+* The record holds 144 codes. VALID comes with the thirteenth, 12 clocks after
+* the PD pulse, and the spectrum takes the last 128.
 .param sine_bin=17
 Vx x 0 SIN(32 30.21 {sine_bin*1.5625meg} 0 0 17)
 
@@ -28,7 +30,7 @@ save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(c
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
 * doubled the time points here.
 set xtrtol=7
-tran 0.5n 700n
+tran 0.5n 730n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

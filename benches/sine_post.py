@@ -7,13 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vibfa import measure, post
 
-SIGNAL_BIN = 17
-LENGTH = 128
-
 
 def compute():
-    record = measure.read_codes(post.run_file("codes.txt"))
-    spectrum = measure.sine_spectrum(record.codes, SIGNAL_BIN, LENGTH)
+    codes = measure.valid_codes(post.read_codes(), measure.SINE_RECORD, measure.SINE_LENGTH)
+    spectrum = measure.coherent_spectrum(codes, measure.SINE_BIN)
     measure.write_spectrum(post.run_folder() / "spectrum.txt", spectrum)
     return {"sndr_db": spectrum.sndr_db, "sfdr_db": spectrum.sfdr_db, "enob": spectrum.enob}
 

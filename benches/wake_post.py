@@ -12,7 +12,7 @@ RUN_END = 300e-9
 
 
 def compute():
-    record = measure.read_codes(post.run_file("codes.txt"))
+    record = post.read_codes()
     end = record.time[-1]
     if end < 0.99 * RUN_END:
         raise measure.MeasureError(f"record ends at {end * 1e9:.1f} ns, the bench runs to {RUN_END * 1e9:.0f} ns")

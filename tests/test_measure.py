@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -16,22 +17,27 @@ import generate  # noqa: E402
 from vibfa import measure, post  # noqa: E402
 from vibfa.measure import MeasureError  # noqa: E402
 
+STEPS = np.array(generate.STEP_CODES) + 0.5
+
 
 def codes_of(case, latency=measure.LATENCY):
-    return measure.read_codes(CASES / case / "codes.txt", latency)
+    return measure.read_codes(CASES / case / "codes.txt", generate.DVDD, latency)
 
 
 def record_from(names, data, tmp_path, name="codes.txt"):
     path = tmp_path / name
     path.write_text(generate.format_table(names, data))
-    return measure.read_codes(path)
+    return measure.read_codes(path, generate.DVDD)
 
 
-def run_post(script, folder):
+def run_post(script, folder, dvdd=str(generate.DVDD)):
     environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_DVDD"):
+        environment.pop(name, None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
+    if dvdd is not None:
+        environment["SIGNOFF_DVDD"] = dvdd
     return subprocess.run([sys.executable, f"benches/{script}_post.py"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -152,28 +158,66 @@ def test_bit_weights(tmp_path):
 
 def test_convert_good_case():
     record = codes_of("convert_good")
-    assert measure.convert_errors(record.x, record.codes) == {
-        "code_errors": 0, "steps_checked": len(generate.STEP_CODES), "worst_code_error": 0}
+    assert measure.convert_errors(record.x, record.codes, STEPS) == {
+        "code_errors": 0, "steps_checked": 23, "worst_code_error": 0}
 
 
 def test_convert_errors_case_skips_unsettled_sample():
     record = codes_of("convert_errors")
-    assert measure.convert_errors(record.x, record.codes) == {
-        "code_errors": 2, "steps_checked": len(generate.STEP_CODES), "worst_code_error": 2}
+    assert measure.convert_errors(record.x, record.codes, STEPS) == {
+        "code_errors": 2, "steps_checked": 23, "worst_code_error": 2}
 
 
 @pytest.mark.parametrize("first, second", [(3, -1), (-1, 3), (-3, 1), (1, -3)])
 def test_convert_worst_in_either_order(first, second):
     x, codes = generate.convert_steps([(5, first), (70, second)])
-    figures = measure.convert_errors(x, codes)
+    figures = measure.convert_errors(x, codes, STEPS)
     assert figures["worst_code_error"] == 3
     assert figures["code_errors"] == 2
 
 
 def test_convert_too_few_steps_fails():
     x, codes = generate.convert_steps()
-    with pytest.raises(MeasureError, match="at least 16"):
-        measure.convert_errors(x[:15 * generate.CLOCKS_PER_STEP], codes[:15 * generate.CLOCKS_PER_STEP])
+    with pytest.raises(MeasureError, match="8 of the bench's 23 steps have no settled sample"):
+        measure.convert_errors(x[:15 * generate.CLOCKS_PER_STEP], codes[:15 * generate.CLOCKS_PER_STEP], STEPS)
+
+
+def test_convert_cut_record_fails():
+    # The record ends at the read edge of the last sample of step 16
+    record = codes_of("convert_cut")
+    assert len(record.codes) == generate.CUT_STEPS * generate.CLOCKS_PER_STEP
+    with pytest.raises(MeasureError, match=r"7 of the bench's 23 steps .*\(x 48\.5 53\.5 "):
+        measure.convert_errors(record.x, record.codes, STEPS)
+
+
+def test_convert_step_missing_inside_fails():
+    # a step without a settled sample: x moves on after one clock
+    x, codes = generate.convert_steps()
+    keep = np.ones(len(x), dtype=bool)
+    keep[5 * generate.CLOCKS_PER_STEP + 1:6 * generate.CLOCKS_PER_STEP] = False
+    with pytest.raises(MeasureError, match="1 of the bench's 23 steps .*x 13.5;"):
+        measure.convert_errors(x[keep], codes[keep], STEPS)
+
+
+def test_convert_stray_step_fails():
+    x, codes = generate.convert_steps()
+    x[40:44] += 0.25
+    with pytest.raises(MeasureError, match="none of the bench's steps"):
+        measure.convert_errors(x, codes, STEPS)
+
+
+def bench_steps(deck):
+    """The held levels of the convert deck's PWL source, in order."""
+    text = (ROOT / "benches" / deck).read_text().replace("\n+", " ")
+    values = text.split("Vx x 0 PWL(", 1)[1].split(")", 1)[0].split()
+    levels = [float(value) for value in values[1::2]]
+    return [level for index, level in enumerate(levels) if index == 0 or level != levels[index - 1]]
+
+
+def test_convert_steps_match_deck():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import convert_post
+    assert bench_steps("convert.sp") == convert_post.STEPS == list(STEPS)
 
 
 # Spectrum
@@ -480,7 +524,7 @@ def test_convert_post(tmp_path):
     shutil.copy(CASES / "convert_errors" / "codes.txt", tmp_path)
     result = run_post("convert", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["code_errors = 2", "steps_checked = 20", "worst_code_error = 2"]
+    assert result.stdout.splitlines() == ["code_errors = 2", "steps_checked = 23", "worst_code_error = 2"]
 
 
 def test_sine_post_writes_spectrum(tmp_path):
@@ -651,3 +695,178 @@ def test_nan_allowed_only_in_named_column(tmp_path):
     path.write_text("a b\nnan 1\n2 3\n")
     with pytest.raises(MeasureError, match="NaN"):
         measure.read_table(path, nan_columns=["b"])
+
+
+# Sine codes read with VALID high
+
+
+def sine_record(tmp_path, samples=generate.SINE_RECORD, valid_from=generate.VALID_FROM):
+    x = generate.sine_positions(samples)
+    names, data = generate.code_record(generate.quantise(x), x, generate.sine_valid(samples, valid_from))
+    return record_from(names, data, tmp_path)
+
+
+def test_sine_record_matches_deck():
+    text = (ROOT / "benches" / "sine.sp").read_text()
+    end = float(text.split("\ntran 0.5n ", 1)[1].split("n", 1)[0]) * 1e-9
+    edges = np.arange(generate.FIRST_EDGE, end, generate.PERIOD)
+    assert len(edges) - measure.LATENCY == measure.SINE_RECORD == generate.SINE_RECORD
+    assert measure.SINE_RECORD - measure.SINE_LENGTH >= generate.VALID_FROM
+
+
+def test_valid_codes_are_the_last_128():
+    record = codes_of("sine_ideal")
+    codes = measure.valid_codes(record, measure.SINE_RECORD)
+    assert np.array_equal(codes, record.codes[-128:])
+    assert np.array_equal(record.valid, generate.sine_valid().astype(bool))
+
+
+def test_sine_short_case_fails():
+    # the record of the sine bench before it was lengthened
+    record = codes_of("sine_short")
+    with pytest.raises(MeasureError, match="138 codes, the bench gives 144"):
+        measure.valid_codes(record, measure.SINE_RECORD)
+    with pytest.raises(MeasureError, match="2 of the last 128 codes read while VALID is low"):
+        measure.valid_codes(record, len(record.codes))
+
+
+@pytest.mark.parametrize("valid_from, low", [(17, 1), (20, 4)])
+def test_sine_late_valid_fails(tmp_path, valid_from, low):
+    record = sine_record(tmp_path, valid_from=valid_from)
+    with pytest.raises(MeasureError, match=f"{low} of the last 128 codes read while VALID is low"):
+        measure.valid_codes(record, measure.SINE_RECORD)
+    assert len(measure.valid_codes(sine_record(tmp_path, valid_from=16), measure.SINE_RECORD)) == 128
+
+
+def test_sine_valid_dropping_fails(tmp_path):
+    x = generate.sine_positions()
+    valid = generate.sine_valid()
+    valid[100] = 0
+    record = record_from(*generate.code_record(generate.quantise(x), x, valid), tmp_path)
+    with pytest.raises(MeasureError, match="1 of the last 128"):
+        measure.valid_codes(record, measure.SINE_RECORD)
+
+
+def test_sine_without_valid_fails(tmp_path):
+    names, data = generate.code_record([1, 2, 3], [1.5, 2.5, 3.5])
+    keep = [index for index, name in enumerate(names) if name != "v(valid)"]
+    record = record_from([names[index] for index in keep], data[:, keep], tmp_path)
+    with pytest.raises(MeasureError, match="no valid column"):
+        measure.valid_codes(record, 3, 2)
+
+
+def test_sine_post_refuses_short_record(tmp_path):
+    shutil.copy(CASES / "sine_short" / "codes.txt", tmp_path)
+    result = run_post("sine", tmp_path)
+    assert result.returncode != 0
+    assert "138 codes, the bench gives 144" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "spectrum.txt").exists()
+
+
+# Logic levels at the read edge
+
+
+def test_midlevel_bit_case_fails():
+    # bit 3 at 0.61 V, above half of DVDD, where code 59 has a 1: read at
+    # DVDD / 2 it gave 59 and no code error
+    with pytest.raises(MeasureError, match=r"code3 is 0.610 V at the read edge at 382.525 ns"):
+        codes_of("convert_midlevel")
+    result = run_post("convert", CASES / "convert_midlevel")
+    assert result.returncode != 0
+    assert "between 10% and 90% of DVDD (1.2 V)" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("level, fails", [(0.11, False), (0.13, True), (0.59, True), (0.61, True),
+                                          (1.07, True), (1.09, False)])
+def test_logic_level_bounds(tmp_path, level, fails):
+    codes = [5, 9, 12, 60]
+    names, data = generate.code_record(codes, np.zeros(4), held={("v(code2)", 2): level})
+    if fails:
+        with pytest.raises(MeasureError, match="code2 is"):
+            record_from(names, data, tmp_path)
+    else:
+        assert list(record_from(names, data, tmp_path).codes) == [5, 9, 8 + 4 * (level > 0.6), 60]
+
+
+def test_midlevel_valid_fails(tmp_path):
+    names, data = generate.code_record([5, 9, 12, 60], np.zeros(4), held={("v(valid)", 1): 0.6})
+    with pytest.raises(MeasureError, match="valid is 0.600 V"):
+        record_from(names, data, tmp_path)
+
+
+def test_levels_follow_the_given_supply(tmp_path):
+    # 0.61 V is a clean 1 of a 0.65 V logic, and half of a 1.2 V one
+    names, data = generate.code_record([5, 9, 12, 60], np.zeros(4))
+    data[:, 1:] *= 0.65 / generate.DVDD
+    data[:, names.index("v(code0)")] *= 0.61 / 0.65
+    path = tmp_path / "codes.txt"
+    path.write_text(generate.format_table(names, data))
+    assert list(measure.read_codes(path, 0.65).codes) == [5, 9, 12, 60]
+    assert list(measure.read_codes(path).codes) == [5, 9, 12, 60]
+    with pytest.raises(MeasureError, match="CLK peaks at 0.650 V, DVDD is 1.2 V"):
+        measure.read_codes(path, 1.2)
+
+
+def midlevel_variant(script, folder):
+    """A record for each code post script with one read of code1 at 0.6 V."""
+    if script == "convert":
+        x, codes = generate.convert_steps()
+        names, data = generate.code_record(codes, x, held={("v(code1)", 30): 0.6})
+    elif script == "sine":
+        x = generate.sine_positions()
+        names, data = generate.code_record(generate.quantise(x), x, generate.sine_valid(),
+                                           held={("v(code1)", 130): 0.6})
+    elif script == "ramp":
+        x = generate.ramp_positions()
+        names, data = generate.code_record(generate.quantise(x), x, held={("v(code1)", 30): 0.6})
+    else:
+        codes, valid = generate.wake_codes()
+        names, data = generate.code_record(codes, np.full(len(codes), 32.5), valid, release=generate.RELEASE,
+                                           end=generate.WAKE_END, held={("v(code1)", 60): 0.6})
+        shutil.copy(CASES / "wake_chance" / "bias.txt", folder)
+    (folder / "codes.txt").write_text(generate.format_table(names, data))
+
+
+def post_figures(script, folder, monkeypatch, dvdd=str(generate.DVDD)):
+    """A code post script's compute() run in this process, on folder."""
+    spec = importlib.util.spec_from_file_location(f"{script}_post", ROOT / "benches" / f"{script}_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if dvdd is None:
+        monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DVDD", dvdd)
+    return module.compute()
+
+
+@pytest.mark.parametrize("script", ["convert", "sine", "ramp", "wake"])
+def test_every_code_post_refuses_midlevel_bit(tmp_path, monkeypatch, script):
+    midlevel_variant(script, tmp_path)
+    with pytest.raises(MeasureError, match="code1 is 0.600 V at the read edge"):
+        post_figures(script, tmp_path, monkeypatch)
+
+
+def test_code_post_refuses_midlevel_bit_end_to_end(tmp_path):
+    midlevel_variant("ramp", tmp_path)
+    result = run_post("ramp", tmp_path)
+    assert result.returncode != 0
+    assert "code1 is 0.600 V at the read edge" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("dvdd, message", [(None, "SIGNOFF_DVDD is not set"), ("1.2x", "not a number"),
+                                           ("1.08", "CLK peaks at 1.200 V, DVDD is 1.08 V"),
+                                           ("1200", "not a logic supply")])
+def test_code_post_needs_the_run_supply(tmp_path, monkeypatch, dvdd, message):
+    with pytest.raises(MeasureError, match=message):
+        post_figures("convert", CASES / "convert_good", monkeypatch, dvdd)
+
+
+def test_code_post_without_supply_prints_no_figure():
+    result = run_post("convert", CASES / "convert_good", None)
+    assert result.returncode != 0
+    assert "SIGNOFF_DVDD is not set" in result.stderr
+    assert result.stdout == ""

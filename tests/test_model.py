@@ -195,12 +195,43 @@ def test_model_static_ideal(tmp_path):
 def test_model_sine_ideal(tmp_path):
     # with no pole and no offsets the model quantises x at each rising edge
     params = model.ideal_parameters()
-    spectrum = model.model_sine(tmp_path, params, model.SINE_BIN, "ideal")
-    time = 2.5e-9 + model.PERIOD_S * np.arange(128 + 8)
+    spectrum, start = model.model_sine(tmp_path, params, model.SINE_BIN, "ideal")
+    time = 2.5e-9 + model.PERIOD_S * np.arange(measure.SINE_RECORD)
     x = 32 + model.SINE_AMPLITUDE * np.sin(2 * np.pi * model.SINE_BIN / 128 / model.PERIOD_S * time
                                            + np.radians(model.SINE_PHASE_DEG))
-    expected = measure.sine_spectrum(np.clip(np.floor(x), 0, 63).astype(int), model.SINE_BIN, 128)
+    expected = measure.coherent_spectrum(np.clip(np.floor(x[-128:]), 0, 63).astype(int), model.SINE_BIN)
     assert spectrum.sndr_db == pytest.approx(expected.sndr_db, abs=0.01)
+
+    # the transistor bench's window: codes 16 to 143, VALID from code 12
+    assert start == pytest.approx(time[16], abs=1e-12)
+    record = measure.read_codes(tmp_path / "ideal.txt", model.MODEL_DVDD)
+    assert len(record.codes) == measure.SINE_RECORD
+    assert np.flatnonzero(record.valid)[0] == 12 and record.valid[12:].all()
+
+
+def test_same_window():
+    model.same_window(82.5e-9, 82.5e-9 + 1e-12)
+    with pytest.raises(MeasureError, match="the model's window starts at 82.50 ns, the transistors' at 92.50 ns"):
+        model.same_window(82.5e-9, 92.5e-9)
+
+
+def test_transistor_sine_reads_the_run_supply(tmp_path, monkeypatch):
+    sys.path.insert(0, str(CASES))
+    import generate
+    x = generate.sine_positions()
+    names, data = generate.code_record(generate.quantise(x), x, generate.sine_valid())
+    (tmp_path / "codes.txt").write_text(generate.format_table(names, data))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    spectrum, start = model.transistor_sine(tmp_path, model.SINE_BIN)
+    assert spectrum.sndr_db == pytest.approx(
+        measure.coherent_spectrum(generate.quantise(x)[-128:], model.SINE_BIN).sndr_db)
+    assert start == pytest.approx(generate.FIRST_EDGE + generate.CLOCK_EDGE / 2 + 16 * generate.PERIOD)
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.08")
+    with pytest.raises(MeasureError, match="CLK peaks at 1.200 V"):
+        model.transistor_sine(tmp_path, model.SINE_BIN)
+    monkeypatch.delenv("SIGNOFF_DVDD")
+    with pytest.raises(MeasureError, match="SIGNOFF_DVDD is not set"):
+        model.transistor_sine(tmp_path, model.SINE_BIN)
 
 
 def test_model_rejects_short_parameters(tmp_path):
@@ -209,3 +240,146 @@ def test_model_rejects_short_parameters(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:100]) + "\n")
     with pytest.raises(MeasureError):
         model.run_model(tmp_path, path, "short.txt", mode="sine")
+
+
+# Mismatch draws
+
+
+def test_draw_mismatch_sigmas_and_units():
+    offsets, shifts = model.draw_mismatch(4000, 3, fine_lsb=0.05, coarse_lsb=0.2, offset_mv=2.5)
+    offsets, shifts = np.array(offsets), np.array(shifts)
+    assert offsets.shape == (4000, model.CHANNELS)
+    assert shifts.shape == (4000, model.CHANNELS, model.MAX_CROSSINGS)
+    # offsets in volts, fine rows 0 to 11 and coarse rows 12 to 16 each with their own sigma
+    assert offsets.std() == pytest.approx(2.5e-3, rel=0.03)
+    assert shifts[:, :model.FINE].std() == pytest.approx(0.05, rel=0.03)
+    assert shifts[:, model.FINE:].std() == pytest.approx(0.2, rel=0.03)
+    assert abs(offsets.mean()) < 3 * 2.5e-3 / np.sqrt(offsets.size)
+    assert abs(shifts[:, :model.FINE].mean()) < 3 * 0.05 / np.sqrt(shifts[:, :model.FINE].size)
+
+
+def test_draw_mismatch_is_seeded():
+    first = model.draw_mismatch(5, 1, 0.05, 0.2, 2.5)
+    again = model.draw_mismatch(5, 1, 0.05, 0.2, 2.5)
+    other = model.draw_mismatch(5, 2, 0.05, 0.2, 2.5)
+    assert all(np.array_equal(a, b) for a, b in zip(first[0] + first[1], again[0] + again[1]))
+    assert not np.array_equal(first[0][0], other[0][0])
+
+
+def test_crossing_shifts_known():
+    params = model.ideal_parameters()
+    drawn = params.transfer.copy()
+    # fine signal 3 moved 0.4 LSB up the input axis: every crossing of it shifts by +0.4
+    drawn[3] = 0.03 * np.sin(np.pi * (params.x - 3 - 0.4) / model.FINE)
+    shifts = model.crossing_shifts(params.x, params.transfer, drawn)
+    assert np.allclose(shifts[3], 0.4, atol=2e-3)
+    assert all(np.allclose(row, 0, atol=1e-9) for j, row in enumerate(shifts) if j != 3)
+
+
+def test_crossing_shifts_count_change_fails():
+    params = model.ideal_parameters()
+    drawn = params.transfer.copy()
+    drawn[13] = np.full(len(params.x), 0.01)
+    with pytest.raises(MeasureError, match="channel 13 crosses 1 times nominally and 0 times drawn"):
+        model.crossing_shifts(params.x, params.transfer, drawn)
+
+
+def none_shifted():
+    return np.zeros((model.CHANNELS, model.MAX_CROSSINGS))
+
+
+@pytest.mark.parametrize("shift", [0.25, -0.25])
+def test_static_transfer_of_a_shifted_crossing(tmp_path, shift):
+    # the upward crossing of fine signal 5 at x = 5 moves by shift: code 4 widens by
+    # shift and code 5 narrows by as much
+    shifts = none_shifted()
+    shifts[5, 0] = shift
+    edges, codes = model.static_transfers(tmp_path, model.ideal_parameters(), [np.zeros(model.CHANNELS)],
+                                          [shifts], "shifted")
+    widths = np.bincount(codes[0], weights=np.diff(edges[0]), minlength=64)
+    assert widths[4] == pytest.approx(1 + shift, abs=1e-3)
+    assert widths[5] == pytest.approx(1 - shift, abs=1e-3)
+    assert measure.interval_linearity(edges[0], codes[0])["max_dnl_lsb"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_static_transfer_of_a_comparator_offset(tmp_path):
+    # 3 mV on fine comparator 5, against its 30 mV sine: every crossing moves
+    # (12 / pi) asin(0.1) = 0.383 LSB, down where the signal rises and up where it falls
+    offsets = np.zeros(model.CHANNELS)
+    offsets[5] = 0.003
+    edges, codes = model.static_transfers(tmp_path, model.ideal_parameters(), [offsets], [none_shifted()], "offset")
+    widths = np.bincount(codes[0], weights=np.diff(edges[0]), minlength=64)
+    move = 12 / np.pi * np.arcsin(0.1)
+    assert widths[4] == pytest.approx(1 - move, abs=2e-3)
+    assert widths[5] == pytest.approx(1 + move, abs=2e-3)
+    assert widths[16] == pytest.approx(1 + move, abs=2e-3)
+    assert widths[17] == pytest.approx(1 - move, abs=2e-3)
+    assert measure.interval_linearity(edges[0], codes[0])["max_dnl_lsb"] == pytest.approx(move, abs=2e-3)
+
+
+def test_static_transfers_of_several_draws_stay_apart(tmp_path):
+    first, second = none_shifted(), none_shifted()
+    first[5, 0], second[8, 2] = 0.25, -0.4
+    edges, codes = model.static_transfers(tmp_path, model.ideal_parameters(), [np.zeros(model.CHANNELS)] * 3,
+                                          [first, second, none_shifted()], "draws")
+    figures = [measure.interval_linearity(e, c)["max_dnl_lsb"] for e, c in zip(edges, codes)]
+    assert figures == pytest.approx([0.25, 0.4, 0.0], abs=1e-3)
+
+
+# Monte Carlo statistics
+
+
+def draw(present=64, dnl=0.1, breaks=0):
+    return {"codes_present": present, "max_dnl_lsb": dnl, "order_breaks": breaks, "missing_codes_count": 64 - present}
+
+
+def test_mc_statistics_known():
+    results = [draw(dnl=0.3), draw(63, 1.0), draw(dnl=0.7, breaks=1), draw(dnl=0.5), draw(62, 2.25)]
+    figures = model.mc_statistics(results)
+    assert figures["dnl_yield"] == pytest.approx(2 / 5)
+    assert figures["missing_code_share"] == pytest.approx(2 / 5)
+    assert figures["median_max_dnl_lsb"] == pytest.approx(0.7)
+    assert figures["worst_max_dnl_lsb"] == pytest.approx(2.25)
+    assert figures["monotonic_share"] == pytest.approx(4 / 5)
+    assert figures["draws"] == 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mc_statistics_record_real_worst_dnl(order):
+    # a missing code no longer stands as 1.0: the draw's own 1.6 LSB sets the median
+    results = [draw(62, 1.6), draw(63, 1.6), draw(dnl=0.2)][::order]
+    figures = model.mc_statistics(results)
+    assert figures["median_max_dnl_lsb"] == pytest.approx(1.6)
+    assert figures["worst_max_dnl_lsb"] == pytest.approx(1.6)
+    assert figures["missing_code_share"] == pytest.approx(2 / 3)
+    assert figures["dnl_yield"] == pytest.approx(1 / 3)
+
+
+def test_mc_statistics_missing_end_code_fails_the_draw():
+    # the end codes stand outside the DNL, so only the code count catches a missing code 63
+    figures = model.mc_statistics([draw(63, 0.2), draw(dnl=0.2)])
+    assert figures["dnl_yield"] == pytest.approx(0.5)
+    assert figures["missing_code_share"] == pytest.approx(0.5)
+
+
+def test_mc_statistics_without_draws_fails():
+    with pytest.raises(MeasureError, match="no draws"):
+        model.mc_statistics([])
+
+
+def test_mc_statistics_of_model_draws(tmp_path):
+    # three draws through the model: one ideal, one within 0.5 LSB, and one whose
+    # crossing of fine signal 0 at x = 24 moves 1.2 LSB up, past that of fine signal 1
+    mild, missing = none_shifted(), none_shifted()
+    mild[5, 0] = 0.3
+    missing[0, 2] = 1.2
+    edges, codes = model.static_transfers(tmp_path, model.ideal_parameters(), [np.zeros(model.CHANNELS)] * 3,
+                                          [none_shifted(), mild, missing], "mc")
+    results = [measure.interval_linearity(e, c) for e, c in zip(edges, codes)]
+    assert [r["codes_present"] for r in results] == [64, 64, 63]
+    figures = model.mc_statistics(results)
+    assert figures["dnl_yield"] == pytest.approx(2 / 3)
+    assert figures["missing_code_share"] == pytest.approx(1 / 3)
+    assert figures["worst_max_dnl_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["median_max_dnl_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["monotonic_share"] == pytest.approx(2 / 3)

@@ -1,5 +1,6 @@
 """Converter figures from ngspice records: codes, spectra, histograms, crossings, wake-up."""
 
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +11,11 @@ CODES = 2**BITS
 FINE_SIGNALS = 12
 FINE_PERIOD = 12
 LATENCY = 2
+
+# The sine bench: bin 17 of 128, and the 144 codes its record holds
+SINE_BIN = 17
+SINE_LENGTH = 128
+SINE_RECORD = 144
 
 
 class MeasureError(Exception):
@@ -166,14 +172,37 @@ class CodeRecord:
         return self.table.column("time")
 
 
-def read_codes(path, latency=LATENCY):
-    return codes_from_table(read_table(path), latency)
+LOGIC_LOW = 0.1
+LOGIC_HIGH = 0.9
 
 
-def codes_from_table(table, latency=LATENCY):
+def read_codes(path, dvdd=None, latency=LATENCY):
+    return codes_from_table(read_table(path), dvdd, latency)
+
+
+def logic_levels(table, name, times, dvdd):
+    """A logic output read at times, as booleans.
+
+    A level between 10% and 90% of dvdd at any of the times raises
+    MeasureError, because such a bit was read while it was changing or
+    unknown.
+    """
+    levels = np.interp(times, table.column("time"), table.column(name))
+    between = (levels > LOGIC_LOW * dvdd) & (levels < LOGIC_HIGH * dvdd)
+    if between.any():
+        first = int(np.flatnonzero(between)[0])
+        raise MeasureError(
+            f"{table.path}: {name} is {levels[first]:.3f} V at the read edge at {times[first] * 1e9:.3f} ns, "
+            f"between 10% and 90% of DVDD ({dvdd:g} V); {int(between.sum())} such reads")
+    return levels > dvdd / 2
+
+
+def codes_from_table(table, dvdd=None, latency=LATENCY):
     """Read the output code at every rising CLK edge of a code record.
 
-    The code read at edge k + latency belongs to the sample taken at edge k.
+    dvdd is the logic supply of the run. Without it the clock's high level
+    stands for it, since the benches drive CLK from DVDD. The code read at
+    edge k + latency belongs to the sample taken at edge k.
     """
     if latency < 0:
         raise ValueError("latency must not be negative")
@@ -182,9 +211,11 @@ def codes_from_table(table, latency=LATENCY):
         raise MeasureError(f"{table.path}: time runs backwards (garbled)")
 
     clock = table.column("clk")
-    dvdd = float(clock.max())
-    if dvdd <= 0:
-        raise MeasureError(f"{table.path}: CLK never goes high")
+    dvdd = float(clock.max()) if dvdd is None else dvdd
+    if not dvdd > 0:
+        raise MeasureError(f"{table.path}: DVDD of {dvdd:g} V (CLK never goes high?)")
+    if not LOGIC_HIGH * dvdd <= clock.max() <= (2 - LOGIC_HIGH) * dvdd:
+        raise MeasureError(f"{table.path}: CLK peaks at {clock.max():.3f} V, DVDD is {dvdd:g} V")
     level = dvdd / 2
     crossings = rising_crossings(time, clock, level)
     if len(crossings) <= latency:
@@ -194,14 +225,13 @@ def codes_from_table(table, latency=LATENCY):
     read_times = crossings[latency:]
     codes = np.zeros(len(edges), dtype=int)
     for bit in range(BITS):
-        high = np.interp(read_times, time, table.column(f"code{bit}")) > level
-        codes += high.astype(int) << bit
+        codes += logic_levels(table, f"code{bit}", read_times, dvdd).astype(int) << bit
 
     record = CodeRecord(table, dvdd, latency, edges, read_times, codes)
     if table.has("x"):
         record.x = np.interp(edges, time, table.column("x"))
     if table.has("valid"):
-        record.valid = np.interp(read_times, time, table.column("valid")) > level
+        record.valid = logic_levels(table, "valid", read_times, dvdd)
     return record
 
 
@@ -215,30 +245,42 @@ def input_positions(record):
 # DC steps
 
 
-def convert_errors(x, codes, min_steps=16, tolerance=1e-3):
-    """Compare settled codes with floor(x).
+def convert_errors(x, codes, steps, tolerance=1e-3):
+    """Compare settled codes with floor(x) over the bench's DC steps.
 
-    A sample is settled when its x equals the previous sample's x. Returns
-    code_errors, steps_checked and worst_code_error.
+    A sample is settled when its x equals the previous sample's x. Every x in
+    steps must have at least one settled sample, and no settled sample may
+    stand at another x, so a record cut short or from another deck fails.
+    Returns code_errors, steps_checked and worst_code_error.
     """
     x = np.asarray(x, dtype=float)
     codes = np.asarray(codes)
+    steps = np.asarray(steps, dtype=float)
     if len(x) != len(codes):
         raise ValueError("x and codes differ in length")
     if len(x) < 2:
         raise MeasureError("fewer than two samples")
+    if len(steps) == 0:
+        raise ValueError("no steps given")
 
     settled = np.zeros(len(x), dtype=bool)
     settled[1:] = np.abs(np.diff(x)) <= tolerance
+    distance = np.abs(x[settled, None] - steps[None, :])
+    strays = x[settled][distance.min(axis=1) > tolerance]
+    if len(strays):
+        raise MeasureError(f"settled at x {strays[0]:.3f}, which is none of the bench's steps")
+    seen = set(distance.argmin(axis=1).tolist())
+    missing = [step for index, step in enumerate(steps) if index not in seen]
+    if missing:
+        shown = " ".join(f"{step:g}" for step in missing[:8])
+        raise MeasureError(f"{len(missing)} of the bench's {len(steps)} steps have no settled sample "
+                           f"(x {shown}; record cut short?)")
+
     ideal = np.clip(np.floor(x), 0, CODES - 1).astype(int)
     error = codes[settled] - ideal[settled]
-
-    steps = len(np.unique(np.round(x[settled] / tolerance)))
-    if steps < min_steps:
-        raise MeasureError(f"{steps} settled steps compared, at least {min_steps} needed")
     return {
         "code_errors": int(np.count_nonzero(error)),
-        "steps_checked": steps,
+        "steps_checked": len(steps),
         "worst_code_error": int(np.abs(error).max()),
     }
 
@@ -307,6 +349,24 @@ def sine_spectrum(codes, signal_bin=17, length=128, min_lead_in=4):
         raise MeasureError(
             f"{len(codes)} codes, the spectrum needs {length} after a lead-in of at least {min_lead_in}")
     return coherent_spectrum(codes[-length:], signal_bin)
+
+
+def valid_codes(record, samples, length=128):
+    """The last length codes of a sine record, each read with VALID high.
+
+    The record must hold exactly samples codes, the count that its bench
+    gives, so a record cut short or run from another deck fails.
+    """
+    if record.valid is None:
+        raise MeasureError(f"{record.table.path}: no valid column")
+    if len(record.codes) != samples:
+        raise MeasureError(f"{record.table.path}: {len(record.codes)} codes, the bench gives {samples}")
+    if samples < length:
+        raise ValueError(f"{samples} samples cannot hold {length}")
+    low = np.flatnonzero(~record.valid[-length:])
+    if len(low):
+        raise MeasureError(f"{record.table.path}: {len(low)} of the last {length} codes read while VALID is low")
+    return record.codes[-length:]
 
 
 def write_spectrum(path, spectrum):
@@ -632,3 +692,223 @@ def bias_settling(table, names, delay=100e-9, label=""):
             raise MeasureError(f"{name} ends at {final:g} V, not a bias level")
         figures[f"{name.split('.')[-1]}_error{label}_pct"] = 100 * abs(np.interp(when, time, line) - final) / final
     return figures
+
+
+
+# Small-signal bandwidth
+
+
+def corner_frequency(frequency, gain):
+    """First frequency where the gain falls 3 dB under its value at the lowest frequency.
+
+    The crossing is interpolated linearly in gain and in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the sweep's frequencies are not positive and rising (garbled)")
+    if not gain[0] > 0:
+        raise MeasureError("no gain at the lowest frequency")
+    level = gain[0] / np.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if not below.size:
+        raise MeasureError("an output never falls 3 dB inside the sweep")
+    index = below[0]
+    low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    share = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
+    return float(10 ** (low + share * (high - low)))
+
+
+@dataclass
+class Bandwidth:
+    active: list
+    corners: dict
+    gain: float
+
+    @property
+    def worst(self):
+        return min(self.corners, key=self.corners.get)
+
+    @property
+    def worst_hz(self):
+        return self.corners[self.worst]
+
+
+def array_bandwidth(table, outputs=17, active_share=0.5):
+    """Worst -3 dB frequency over the preamp outputs in their linear range.
+
+    An output is in its linear range when its low-frequency gain is at least
+    active_share of the largest. The table holds frequency and g0 to g16.
+    """
+    frequency = table.column("frequency")
+    gains = [table.column(f"g{k}") for k in range(outputs)]
+    low = np.array([gain[0] for gain in gains])
+    if not low.max() > 0:
+        raise MeasureError(f"{table.path}: no output has gain")
+    active = [k for k in range(outputs) if low[k] >= active_share * low.max()]
+    corners = {k: corner_frequency(frequency, gains[k]) for k in active}
+    return Bandwidth(active, corners, float(low.max()))
+
+
+# Coarse-to-fine skew
+
+
+def both_crossings(time, signal):
+    """Zero crossings of a signal in either direction, in time order."""
+    rising = rising_crossings(time, signal, 0.0)
+    falling = falling_crossings(time, signal, 0.0)
+    return np.sort(np.concatenate([rising, falling]))
+
+
+def coarse_skews(time, x, fine, coarse):
+    """Skew of each coarse channel against fine signal 0 under a sine input, in ps.
+
+    coarse holds channels 1 to 5, which cross at x = 12 k as fine signal 0
+    does. The static part of a crossing error moves the rising-input and the
+    falling-input crossing in opposite directions, so their mean is the
+    delay and half their difference the offset. Returns the figures and a
+    note a crossing.
+    """
+    crossings_of_fine = both_crossings(time, fine)
+    if len(crossings_of_fine) == 0:
+        raise MeasureError("fine signal 0 never crosses zero")
+    slope_of_x = np.gradient(x, time)
+    figures, notes = {}, []
+    for channel, signal in enumerate(coarse, 1):
+        # Both paths trail the input by up to about 4 LSB at the bench's slope, so a
+        # crossing is taken as the channel's own within half a fold of its
+        # threshold, the reach of the encoder's correction.
+        crossings = both_crossings(time, signal)
+        slope = np.interp(crossings, time, slope_of_x)
+        threshold = FINE_PERIOD * channel
+        skews = {}
+        for name, pick in (("rising", slope > 0), ("falling", slope < 0)):
+            found = crossings[pick]
+            if len(found) == 0:
+                raise MeasureError(f"coarse channel {channel} has no crossing with the input {name}")
+            moment = found[-1]
+            position = np.interp(moment, time, x)
+            if abs(position - threshold) > FINE_PERIOD / 2:
+                raise MeasureError(
+                    f"coarse channel {channel} crosses at x {position:.2f}, its threshold is {threshold}")
+            skews[name] = moment - crossings_of_fine[np.argmin(np.abs(crossings_of_fine - moment))]
+            notes.append(f"coarse channel {channel}, input {name}: {skews[name] * 1e12:.1f} ps after fine signal 0")
+        figures[f"skew_coarse{channel}_ps"] = 0.5 * (skews["rising"] + skews["falling"]) * 1e12
+        figures[f"offset_coarse{channel}_ps"] = 0.5 * (skews["rising"] - skews["falling"]) * 1e12
+
+    figures["skew_worst_ps"] = max(abs(figures[f"skew_coarse{k}_ps"]) for k in range(1, len(coarse) + 1))
+    return figures, notes
+
+
+# Crossing delays under a fast ramp
+
+
+def ramp_delays(time, signals, expected, start, start_x, slope):
+    """Delay of each expected crossing of each signal under a ramp, in seconds.
+
+    x rests at start_x until start and then rises at slope LSB/s. Each ideal
+    crossing takes the first crossing of its signal after the ramp passes it
+    and after the signal's previous one. The delay can span more than a fold
+    period, so nearness in x would pick the wrong one.
+    """
+    delays = []
+    for name, signal in signals.items():
+        found = [crossing for crossing, _ in zero_crossings(time, signal)]
+        last = start
+        for position in expected[name]:
+            passed = start + (position - start_x) / slope
+            later = [t for t in found if t > max(passed, last)]
+            if not later:
+                raise MeasureError(f"{name} has no crossing after x passes {position:g}")
+            last = later[0]
+            delays.append(last - passed)
+    return np.array(delays)
+
+
+def check_ramp(time, x, start, start_x, slope, end_x, tolerance=1e-3):
+    """Fail unless x follows the ramp that ramp_delays assumes, up to end_x."""
+    ideal = np.clip(start_x + slope * np.clip(time - start, 0, None), None, end_x)
+    worst = np.abs(x - ideal).max()
+    if worst > tolerance:
+        raise MeasureError(f"x departs from the bench's ramp by up to {worst:.3g} LSB")
+
+
+# Crossing sigma over mismatch samples
+
+
+def crossing_sigmas(reports):
+    """Sigma of each fine crossing's error over mismatch samples, in LSB.
+
+    reports holds one CrossingReport a sample, all of the same sweep. Every
+    crossing must be found in every sample. Returns {(signal, x): sigma}, the
+    sample standard deviation of that crossing's error.
+    """
+    if len(reports) < 2:
+        raise MeasureError(f"{len(reports)} samples, a sigma needs at least two")
+    errors = {}
+    for number, report in enumerate(reports, 1):
+        if report.missing:
+            crossing = report.missing[0]
+            raise MeasureError(f"sample {number} misses the crossing of fine signal {crossing.signal} "
+                               f"near x {crossing.expected:g}")
+        for crossing in report.crossings:
+            errors.setdefault((crossing.signal, crossing.expected), []).append(crossing.error)
+    return {key: float(np.std(values, ddof=1)) for key, values in errors.items()}
+
+
+def crossing_sigma_figures(reports):
+    """Median and worst of the per-crossing sigmas, with the worst crossing's place."""
+    sigmas = crossing_sigmas(reports)
+    (signal, position), worst = max(sigmas.items(), key=lambda item: item[1])
+    return {
+        "samples": len(reports),
+        "crossings": len(sigmas),
+        "median_sigma_lsb": float(np.median(list(sigmas.values()))),
+        "worst_sigma_lsb": worst,
+        "worst_signal": signal,
+        "worst_x": position,
+    }
+
+
+def sample_folders(folder, corner):
+    """Run folders of a signoff bench's mismatch samples at one corner, in sample order."""
+    folder = Path(folder)
+    found = {}
+    for path in folder.glob(f"{corner}_sample_*"):
+        number = path.name[len(corner) + len("_sample_"):]
+        if path.is_dir() and number.isdigit():
+            found[int(number)] = path
+    if not found:
+        raise MeasureError(f"{folder}: no {corner}_sample_N folder")
+    numbers = sorted(found)
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise MeasureError(f"{folder}: samples {numbers[0]} to {numbers[-1]} with gaps")
+    return [found[number] for number in numbers]
+
+
+def crossing_sigma_run(folder, corner, samples):
+    """Per-crossing sigma figures from the crossings.txt of each sample of a signoff run."""
+    folders = sample_folders(folder, corner)
+    if len(folders) != samples:
+        raise MeasureError(f"{folder}: {len(folders)} samples at {corner}, {samples} expected")
+    reports = [fine_crossings(*fine_from_table(read_table(path / "crossings.txt"))) for path in folders]
+    return crossing_sigma_figures(reports)
+
+
+def main(argv):
+    usage = "usage: python3 -m vibfa.measure crossing-sigma BENCH_FOLDER CORNER SAMPLES"
+    if len(argv) != 5 or argv[1] != "crossing-sigma" or not argv[4].isdigit():
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        figures = crossing_sigma_run(argv[2], argv[3], int(argv[4]))
+    except MeasureError as error:
+        print(f"vibfa.measure: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -16,13 +16,13 @@ import numpy as np
 
 from vibfa import measure
 from vibfa.measure import MeasureError
-from vibfa.post import format_figures
+from vibfa.post import format_figures, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNELS = 17
 FINE = 12
 PERIOD_S = 5e-9
-SINE_BIN = 17
+SINE_BIN = measure.SINE_BIN
 HF_BIN = 57
 FREQUENCY_BINS = [3, 7, 11, 17, 23, 29, 35, 41, 47, 53, 57, 59, 63]
 TRANSISTOR_BINS = [7, 17, 59]
@@ -31,8 +31,10 @@ SINE_PHASE_DEG = 17
 MAX_CROSSINGS = 8
 MC_DRAWS = 1000
 MC_SEED = 1
+DNL_LIMIT_LSB = 0.5
 MISMATCH_SAMPLES = 6
 OFFSET_SAMPLES = 5
+MODEL_DVDD = 1.0  # the model's testbench writes its logic levels as 0 and 1
 MODEL_SOURCES = ["model/vibfa_model_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
 
 
@@ -345,30 +347,47 @@ def run_model(folder, params_path, record, **plusargs):
     return Path(folder) / record
 
 
+def sine_window(record):
+    """The last SINE_LENGTH codes of a sine record and the sampling edge of the first."""
+    codes = measure.valid_codes(record, measure.SINE_RECORD, measure.SINE_LENGTH)
+    return codes, float(record.edges[-measure.SINE_LENGTH])
+
+
 def model_sine(folder, params, signal_bin, name):
+    """Spectrum of the model's sine, on the transistor sine's clocks; returns it and the window's start."""
     path = folder / f"{name}.params"
     params.write(path)
     record = run_model(folder, path, f"{name}.txt", mode="sine", bin=signal_bin, amplitude=SINE_AMPLITUDE,
-                       phase_deg=SINE_PHASE_DEG, samples=128, lead_in=8)
-    codes = measure.read_codes(record).codes
-    spectrum = measure.sine_spectrum(codes, signal_bin, 128)
+                       phase_deg=SINE_PHASE_DEG, samples=measure.SINE_LENGTH,
+                       lead_in=measure.SINE_RECORD - measure.SINE_LENGTH)
+    codes, start = sine_window(measure.read_codes(record, MODEL_DVDD))
+    spectrum = measure.coherent_spectrum(codes, signal_bin)
     measure.write_spectrum(folder / f"{name}_spectrum.txt", spectrum)
-    return spectrum
+    return spectrum, start
 
 
 # Commands
 
 
 def transistor_sine(folder, signal_bin):
-    """Spectrum of the transistor sine bench's record in folder."""
-    return measure.sine_spectrum(measure.read_codes(folder / "codes.txt").codes, signal_bin, 128)
+    """Spectrum of the transistor sine bench's record in folder, and the window's start."""
+    codes, start = sine_window(measure.read_codes(folder / "codes.txt", supply()))
+    return measure.coherent_spectrum(codes, signal_bin), start
+
+
+def same_window(model_start, transistor_start):
+    """Fail unless the model's and the transistors' spectra take the same samples."""
+    if abs(model_start - transistor_start) > 0.1 * PERIOD_S:
+        raise MeasureError(f"the model's window starts at {model_start * 1e9:.2f} ns, "
+                           f"the transistors' at {transistor_start * 1e9:.2f} ns")
 
 
 def fs8(corner):
     params = parameters(corner)
     folder, _ = corner.run("benches/sine.sp", "sine")
-    transistor = transistor_sine(folder, SINE_BIN)
-    model = model_sine(corner.folder, params, SINE_BIN, "model_sine")
+    transistor, transistor_start = transistor_sine(folder, SINE_BIN)
+    model, model_start = model_sine(corner.folder, params, SINE_BIN, "model_sine")
+    same_window(model_start, transistor_start)
     figures = {
         "sndr_gap_db": model.sndr_db - transistor.sndr_db,
         "model_sndr_db": model.sndr_db,
@@ -381,7 +400,7 @@ def fs8(corner):
 
 def hf(corner):
     params = parameters(corner)
-    model = model_sine(corner.folder, params, HF_BIN, "model_hf")
+    model, _ = model_sine(corner.folder, params, HF_BIN, "model_hf")
     figures = {"sndr_db": model.sndr_db, "sfdr_db": model.sfdr_db, "enob": model.enob,
                "input_mhz": HF_BIN / 128 / PERIOD_S / 1e6}
     figures.update(parameter_figures(params))
@@ -397,14 +416,18 @@ def frequency(corner):
     params = parameters(corner)
     started = {bin: corner.start("benches/sine.sp", f"sine_bin{bin}", params={"sine_bin": bin})
                for bin in TRANSISTOR_BINS}
-    transistor = {}
+    transistor, starts = {}, {}
     for bin, (folder, process) in started.items():
         corner.finish("benches/sine.sp", folder, process)
-        transistor[bin] = transistor_sine(folder, bin).sndr_db
+        spectrum, starts[bin] = transistor_sine(folder, bin)
+        transistor[bin] = spectrum.sndr_db
     lines = ["frequency_mhz model_sndr_db transistor_sndr_db"]
     figures = {}
     for bin in sorted(set(FREQUENCY_BINS) | set(TRANSISTOR_BINS)):
-        sndr = model_sine(corner.folder, params, bin, f"model_bin{bin}").sndr_db
+        spectrum, start = model_sine(corner.folder, params, bin, f"model_bin{bin}")
+        if bin in starts:
+            same_window(start, starts[bin])
+        sndr = spectrum.sndr_db
         lines.append(f"{bin / 128 / PERIOD_S / 1e6:.4f} {sndr:.3f} {transistor.get(bin, float('nan')):.3f}")
         figures[f"model_bin{bin}_sndr_db"] = sndr
     (corner.folder / "sndr_frequency.txt").write_text("\n".join(lines) + "\n")
@@ -531,16 +554,32 @@ def mc(corner):
     fine_lsb, coarse_lsb, offset_mv = mismatch_sigmas(corner, transfer)
     offsets, shifts = draw_mismatch(MC_DRAWS, MC_SEED, fine_lsb, coarse_lsb, offset_mv)
     edges, codes = static_transfers(corner.folder, params, offsets, shifts, "mc")
-    results = [measure.interval_linearity(e, c) for e, c in zip(edges, codes)]
-    good = [r["codes_present"] == measure.CODES and r["max_dnl_lsb"] <= 0.5 for r in results]
-    worst = [r["max_dnl_lsb"] if r["codes_present"] == measure.CODES else 1.0 for r in results]
-    return {
-        "dnl_yield": float(np.mean(good)),
-        "median_max_dnl_lsb": float(np.median(worst)),
-        "monotonic_share": float(np.mean([r["order_breaks"] == 0 for r in results])),
+    figures = mc_statistics([measure.interval_linearity(e, c) for e, c in zip(edges, codes)])
+    figures.update({
         "crossing_sigma_lsb": fine_lsb,
         "coarse_sigma_lsb": coarse_lsb,
         "comparator_sigma_mv": offset_mv,
+    })
+    return figures
+
+
+def mc_statistics(results):
+    """Yield and DNL statistics of the draws' static transfers (interval_linearity figures).
+
+    A draw passes when it has every code and its DNL is within DNL_LIMIT_LSB.
+    The end codes stand outside the DNL, so a missing end code fails a draw
+    through the first condition alone. Each draw's DNL is its real worst.
+    """
+    if not results:
+        raise MeasureError("no draws")
+    worst = np.array([r["max_dnl_lsb"] for r in results])
+    missing = np.array([r["codes_present"] < measure.CODES for r in results])
+    return {
+        "dnl_yield": float(np.mean(~missing & (worst <= DNL_LIMIT_LSB))),
+        "missing_code_share": float(np.mean(missing)),
+        "median_max_dnl_lsb": float(np.median(worst)),
+        "worst_max_dnl_lsb": float(worst.max()),
+        "monotonic_share": float(np.mean([r["order_breaks"] == 0 for r in results])),
         "draws": len(results),
     }
 

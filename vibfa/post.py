@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from vibfa import measure
 from vibfa.measure import MeasureError
 
 
@@ -23,6 +24,24 @@ def run_file(name):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     return path
+
+
+def supply():
+    """The run's logic supply DVDD, which signoff sets from the corner's dvdd."""
+    value = os.environ.get("SIGNOFF_DVDD")
+    if not value:
+        raise MeasureError("SIGNOFF_DVDD is not set")
+    try:
+        dvdd = float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_DVDD is {value!r}, not a number") from None
+    if not 0.5 < dvdd < 2.0:
+        raise MeasureError(f"SIGNOFF_DVDD is {dvdd:g} V, not a logic supply of this kit")
+    return dvdd
+
+
+def read_codes(name="codes.txt"):
+    return measure.read_codes(run_file(name), supply())
 
 
 def format_figures(figures):

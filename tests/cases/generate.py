@@ -36,12 +36,13 @@ def _evaluate(points, times):
     return np.interp(times, t, v)
 
 
-def code_record(codes, x, valid=None, release=None, end=None):
+def code_record(codes, x, valid=None, release=None, end=None, held=None):
     """Columns of a code record, as ngspice writes them for the encoder's two-clock latency.
 
     Sample k is taken at rising CLK edge k, and the next sample's x changes just
     after falling edge k. The code and VALID of sample k change just after
-    falling edge k + 1, so edge k + 2 reads them.
+    falling edge k + 1, so edge k + 2 reads them. held maps (column, sample) to a
+    level in volts that the column holds in place of sample k's logic level.
     """
     codes = np.asarray(codes, dtype=int)
     samples = len(codes)
@@ -58,10 +59,13 @@ def code_record(codes, x, valid=None, release=None, end=None):
                   (edge + PERIOD / 2 + CLOCK_EDGE, 0.0)]
     columns = {"v(clk)": clock}
     columns["v(x)"] = _step_points(list(zip(changes[:-1], x[1:])), x[0], OUTPUT_EDGE)
-    columns["v(valid)"] = _step_points(list(zip(code_changes, valid * DVDD)), 0.0, OUTPUT_EDGE)
+    levels = {"v(valid)": valid * DVDD}
     for bit in range(6):
-        levels = ((codes >> bit) & 1) * DVDD
-        columns[f"v(code{bit})"] = _step_points(list(zip(code_changes, levels)), 0.0, OUTPUT_EDGE)
+        levels[f"v(code{bit})"] = ((codes >> bit) & 1) * DVDD
+    for (name, sample), level in (held or {}).items():
+        levels[name][sample] = level
+    for name, column in levels.items():
+        columns[name] = _step_points(list(zip(code_changes, column)), 0.0, OUTPUT_EDGE)
     if release is None:
         columns["v(pd)"] = [(0.0, 0.0)]
     else:
@@ -84,8 +88,10 @@ def quantise(x):
 
 # DC steps
 
-STEP_CODES = [0, 3, 7, 11, 12, 13, 18, 23, 24, 29, 35, 36, 41, 47, 48, 52, 59, 60, 62, 63]
+# The convert bench's 23 steps
+STEP_CODES = [0, 1, 5, 11, 12, 13, 17, 23, 24, 30, 31, 32, 35, 36, 41, 47, 48, 53, 59, 60, 61, 62, 63]
 CLOCKS_PER_STEP = 4
+CUT_STEPS = 16
 
 
 def convert_steps(errors=()):
@@ -97,16 +103,32 @@ def convert_steps(errors=()):
     return x, codes
 
 
-# Step 7 holds x = 23.5 and step 14 holds 48.5. Sample 8 is the first of step 2
+# Step 7 holds x = 23.5 and step 14 holds 41.5. Sample 8 is the first of step 2
 # and is not settled, so its error must not count.
 CONVERT_ERRORS = [(8, 5), (7 * CLOCKS_PER_STEP + 2, 2), (14 * CLOCKS_PER_STEP + 3, -1)]
+
+# Bit 3 of a settled sample of step 18 (x = 59.5, code 59, bit 3 high) held at
+# 0.61 V, which a threshold at half of DVDD reads as a good 1
+MIDLEVEL_SAMPLE = 18 * CLOCKS_PER_STEP + 2
+MIDLEVEL_VOLTS = 0.61
+
+
+def cut_at_sample(names, data, samples):
+    """Rows of a code record up to the read edge of its first samples samples."""
+    end = FIRST_EDGE + PERIOD * (samples - 1 + LATENCY) + PERIOD / 2
+    return names, data[data[:, 0] <= end]
 
 
 # Sine
 
 SINE_BIN = 17
 SINE_LENGTH = 128
-SINE_LEAD_IN = 8
+SINE_RECORD = 144
+SINE_LEAD_IN = SINE_RECORD - SINE_LENGTH
+# VALID comes with the thirteenth code after the PD pulse
+VALID_FROM = 12
+# The sine bench's record before it was lengthened, 2 of its last 128 codes read with VALID low
+SHORT_RECORD = 138
 SINE_AMPLITUDE = 32 * 10 ** (-0.5 / 20)
 SINE_PHASE = 0.3
 NOISE_SIGMA = 1.0
@@ -120,6 +142,10 @@ def sine_positions(samples=SINE_LEAD_IN + SINE_LENGTH):
 
 def sine_noise(samples=SINE_LEAD_IN + SINE_LENGTH, sigma=NOISE_SIGMA, seed=NOISE_SEED):
     return np.random.default_rng(seed).normal(0.0, sigma, samples)
+
+
+def sine_valid(samples=SINE_RECORD, start=VALID_FROM):
+    return (np.arange(samples) >= start).astype(int)
 
 
 # Ramp
@@ -239,10 +265,17 @@ def cases():
     files["convert_good/codes.txt"] = format_table(*code_record(codes, x))
     x, codes = convert_steps(CONVERT_ERRORS)
     files["convert_errors/codes.txt"] = format_table(*code_record(codes, x))
+    x, codes = convert_steps()
+    files["convert_cut/codes.txt"] = format_table(*cut_at_sample(*code_record(codes, x),
+                                                                 CUT_STEPS * CLOCKS_PER_STEP))
+    files["convert_midlevel/codes.txt"] = format_table(
+        *code_record(codes, x, held={("v(code3)", MIDLEVEL_SAMPLE): MIDLEVEL_VOLTS}))
 
     x = sine_positions()
-    files["sine_ideal/codes.txt"] = format_table(*code_record(quantise(x), x))
-    files["sine_noisy/codes.txt"] = format_table(*code_record(quantise(x + sine_noise()), x))
+    files["sine_ideal/codes.txt"] = format_table(*code_record(quantise(x), x, sine_valid()))
+    files["sine_noisy/codes.txt"] = format_table(*code_record(quantise(x + sine_noise()), x, sine_valid()))
+    x = sine_positions(SHORT_RECORD)
+    files["sine_short/codes.txt"] = format_table(*code_record(quantise(x), x, sine_valid(SHORT_RECORD)))
 
     x = ramp_positions()
     files["ramp_good/codes.txt"] = format_table(*code_record(quantise(x), x))
