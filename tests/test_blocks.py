@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -22,6 +23,15 @@ def run_script(script, folder):
     environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, script], cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=60)
+
+
+def compute(script, folder, monkeypatch):
+    """A post script's compute() run in this process, on folder."""
+    spec = importlib.util.spec_from_file_location(Path(script).stem, ROOT / script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return module.compute()
 
 
 def figures_of(output):
@@ -104,29 +114,37 @@ def test_array_bandwidth_missing_output_fails(tmp_path):
         measure.array_bandwidth(table)
 
 
-@pytest.mark.parametrize("mid, end", [(236.9e6, 214.7e6), (214.7e6, 236.9e6)])
-def test_bandwidth_post(tmp_path, mid, end):
-    bandwidth_table(tmp_path, np.full(17, mid), name="bandwidth_mid.txt")
-    bandwidth_table(tmp_path, np.full(17, end), name="bandwidth_end.txt")
+def test_bandwidth_post(tmp_path):
+    bandwidth_table(tmp_path, np.full(17, 236.9e6), name="bandwidth_mid.txt")
+    bandwidth_table(tmp_path, np.full(17, 214.7e6), name="bandwidth_end.txt")
     result = run_script("benches/preamp_array_bandwidth_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert figures["bw_mid_mhz"] == pytest.approx(mid / 1e6, rel=2e-3)
-    assert figures["bw_end_mhz"] == pytest.approx(end / 1e6, rel=2e-3)
+    assert figures["bw_mid_mhz"] == pytest.approx(236.9, rel=2e-3)
+    assert figures["bw_end_mhz"] == pytest.approx(214.7, rel=2e-3)
     assert figures["bw_mhz"] == pytest.approx(214.7, rel=2e-3)
-    assert "mid: outputs 0 to 16 in range" in result.stdout
+    assert "mid: outputs 0 to 16 in range, worst 0 at 237 MHz, gain 1.00" in result.stdout
 
 
-def test_bandwidth_post_refuses_garbled_or_missing_sweep(tmp_path):
+@pytest.mark.parametrize("mid, end", [(236.9e6, 214.7e6), (214.7e6, 236.9e6)])
+def test_bandwidth_post_takes_the_lower_point(tmp_path, monkeypatch, mid, end):
+    bandwidth_table(tmp_path, np.full(17, mid), name="bandwidth_mid.txt")
+    bandwidth_table(tmp_path, np.full(17, end), name="bandwidth_end.txt")
+    figures, notes = compute("benches/preamp_array_bandwidth_post.py", tmp_path, monkeypatch)
+    assert figures["bw_mhz"] == pytest.approx(214.7, rel=2e-3)
+    assert figures["bw_mid_mhz"] == pytest.approx(mid / 1e6, rel=2e-3)
+    assert len(notes) == 2
+
+
+def test_bandwidth_post_refuses_garbled_or_missing_sweep(tmp_path, monkeypatch):
     bandwidth_table(tmp_path, np.full(17, 3e8), name="bandwidth_mid.txt")
-    result = run_script("benches/preamp_array_bandwidth_post.py", tmp_path)
-    assert result.returncode != 0 and "bandwidth_end.txt is missing" in result.stderr
+    with pytest.raises(MeasureError, match="bandwidth_end.txt is missing"):
+        compute("benches/preamp_array_bandwidth_post.py", tmp_path, monkeypatch)
     text = (tmp_path / "bandwidth_mid.txt").read_text().splitlines()
     text[40] = text[40].replace(" ", " x", 1)
     (tmp_path / "bandwidth_end.txt").write_text("\n".join(text) + "\n")
-    result = run_script("benches/preamp_array_bandwidth_post.py", tmp_path)
-    assert result.returncode != 0 and "garbled" in result.stderr
-    assert " = " not in result.stdout
+    with pytest.raises(MeasureError, match="garbled"):
+        compute("benches/preamp_array_bandwidth_post.py", tmp_path, monkeypatch)
 
 
 # Coarse-to-fine skew
@@ -212,17 +230,16 @@ def test_skew_post(tmp_path):
     assert "coarse channel 3, input falling:" in result.stdout
 
 
-def test_skew_post_refuses_cut_record(tmp_path):
+def test_skew_post_refuses_cut_record(tmp_path, monkeypatch):
     skew_file(tmp_path, np.full(5, 30e-12))
     lines = (tmp_path / "skew.txt").read_text().splitlines()
     # cut at 12 ns, before the input comes back up through x = 12
     (tmp_path / "skew.txt").write_text("\n".join(lines[:2400]) + "\n" + lines[2400][:20] + "\n")
-    result = run_script("benches/blocks/skew_post.py", tmp_path)
-    assert result.returncode != 0 and "truncated" in result.stderr
+    with pytest.raises(MeasureError, match="truncated"):
+        compute("benches/blocks/skew_post.py", tmp_path, monkeypatch)
     (tmp_path / "skew.txt").write_text("\n".join(lines[:2400]) + "\n")
-    result = run_script("benches/blocks/skew_post.py", tmp_path)
-    assert result.returncode != 0 and "coarse channel 1 has no crossing with the input rising" in result.stderr
-    assert result.stdout == ""
+    with pytest.raises(MeasureError, match="coarse channel 1 has no crossing with the input rising"):
+        compute("benches/blocks/skew_post.py", tmp_path, monkeypatch)
 
 
 # Crossing delays under the fast ramp
@@ -299,11 +316,10 @@ def test_crossing_delay_post(tmp_path):
     assert figures["latest_delay_ns"] == pytest.approx(0.82, abs=2e-3)
 
 
-def test_crossing_delay_post_refuses_another_ramp(tmp_path):
+def test_crossing_delay_post_refuses_another_ramp(tmp_path, monkeypatch):
     delay_file(tmp_path, np.full(17, 0.5e-9), time_shift=0.1e-9)
-    result = run_script("benches/blocks/crossing_delay_post.py", tmp_path)
-    assert result.returncode != 0 and "departs from the bench's ramp" in result.stderr
-    assert result.stdout == ""
+    with pytest.raises(MeasureError, match="departs from the bench's ramp"):
+        compute("benches/blocks/crossing_delay_post.py", tmp_path, monkeypatch)
 
 
 def test_crossing_delay_post_refuses_missing_channel(tmp_path):
@@ -312,6 +328,7 @@ def test_crossing_delay_post_refuses_missing_channel(tmp_path):
     (tmp_path / "ramp.txt").write_text(text)
     result = run_script("benches/blocks/crossing_delay_post.py", tmp_path)
     assert result.returncode != 0 and "no column xcore.xcoarse5.pren" in result.stderr
+    assert result.stdout == ""
 
 
 # Per-crossing sigma over mismatch samples
