@@ -9,7 +9,9 @@
 .include encoder.inc
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
-.option klu
+* chgtol three times the default takes 12% off the ramp with the same codes;
+* at 1e-13 the slow_cold ramp stopped with "timestep too small".
+.option klu chgtol=3e-14
 
 * clock and power-down, 50 ps edges through 50 Ohm
 * A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from

@@ -483,3 +483,187 @@ comparator and clock buffer runs come
 from the design before the preamp loads went down by 15%, and the pd runs
 from before the bleed sources. Neither change touched the comparators or the
 clock buffer.
+
+Findings on the model-and-logic landing
+---------------------------------------
+
+The macro with its model, logic and datasheet was read again block by block
+and run on a clean clone. Where a figure of the failing case came from an
+analytic or Python estimate rather than one of our benches, the case says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The drawn array's foot net was one 0.4 um Metal2 strap of about
+       470 um with a footer half at each end. Its 5.3 mA dropped 42 to 47 mV
+       to preamp 8 by a resistor-ladder estimate, so the centre tails ran 21
+       to 25% low, and no run saw it, because the extraction holds
+       capacitance only. With the strap's resistance added, the nominal
+       crossings reached 0.395 LSB at ff_lowv_hot.
+     - serious
+     - Each preamp has its own footer beside its tails, so no tail current
+       runs along the array. AVSS and AVDD run on stacked Metal1 or Metal2 to
+       Metal5 under TopMetal1 buses, fed at both ends. ``make ir-drop``
+       reads the nets from the GDS and solves each bus along its length.
+     - ``make ir-drop`` (run by ``make test``, 2 mV budget): @@IRDROP@@.
+       Nominal crossings on the new extraction: @@CROSSNOM@@.
+       ``zero_crossings``: @@ZC@@.
+   * - R22
+     - Comparator mismatch is in no gating row, and a Python Monte Carlo of
+       2.57 mV offset sigma gives all 64 codes in 28 to 80% of dies.
+     - serious
+     - Offset self-calibration, below. Not built yet.
+     - ``comparator-offset`` and ``calibration`` in the pending list.
+   * - R23
+     - ``model_agreement`` passes a model with no front end at all
+       (+0.41 dB), and at 59/128 fs the model is 4.8 dB above the transistors.
+     - serious
+     - An own row comparing the model's and the transistors' codes sample by
+       sample at fs/8 and near 0.45 fs. Not built yet.
+     - ``model-codes`` in the pending list.
+   * - R24
+     - The datasheet's curves named a CI run made after they were committed.
+     - serious
+     - The curves are drawn by ``make datasheet-plots`` from the records of
+       the CI run that the datasheet names, and committed after it.
+     - Datasheet, Curves.
+   * - R25
+     - The convert post accepted a record cut to 16 of 23 steps, the sine
+       post a record 3% short, and a code bit held at 0.61 V read as a 1.
+     - serious
+     - Convert requires a settled sample at each of its 23 steps. The sine
+       bench runs 144 clocks and the post takes the last 128 codes, all
+       with VALID high, and the model's record starts at the same edge. A
+       code bit or VALID between 10% and 90% of DVDD at its read edge fails.
+     - ``tests/test_measure.py`` (cases convert_cut, sine_short,
+       convert_midlevel). ``sndr_fs8`` and ``model_agreement``: @@SINE@@.
+   * - R26
+     - The comparator's gain-stage tails (3u/4u, one finger) ran 28% low at
+       slow_cold, the comparator benches used a common mode 64 mV above the
+       core's, the coarse comparators were never benched at their own, and
+       the offset was never measured at fast_hot.
+     - minor
+     - @@R26FIX@@
+     - @@R26COV@@
+   * - R27
+     - All 17 comparator clock inputs sit on one node. A 500 um spine of thin
+       metal gives 16 to 39 ps end to end by an RC estimate.
+     - minor
+     - A centre-driven spine or an H-tree, simulated from its extraction once
+       the comparator row is drawn. Not built yet.
+     - ``clock-spine`` in the pending list.
+   * - R28
+     - The datasheet has no power-up rule, output timing and load, clock
+       limits, pin capacitances, timing diagram or over-range behaviour.
+     - minor
+     - Not done yet.
+     - ``datasheet-interface`` in the pending list.
+   * - R29
+     - The array's bandwidth post, the skew and crossing-delay posts and the
+       model's mismatch draws had no tests, model_mc counted a missing code
+       as DNL 1.0 and took its comparator sigma from 5 draws, the quoted
+       per-crossing sigma had no committed script, and the reduced array
+       netlist was checked on a five-device case only.
+     - minor
+     - Each post's arithmetic is a function of vibfa.measure with
+       known-answer tests, worst picks in both orders and bad input.
+       model_mc keeps each draw's real worst DNL, prints the share of draws
+       with a missing code and takes its comparator sigma from @@MCDRAWS@@
+       draws (comparator_sigma_mv). ``make crossing-sigma`` gives the
+       per-crossing sigma. A test checks every device's width and each net's
+       capacitance of the reduced netlist against Magic's, on the real
+       extraction.
+     - pytest (``make test``), ``model_mc``: @@MC@@.
+   * - R30
+     - The noise estimate left out the comparators, whose first stage gives
+       about 160 uV rms by an analytic estimate.
+     - minor
+     - @@R30FIX@@
+     - @@R30COV@@
+   * - R31
+     - One of six mismatch draws of the converter ramp stopped at 1.2 ns with
+       "Timestep too small". The rows run nominal and never meet it.
+     - serious
+     - Not mended yet. A longer charge tolerance (chgtol 1e-13) made the
+       nominal slow_cold ramp stop the same way (design failures, "Charge
+       tolerance for the converter runs").
+     - ``converter-draws`` in the pending list.
+
+Calibration plan
+----------------
+
+The offset self-calibration of the comparators was reviewed before any
+design work on it. The ids below are those of that review, and nothing of
+it is built yet, so each row is covered by the pending item
+``calibration``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - C1
+     - A successive-approximation search truncates, so at a 0.1 LSB step the
+       residual is 0.058 LSB sigma, and one step lost to a wrong majority
+       takes the worst of 17 comparators to 0.2 LSB.
+     - serious
+     - A step of at most 0.05 LSB at the smallest fine slope (0.3 mV at
+       fast_hot), and a worst-comparator budget of 0.1 LSB that counts the
+       noise step.
+     - Not built yet. Comparator-row calibration bench.
+   * - C2
+     - At a 0.6 mV step, 31 unit cells in each of 17 comparators add about
+       36 pF to the fold bias line, which then settles in 130 to 155 ns.
+     - serious
+     - Each DAC takes one device's gate from the fold bias line and divides
+       that current.
+     - Not built yet. ``wake_up``, ``active_power``, the wake bench's
+       bias-line errors.
+   * - C3
+     - If PD and CAL high clear the trims, a receiver that leaves CAL high
+       recalibrates at every burst or converts untrimmed.
+     - serious
+     - CAL high clears and resets, a calibration becomes pending when CAL
+       falls and runs once PD is low, PD alone holds the codes, and PD during
+       a calibration leaves zero correction and keeps it pending.
+     - Not built yet. ``logic_bench``, ``logic_reset``.
+   * - C4
+     - A calibrated convert row and a four-corner comparator bench do not
+       fit the CPU time CI had left.
+     - serious
+     - CI runs only the comparator-row bench, at the corners it can afford,
+       and the converter's calibration is shown in the model and a recorded
+       make target.
+     - Not built yet. CI time in README.
+   * - C5
+     - A current trim is worth 30 to 41% more at 85 C than at -20 C, about
+       0.18 LSB sigma on codes held across a temperature change.
+     - serious
+     - The trim's unit current tracks the pair's transconductance, so the
+       trim is a fixed voltage at the input.
+     - Not built yet. Temperature make target.
+   * - C6
+     - A sign-and-magnitude search with one keep rule drives an offset of -5
+       steps to magnitude 31.
+     - minor
+     - Successive approximation over the signed range in offset binary.
+     - Not built yet. ``logic_bench`` with offsets of both signs and at both
+       range ends.
+   * - C7
+     - ngspice's devices are silent in transient, so neither the majority
+       vote nor the noise step is ever exercised.
+     - minor
+     - The calibration bench adds a seeded random differential input sized
+       from .noise (about 0.2 mV rms).
+     - Not built yet. Comparator-row calibration bench.
