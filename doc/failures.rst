@@ -644,6 +644,41 @@ histogram changed (largest DNL 0.276 against 0.235 LSB), so the tolerance
 changes what the bench measures and was not kept. The ramp stays over its
 budget (pending list, bench-time).
 
+Charge tolerance for the converter runs
+---------------------------------------
+
+Device evaluation takes most of a converter transient. In the first 120 ns of
+the convert deck at typical, ngspice's accounting gave 67 s of 78 s to
+loading the matrix, at about four Newton iterations for each of about 60
+time points a clock, half of them in the quarter nanosecond after each clock
+edge. The time a clock can therefore only come down with fewer time points
+or iterations. Four settings were tried on that 120 ns run (``signoff sim``
+with the deck cut short, schematic blocks with the array extracted):
+
+==================  ============  ===========  =============================
+setting             iterations    time points  result
+==================  ============  ===========  =============================
+as before           6698          1647
+abstol 1e-9         2912          62           stopped at 1.6 ns
+vntol 1e-4          6647          1647
+chgtol 1e-13        5432          1077
+chgtol 3e-14        6022          1422
+Gear                8964          2346
+xmu 0.3             6575          1607
+==================  ============  ===========  =============================
+
+At chgtol 1e-13 the sine at typical stopped at 3.04 ns with "timestep too
+small" and trouble at node avdd. With 20 pF of MIM decoupling from AVDD to
+AVSS it ran through and gave 36.71 dB against 36.93 dB, but the ramp at
+slow_cold still stopped at 758 ns, 0.6 ns after a rising clock edge, so that
+tolerance was not kept, nor the decoupling, which had not changed the time.
+At chgtol 3e-14 the ramp at slow_cold took 603 s against 684 s of CPU and
+gave the same 265 codes, so the convert, sine, ramp, wake and power decks
+now run at 3e-14. Convert at fast_hot (0 errors) and wake at slow_cold
+(70.0 ns) ran through at that setting as well. The sine at typical took 440 s
+and gave 36.88 dB against 36.93 dB: one of its 144 codes, a sample that sits
+on a threshold, came out one code lower.
+
 Unsized foot strap in the drawn array
 -------------------------------------
 
