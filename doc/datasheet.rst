@@ -305,16 +305,43 @@ line while converting (``convert`` bench, mean pin voltage over the run), and
 its source must reach AVDD in power-down. The gain error is below the 3%
 budget at every corner.
 
-The input-referred noise of the front end is an estimate from a ``.noise``
-analysis (``noise`` design bench, ``signoff sim`` on 2026-12-20, schematic
-blocks with the array extracted), because ngspice has no
-periodic noise analysis and its devices are silent in transient. It is taken
-at fine signal 8's crossing with CLK low, integrated from 1 kHz to 1 GHz and
-divided by the low-frequency gain: 0.0125 LSB rms (156 uV) at typical,
-0.0101 LSB at slow_cold and 0.0177 LSB at fast_hot. The comparators' own
-noise is not in it, and integrated to 10 GHz the same figures are 0.022,
-0.017 and 0.033 LSB. Either way the noise is small beside the 0.29 LSB rms of
-quantisation.
+The input-referred noise is an estimate from a ``.noise`` analysis (``signoff
+sim signoff/vibfa.toml noise`` on 2026-12-20, schematic blocks with the array
+extracted), because ngspice has no periodic noise analysis and its devices are
+silent in transient. It runs with CLK low and takes the output at the
+StrongARM's input of the comparator on fine signal 8, at that signal's
+crossing, so it holds the front end and both gain stages of the comparator but
+not the StrongARM and its latch. The output noise is integrated from 1 kHz to
+10 GHz and divided by the gain at 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - front end
+     - gain stages
+     - total
+   * - typical
+     - 94 uV
+     - 267 uV
+     - 283 uV (0.023 LSB)
+   * - slow_cold
+     - 74 uV
+     - 174 uV
+     - 190 uV (0.015 LSB)
+   * - fast_hot
+     - 137 uV
+     - 495 uV
+     - 514 uV (0.041 LSB)
+   * - ff_lowv_hot
+     - 154 uV
+     - 616 uV
+     - 635 uV (0.051 LSB)
+
+The front end's share is its noise at fine signal 8 shaped by the gain stages
+on the way to the StrongARM, and the gain stages' share is the rest of the
+total. The gain stages' resistors and input pairs thus set most of the noise,
+which is still small beside the 0.29 LSB rms of quantisation.
 
 Known limitations
 -----------------
@@ -323,12 +350,17 @@ Every binding row of the specification is met on the schematic with the
 drawn array extracted, but three own budgets are not, and they matter on a
 chip:
 
-- The comparators' offset is 2.57 mV sigma (20 draws at typical), 0.26 to
-  0.42 LSB at the fine signals' slopes, against a budget of 0.1 LSB. With
-  mismatch the model keeps DNL within 0.5 LSB in only 0.3% of 1000 draws
-  (model_dnl_yield), and the converter ramp at typical over 10 mismatch
-  draws (``make ramp-mismatch``) gave all 64 codes in 3 of them. Missing
-  codes must be expected on silicon.
+- The comparators' offset is 2.70 mV sigma at typical and 2.59 to 3.11 mV at
+  the other corners (40 fine comparators a corner, ``signoff sim
+  signoff/vibfa.toml comparator_offset --samples 2 --seed 1`` on 2026-12-20,
+  schematic). At the slope of fine signal 8 that is 0.21 to 0.52 LSB, and the
+  worst of the 40 reaches 1.35 LSB at ff_lowv_hot, against a budget of
+  0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 0.3% of
+  1000 draws in the CI run (model_dnl_yield), and in 2.4% in a ``model_mc``
+  run at typical on 2026-12-20, with the comparator sigma of 2.47 mV from one
+  40-comparator run. The converter ramp at typical over 10 mismatch draws
+  (``make ramp-mismatch``) gave all 64 codes in 3 of them. Missing codes must
+  be expected on silicon.
 - The systematic error of the fine crossings reaches 0.29 LSB in the end
   folds at ff_lowv_hot, against 0.05 LSB.
 - SNDR falls above fs/8 (curve above), because the comparators' gain stages

@@ -643,3 +643,31 @@ blocks with the array extracted). It took 716 s against 867 s, but its code
 histogram changed (largest DNL 0.276 against 0.235 LSB), so the tolerance
 changes what the bench measures and was not kept. The ramp stays over its
 budget (pending list, bench-time).
+
+Comparator tails on the fold bias line
+--------------------------------------
+
+The comparators' gain-stage tails were single 3 um fingers against a fold
+reference of six 7.5 um fingers, all 4 um long. The narrow finger has a
+higher threshold, so in an operating point of the whole core at x = 32
+(schematic, array extracted) the tails carried 14% less than their share of
+the reference current at slow_cold and 9% less at typical, on top of a
+reference that itself runs low. Every tail on the line is now built from
+0.75 um by 4 um unit fingers of the reference (60 in the reference, 21 in a
+folder tail, 10 in a coarse-delay tail, 4 in a comparator tail), which keeps
+the line's gate area. A split into 1.125 um fingers was also tried. It kept
+the folder and coarse-delay tails at their currents as well, but made a
+comparator tail three fingers and 33.75 uA, and with the 0.75 um unit the
+coarse-delay tails move from 78.5 to 75 uA instead. The comparator tails
+still run 4% (first stage) and 6% (second stage) under their share at
+slow_cold. Their drains sit at 0.41 and 0.34 V against the diode reference's
+0.69 V, with 0.32 V of saturation voltage, so the second stage's tail is near
+the edge of saturation there.
+
+Comparison in an ngspice control loop
+-------------------------------------
+
+The first run of the 40-comparator offset bench wrote a file named
+``threshold`` into its run folder, and the search took each output's voltage
+for its decision. The loop compared ``v(out) > threshold``, and ngspice reads
+``>`` on a control line as output redirection. The bench now uses ``gt``.

@@ -22,7 +22,7 @@ XMp2 bias_fold pgate avdd avdd sg13_lv_pmos w=60u l=1u ng=6 $ as XMp1
 XMp_off pgate pdb avdd avdd sg13_lv_pmos w=2u l=0.13u $ turns the PMOS mirror off in power-down
 
 * fold reference
-XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=45u l=4u ng=6 $ 450 uA, L=4u as the folder, coarse and comparator tails. The line carries about 17 pF of tail gates, and 150 uA took 124 ns to bring it within 1% at slow_cold
+XMfref bias_fold bias_fold fold_foot avss sg13_lv_nmos w=45u l=4u ng=60 $ 450 uA in 60 unit fingers of 0.75u/4u, from which every tail on the line is built. The line carries about 17 pF of tail gates, and 150 uA took 124 ns to bring it within 1% at slow_cold
 XMfold_foot fold_foot pdb avss avss sg13_lv_nmos w=18u l=0.13u ng=2 $ 25 uA/um, as XMref_foot
 XMfold_off bias_fold pd avss avss sg13_lv_nmos w=2u l=0.13u $ as XMpre_off
 .ends vibfa_bias

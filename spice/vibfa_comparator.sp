@@ -6,14 +6,14 @@ XMa pren1 inp ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ 5.5 um^2, the most ga
 XMb prep1 inn ptail1 avss sg13_lv_nmos w=11u l=0.5u ng=4 $ matches XMa
 XMna prep1 inp prep1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ cancels the Miller charge of XMa's drain overlap, which added 14 fF
 XMnb pren1 inn pren1 avss sg13_lv_nmos w=5.5u l=0.13u ng=4 $ as XMna
-XMt1 ptail1 bias pfoot avss sg13_lv_nmos w=3u l=4u $ 30 uA against the 45u/4u, 450 uA fold reference, same L
+XMt1 ptail1 bias pfoot avss sg13_lv_nmos w=3u l=4u ng=4 $ 30 uA, four unit fingers of the fold reference. A single 3 um finger ran 14% under its share against the reference's 7.5 um fingers at slow_cold
 XRp1 avdd prep1 avss rppd w=1u l=72u b=0 $ about 18 kOhm; the gain is gm/Id times this drop, so it takes the 0.28 V the StrongARM's common mode can spare
 XRn1 avdd pren1 avss rppd w=1u l=72u b=0 $ as XRp1
 
 * second gain stage
 XMc pren prep1 ptail2 avss sg13_lv_nmos w=4u l=0.5u ng=2 $ 2 um^2, its offset is divided by the first stage's gain
 XMd prep pren1 ptail2 avss sg13_lv_nmos w=4u l=0.5u ng=2 $ matches XMc
-XMt2 ptail2 bias pfoot avss sg13_lv_nmos w=3u l=4u $ as XMt1
+XMt2 ptail2 bias pfoot avss sg13_lv_nmos w=3u l=4u ng=4 $ as XMt1
 XRp2 avdd prep avss rppd w=1u l=72u b=0 $ as XRp1
 XRn2 avdd pren avss rppd w=1u l=72u b=0 $ as XRp1
 

@@ -22,13 +22,13 @@ XMa6 outp avdd s6 avss sg13_lv_nmos w=40u l=0.5u ng=4 $ a signal pair's device, 
 XMb6 outn avss s6 avss sg13_lv_nmos w=40u l=0.5u ng=4 $ off, keeps the drain loads equal
 
 * seven equal tails
-XMt0 s0 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ 157 uA against the 45u/4u, 450 uA reference, same L so the ratio holds. Six saturated tails set each fold crossing, so 63 um^2 and a 0.3 V overdrive keep their match near 0.3%
-XMt1 s1 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
-XMt2 s2 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
-XMt3 s3 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
-XMt4 s4 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
-XMt5 s5 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
-XMt6 s6 bias foot avss sg13_lv_nmos w=15.7u l=4u ng=2 $ as XMt0
+XMt0 s0 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ 157.5 uA, 21 unit fingers of the fold reference, so the ratio holds at every corner. Six saturated tails set each fold crossing, so 63 um^2 and a 0.3 V overdrive keep their match near 0.3%
+XMt1 s1 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
+XMt2 s2 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
+XMt3 s3 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
+XMt4 s4 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
+XMt5 s5 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
+XMt6 s6 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
 
 * loads
 XRp avdd outp avss rppd w=8u l=13.2u b=0 $ 450 Ohm, about 0.23 V drop at typical, under the 0.3 V budget. 106 um^2, because a load's mismatch is an offset of the whole fold

@@ -32,7 +32,8 @@ MAX_CROSSINGS = 8
 MC_DRAWS = 1000
 MC_SEED = 1
 MISMATCH_SAMPLES = 6
-OFFSET_SAMPLES = 5
+OFFSET_COMPARATORS = 20
+OFFSET_SEED = 1
 MODEL_SOURCES = ["model/vibfa_model_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
 
 
@@ -429,19 +430,28 @@ def crossing_shifts(x, nominal, drawn):
 
 
 def mismatch_sigmas(corner, nominal):
-    """Sigma of the fine and coarse crossings and of a comparator's offset, from seeded runs."""
+    """Sigma of the fine and coarse crossings and of a comparator's offset, from seeded runs.
+
+    The offset bench carries its own mismatch draw in each of its comparators, so
+    one run gives the sigma of the fine comparators at the fine common mode. It
+    runs beside the sweeps.
+    """
+    headers = [mismatch_header(corner.header, corner.folder, seed) for seed in range(1, MISMATCH_SAMPLES + 1)]
+    offset_header = mismatch_header(corner.header, corner.folder, OFFSET_SEED)
+    offset_run = corner.start("benches/blocks/comparator_offset.sp", f"offset_seed{OFFSET_SEED}", offset_header)
     fine, coarse = [], []
-    for seed in range(1, MISMATCH_SAMPLES + 1):
-        header = mismatch_header(corner.header, corner.folder, seed)
-        x, drawn = sweep(corner, f"sweep_seed{seed}", header)
-        shifts = crossing_shifts(x, nominal, drawn)
-        fine += [value for row in shifts[:FINE] for value in row]
-        coarse += [value for row in shifts[FINE:] for value in row]
-    offsets = []
-    for seed in range(1, OFFSET_SAMPLES + 1):
-        header = mismatch_header(corner.header, corner.folder, seed)
-        _, text = corner.run("benches/blocks/comparator_offset.sp", f"offset_seed{seed}", header)
-        offsets.append(printed(text, "offset_mv", "comparator_offset"))
+    try:
+        for seed, header in enumerate(headers, 1):
+            x, drawn = sweep(corner, f"sweep_seed{seed}", header)
+            shifts = crossing_shifts(x, nominal, drawn)
+            fine += [value for row in shifts[:FINE] for value in row]
+            coarse += [value for row in shifts[FINE:] for value in row]
+    except BaseException:
+        offset_run[1].kill()
+        raise
+    _, text = corner.finish("benches/blocks/comparator_offset.sp", *offset_run)
+    offsets = [printed(text, f"offset_fine_mv_{number}", "comparator_offset")
+               for number in range(1, OFFSET_COMPARATORS + 1)]
     return float(np.sqrt(np.mean(np.square(fine)))), float(np.sqrt(np.mean(np.square(coarse)))), \
         float(np.std(offsets, ddof=1))
 

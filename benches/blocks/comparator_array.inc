@@ -1,11 +1,23 @@
 * Clock buffer and 17 comparators on one clock net, as in the core
-* The deck supplies clk_src, pd_src, inp_src and inn_src.
+* The deck supplies clk_src, pd_src, inp_src and inn_src, the fine inputs. The
+* five coarse comparators take the same difference at their own common mode.
 
-* fine common mode in an operating point of the core at x = 30.5: 0.957 V
-* typical, 0.921 V slow_cold, 1.075 V fast_hot. The coarse inputs sit near
-* 1.16 V at typical; run with --at vcm=1.16 for them.
-.param vcm = {vdd < 1.1 ? 0.92 : (vdd > 1.25 ? 1.075 : 0.96)}
+* common modes of the core at x = 32, from the noise bench's operating point
+*   corner        fine      coarse
+*   typical       0.974 V   1.165 V
+*   slow_cold     0.859 V   1.046 V
+*   fast_hot      1.096 V   1.284 V
+*   ff_lowv_hot   0.879 V   1.048 V
+* slow_cold and ff_lowv_hot share 1.08 V, so the temperature tells them apart.
+* Other corners take the row of their supply (at 1.08 V, of the nearer temperature).
+* vcm serves decks that set their inputs from a parameter, which cannot see
+* the temperature.
+Bcm_fine cm_fine 0 V = {vdd} < 1.1 ? (temper < 30 ? 0.859 : 0.879) : ({vdd} > 1.25 ? 1.096 : 0.974)
+Bcm_coarse cm_coarse 0 V = {vdd} < 1.1 ? (temper < 30 ? 1.046 : 1.048) : ({vdd} > 1.25 ? 1.284 : 1.165)
+.param vcm = {vdd < 1.1 ? 0.859 : (vdd > 1.25 ? 1.096 : 0.974)}
 .param rsrc=800
+Ecoarse_inp coarse_inp_src inp_src cm_coarse cm_fine 1
+Ecoarse_inn coarse_inn_src inn_src cm_coarse cm_fine 1
 
 * supplies apart, each through 0.5 Ohm
 Vavdd avdd_src 0 {vdd}
@@ -40,6 +52,7 @@ Xcomparator inp inn clk bias pd pdb outp outn avdd dvdd 0 vibfa_comparator
 Cw_outp outp 0 40f
 .ends loaded_comparator
 
+* twelve fine comparators, the first the one measured
 Xdut inp_src inn_src clkc outp outn bias_fold pd pdb avdd dvdd loaded_comparator
 Xload1 inp_src inn_src clkc o1p o1n bias_fold pd pdb avdd dvdd loaded_comparator
 Xload2 inp_src inn_src clkc o2p o2n bias_fold pd pdb avdd dvdd loaded_comparator
@@ -52,8 +65,10 @@ Xload8 inp_src inn_src clkc o8p o8n bias_fold pd pdb avdd dvdd loaded_comparator
 Xload9 inp_src inn_src clkc o9p o9n bias_fold pd pdb avdd dvdd loaded_comparator
 Xload10 inp_src inn_src clkc o10p o10n bias_fold pd pdb avdd dvdd loaded_comparator
 Xload11 inp_src inn_src clkc o11p o11n bias_fold pd pdb avdd dvdd loaded_comparator
-Xload12 inp_src inn_src clkc o12p o12n bias_fold pd pdb avdd dvdd loaded_comparator
-Xload13 inp_src inn_src clkc o13p o13n bias_fold pd pdb avdd dvdd loaded_comparator
-Xload14 inp_src inn_src clkc o14p o14n bias_fold pd pdb avdd dvdd loaded_comparator
-Xload15 inp_src inn_src clkc o15p o15n bias_fold pd pdb avdd dvdd loaded_comparator
-Xload16 inp_src inn_src clkc o16p o16n bias_fold pd pdb avdd dvdd loaded_comparator
+
+* five coarse comparators, the first the one measured
+Xcoarse coarse_inp_src coarse_inn_src clkc coarse_outp coarse_outn bias_fold pd pdb avdd dvdd loaded_comparator
+Xcoarse_load1 coarse_inp_src coarse_inn_src clkc c1p c1n bias_fold pd pdb avdd dvdd loaded_comparator
+Xcoarse_load2 coarse_inp_src coarse_inn_src clkc c2p c2n bias_fold pd pdb avdd dvdd loaded_comparator
+Xcoarse_load3 coarse_inp_src coarse_inn_src clkc c3p c3n bias_fold pd pdb avdd dvdd loaded_comparator
+Xcoarse_load4 coarse_inp_src coarse_inn_src clkc c4p c4n bias_fold pd pdb avdd dvdd loaded_comparator

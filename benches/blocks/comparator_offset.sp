@@ -1,9 +1,7 @@
-* VIBFA comparator offset by a binary search on the input, one mismatch draw a run
-.param vid=0
+* VIBFA comparator offset: 20 fine and 20 coarse comparators, each its own mismatch draw, by one binary search
 .include ../../spice/vibfa_bias.sp
 .include ../../spice/vibfa_clock.sp
 .include ../../spice/vibfa_comparator.sp
-.param vcm = {vdd < 1.1 ? 0.92 : (vdd > 1.25 ? 1.075 : 0.96)}
 .param rsrc=800
 
 Vavdd avdd 0 {vdd}
@@ -15,44 +13,226 @@ XMibias_out ibias ibias_gate ibias_sup ibias_sup sg13_lv_pmos w=20u l=2u ng=2
 Xbias ibias pd pdb bias_pre bias_fold avdd 0 vibfa_bias
 Vpd pd 0 0
 
-* clock buffer with the other 16 clock inputs lumped
-* The lumped load is the other comparators' clock pins and the spine wire,
-* so the edge is close to the one in the core.
-Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
+* one clock buffer for all 40, with the spine wire
+* It carries 40 clock inputs against the row's 17, so its rising edge takes
+* 0.21 ns against 0.11 ns in the clock_buffer bench at typical. The first gain
+* stage sets most of the offset, so the StrongARM's share that the edge moves
+* is small.
+Vclk clk_src 0 pulse(0 {dvdd} 0.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
-Xclock clk dvdd clkc dvdd 0 vibfa_clock
-Cclk_load clkc 0 {100f + 16*cclk}
-* 15 fF a clock pin is an estimate from the clocked gate areas
-.param cclk=15f
+Xclock clk pdb clkc dvdd 0 vibfa_clock
+Cw_clkc clkc 0 100f
 
-Vinp inp_src 0 {vcm + vid/2}
-Vinn inn_src 0 {vcm - vid/2}
+* common modes of the core at x = 32, from the noise bench's operating point
+*   corner        fine      coarse
+*   typical       0.974 V   1.165 V
+*   slow_cold     0.859 V   1.046 V
+*   fast_hot      1.096 V   1.284 V
+*   ff_lowv_hot   0.879 V   1.048 V
+* slow_cold and ff_lowv_hot share 1.08 V, so the temperature tells them apart.
+* Other corners take the row of their supply (at 1.08 V, of the nearer temperature).
+Bcm_fine cm_fine 0 V = {vdd} < 1.1 ? (temper < 30 ? 0.859 : 0.879) : ({vdd} > 1.25 ? 1.096 : 0.974)
+Bcm_coarse cm_coarse 0 V = {vdd} < 1.1 ? (temper < 30 ? 1.046 : 1.048) : ({vdd} > 1.25 ? 1.284 : 1.165)
+
+.subckt offset_comparator inp_src inn_src clk bias pd pdb avdd dvdd outp
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
-Xdut inp inn clkc bias_fold pd pdb outp outn avdd dvdd 0 vibfa_comparator
+Xcomparator inp inn clk bias pd pdb outp outn avdd dvdd 0 vibfa_comparator
 Cw_outp outp 0 40f
+.ends offset_comparator
 
-* Fourteen halvings of +-32 mV leave 4 uV. Each step runs two samples and
-* reads the second, so the latch holds a decision taken at this input.
+* separate instances, so each draws its own mismatch
+* Each has its own input pair on the common mode, which the search sets with alter.
+Vfinep1 finep1 cm_fine 0
+Vfinen1 finen1 cm_fine 0
+Xfine1 finep1 finen1 clkc bias_fold pd pdb avdd dvdd fine1 offset_comparator
+Vfinep2 finep2 cm_fine 0
+Vfinen2 finen2 cm_fine 0
+Xfine2 finep2 finen2 clkc bias_fold pd pdb avdd dvdd fine2 offset_comparator
+Vfinep3 finep3 cm_fine 0
+Vfinen3 finen3 cm_fine 0
+Xfine3 finep3 finen3 clkc bias_fold pd pdb avdd dvdd fine3 offset_comparator
+Vfinep4 finep4 cm_fine 0
+Vfinen4 finen4 cm_fine 0
+Xfine4 finep4 finen4 clkc bias_fold pd pdb avdd dvdd fine4 offset_comparator
+Vfinep5 finep5 cm_fine 0
+Vfinen5 finen5 cm_fine 0
+Xfine5 finep5 finen5 clkc bias_fold pd pdb avdd dvdd fine5 offset_comparator
+Vfinep6 finep6 cm_fine 0
+Vfinen6 finen6 cm_fine 0
+Xfine6 finep6 finen6 clkc bias_fold pd pdb avdd dvdd fine6 offset_comparator
+Vfinep7 finep7 cm_fine 0
+Vfinen7 finen7 cm_fine 0
+Xfine7 finep7 finen7 clkc bias_fold pd pdb avdd dvdd fine7 offset_comparator
+Vfinep8 finep8 cm_fine 0
+Vfinen8 finen8 cm_fine 0
+Xfine8 finep8 finen8 clkc bias_fold pd pdb avdd dvdd fine8 offset_comparator
+Vfinep9 finep9 cm_fine 0
+Vfinen9 finen9 cm_fine 0
+Xfine9 finep9 finen9 clkc bias_fold pd pdb avdd dvdd fine9 offset_comparator
+Vfinep10 finep10 cm_fine 0
+Vfinen10 finen10 cm_fine 0
+Xfine10 finep10 finen10 clkc bias_fold pd pdb avdd dvdd fine10 offset_comparator
+Vfinep11 finep11 cm_fine 0
+Vfinen11 finen11 cm_fine 0
+Xfine11 finep11 finen11 clkc bias_fold pd pdb avdd dvdd fine11 offset_comparator
+Vfinep12 finep12 cm_fine 0
+Vfinen12 finen12 cm_fine 0
+Xfine12 finep12 finen12 clkc bias_fold pd pdb avdd dvdd fine12 offset_comparator
+Vfinep13 finep13 cm_fine 0
+Vfinen13 finen13 cm_fine 0
+Xfine13 finep13 finen13 clkc bias_fold pd pdb avdd dvdd fine13 offset_comparator
+Vfinep14 finep14 cm_fine 0
+Vfinen14 finen14 cm_fine 0
+Xfine14 finep14 finen14 clkc bias_fold pd pdb avdd dvdd fine14 offset_comparator
+Vfinep15 finep15 cm_fine 0
+Vfinen15 finen15 cm_fine 0
+Xfine15 finep15 finen15 clkc bias_fold pd pdb avdd dvdd fine15 offset_comparator
+Vfinep16 finep16 cm_fine 0
+Vfinen16 finen16 cm_fine 0
+Xfine16 finep16 finen16 clkc bias_fold pd pdb avdd dvdd fine16 offset_comparator
+Vfinep17 finep17 cm_fine 0
+Vfinen17 finen17 cm_fine 0
+Xfine17 finep17 finen17 clkc bias_fold pd pdb avdd dvdd fine17 offset_comparator
+Vfinep18 finep18 cm_fine 0
+Vfinen18 finen18 cm_fine 0
+Xfine18 finep18 finen18 clkc bias_fold pd pdb avdd dvdd fine18 offset_comparator
+Vfinep19 finep19 cm_fine 0
+Vfinen19 finen19 cm_fine 0
+Xfine19 finep19 finen19 clkc bias_fold pd pdb avdd dvdd fine19 offset_comparator
+Vfinep20 finep20 cm_fine 0
+Vfinen20 finen20 cm_fine 0
+Xfine20 finep20 finen20 clkc bias_fold pd pdb avdd dvdd fine20 offset_comparator
+
+Vcoarsep1 coarsep1 cm_coarse 0
+Vcoarsen1 coarsen1 cm_coarse 0
+Xcoarse1 coarsep1 coarsen1 clkc bias_fold pd pdb avdd dvdd coarse1 offset_comparator
+Vcoarsep2 coarsep2 cm_coarse 0
+Vcoarsen2 coarsen2 cm_coarse 0
+Xcoarse2 coarsep2 coarsen2 clkc bias_fold pd pdb avdd dvdd coarse2 offset_comparator
+Vcoarsep3 coarsep3 cm_coarse 0
+Vcoarsen3 coarsen3 cm_coarse 0
+Xcoarse3 coarsep3 coarsen3 clkc bias_fold pd pdb avdd dvdd coarse3 offset_comparator
+Vcoarsep4 coarsep4 cm_coarse 0
+Vcoarsen4 coarsen4 cm_coarse 0
+Xcoarse4 coarsep4 coarsen4 clkc bias_fold pd pdb avdd dvdd coarse4 offset_comparator
+Vcoarsep5 coarsep5 cm_coarse 0
+Vcoarsen5 coarsen5 cm_coarse 0
+Xcoarse5 coarsep5 coarsen5 clkc bias_fold pd pdb avdd dvdd coarse5 offset_comparator
+Vcoarsep6 coarsep6 cm_coarse 0
+Vcoarsen6 coarsen6 cm_coarse 0
+Xcoarse6 coarsep6 coarsen6 clkc bias_fold pd pdb avdd dvdd coarse6 offset_comparator
+Vcoarsep7 coarsep7 cm_coarse 0
+Vcoarsen7 coarsen7 cm_coarse 0
+Xcoarse7 coarsep7 coarsen7 clkc bias_fold pd pdb avdd dvdd coarse7 offset_comparator
+Vcoarsep8 coarsep8 cm_coarse 0
+Vcoarsen8 coarsen8 cm_coarse 0
+Xcoarse8 coarsep8 coarsen8 clkc bias_fold pd pdb avdd dvdd coarse8 offset_comparator
+Vcoarsep9 coarsep9 cm_coarse 0
+Vcoarsen9 coarsen9 cm_coarse 0
+Xcoarse9 coarsep9 coarsen9 clkc bias_fold pd pdb avdd dvdd coarse9 offset_comparator
+Vcoarsep10 coarsep10 cm_coarse 0
+Vcoarsen10 coarsen10 cm_coarse 0
+Xcoarse10 coarsep10 coarsen10 clkc bias_fold pd pdb avdd dvdd coarse10 offset_comparator
+Vcoarsep11 coarsep11 cm_coarse 0
+Vcoarsen11 coarsen11 cm_coarse 0
+Xcoarse11 coarsep11 coarsen11 clkc bias_fold pd pdb avdd dvdd coarse11 offset_comparator
+Vcoarsep12 coarsep12 cm_coarse 0
+Vcoarsen12 coarsen12 cm_coarse 0
+Xcoarse12 coarsep12 coarsen12 clkc bias_fold pd pdb avdd dvdd coarse12 offset_comparator
+Vcoarsep13 coarsep13 cm_coarse 0
+Vcoarsen13 coarsen13 cm_coarse 0
+Xcoarse13 coarsep13 coarsen13 clkc bias_fold pd pdb avdd dvdd coarse13 offset_comparator
+Vcoarsep14 coarsep14 cm_coarse 0
+Vcoarsen14 coarsen14 cm_coarse 0
+Xcoarse14 coarsep14 coarsen14 clkc bias_fold pd pdb avdd dvdd coarse14 offset_comparator
+Vcoarsep15 coarsep15 cm_coarse 0
+Vcoarsen15 coarsen15 cm_coarse 0
+Xcoarse15 coarsep15 coarsen15 clkc bias_fold pd pdb avdd dvdd coarse15 offset_comparator
+Vcoarsep16 coarsep16 cm_coarse 0
+Vcoarsen16 coarsen16 cm_coarse 0
+Xcoarse16 coarsep16 coarsen16 clkc bias_fold pd pdb avdd dvdd coarse16 offset_comparator
+Vcoarsep17 coarsep17 cm_coarse 0
+Vcoarsen17 coarsen17 cm_coarse 0
+Xcoarse17 coarsep17 coarsen17 clkc bias_fold pd pdb avdd dvdd coarse17 offset_comparator
+Vcoarsep18 coarsep18 cm_coarse 0
+Vcoarsen18 coarsen18 cm_coarse 0
+Xcoarse18 coarsep18 coarsen18 clkc bias_fold pd pdb avdd dvdd coarse18 offset_comparator
+Vcoarsep19 coarsep19 cm_coarse 0
+Vcoarsen19 coarsen19 cm_coarse 0
+Xcoarse19 coarsep19 coarsen19 clkc bias_fold pd pdb avdd dvdd coarse19 offset_comparator
+Vcoarsep20 coarsep20 cm_coarse 0
+Vcoarsen20 coarsen20 cm_coarse 0
+Xcoarse20 coarsep20 coarsen20 clkc bias_fold pd pdb avdd dvdd coarse20 offset_comparator
+
+* Twelve halvings of +-32 mV leave 16 uV. Each step runs two samples and
+* reads the end of the second, so the latch holds a decision taken after
+* another one at the same input. The 50 ps step limit halves the run time
+* against 10 ps and moved no offset by more than one 16 uV step.
 .control
-let low = -32e-3
-let high = 32e-3
+save v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9) v(fine10) v(fine11) v(fine12) v(fine13) v(fine14) v(fine15) v(fine16) v(fine17) v(fine18) v(fine19) v(fine20) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5) v(coarse6) v(coarse7) v(coarse8) v(coarse9) v(coarse10) v(coarse11) v(coarse12) v(coarse13) v(coarse14) v(coarse15) v(coarse16) v(coarse17) v(coarse18) v(coarse19) v(coarse20) v(dvdd)
+let fine_low = unitvec(20) * -32e-3
+let fine_high = unitvec(20) * 32e-3
+let coarse_low = fine_low
+let coarse_high = fine_high
 let step = 0
-while step < 14
-  let mid = (low + high) / 2
-  alterparam vid = $&mid
-  reset
-  tran 10p 12n
-  meas tran decision_v find v(outp) at=11.9n
-  meas tran rail_v find v(dvdd) at=11.9n
-  if decision_v > rail_v / 2
-    let high = mid
-  else
-    let low = mid
+while step < 12
+  setplot const
+  let fine_mid = (fine_low + fine_high) / 2
+  let coarse_mid = (coarse_low + coarse_high) / 2
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    let k = $index - 1
+    let half = fine_mid[k] / 2
+    alter vfinep$index dc = $&half
+    let half = -half
+    alter vfinen$index dc = $&half
+    let half = coarse_mid[k] / 2
+    alter vcoarsep$index dc = $&half
+    let half = -half
+    alter vcoarsen$index dc = $&half
   end
+  tran 10p 10n 0 50p
+  let last = length(time) - 1
+  let threshold = v(dvdd)[last] / 2
+  let fine_up = unitvec(20)
+  let coarse_up = unitvec(20)
+  foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    let k = $index - 1
+    let fine_up[k] = v(fine$index)[last] gt threshold
+    let coarse_up[k] = v(coarse$index)[last] gt threshold
+  end
+  set run = $curplot
+  setplot const
+  let fine_up = {$run}.fine_up
+  let coarse_up = {$run}.coarse_up
+  destroy $run
+  let fine_high = fine_high - fine_up * (fine_high - fine_mid)
+  let fine_low = fine_low + (1 - fine_up) * (fine_mid - fine_low)
+  let coarse_high = coarse_high - coarse_up * (coarse_high - coarse_mid)
+  let coarse_low = coarse_low + (1 - coarse_up) * (coarse_mid - coarse_low)
   let step = step + 1
 end
-let offset_mv = 1e3 * (low + high) / 2
-print offset_mv
+
+* offsets, sigmas about the mean and the largest magnitudes
+let fine = 1e3 * (fine_low + fine_high) / 2
+let coarse = 1e3 * (coarse_low + coarse_high) / 2
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let k = $index - 1
+  let offset_fine_mv_$index = fine[k]
+  let offset_coarse_mv_$index = coarse[k]
+  print offset_fine_mv_$index offset_coarse_mv_$index
+end
+let offset_mean_fine_mv = mean(fine)
+let offset_mean_coarse_mv = mean(coarse)
+let offset_sigma_fine_mv = sqrt(mean((fine - offset_mean_fine_mv)^2) * 20 / 19)
+let offset_sigma_coarse_mv = sqrt(mean((coarse - offset_mean_coarse_mv)^2) * 20 / 19)
+let offset_worst_fine_mv = vecmax(abs(fine))
+let offset_worst_coarse_mv = vecmax(abs(coarse))
+print offset_mean_fine_mv offset_sigma_fine_mv offset_worst_fine_mv
+print offset_mean_coarse_mv offset_sigma_coarse_mv offset_worst_coarse_mv
+
+* an offset beyond the search's range would read as +-32 mV
+let offset_clipped_count = 20 * (mean(abs(fine) gt 31.9) + mean(abs(coarse) gt 31.9))
+print offset_clipped_count
 .endc
 .end

@@ -1,4 +1,4 @@
-* VIBFA comparator power, 17 comparators and the clock buffer at 200 MHz
+* VIBFA comparator power, 12 fine and 5 coarse comparators and the clock buffer at 200 MHz
 .param vid=10m
 .include ../../spice/vibfa_bias.sp
 .include ../../spice/vibfa_clock.sp
@@ -9,10 +9,9 @@ Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Vpd pd_src 0 0
 
 * every output toggles every period, the upper bound on switching
-Vcm cm 0 {vcm}
 Vsign sign 0 pulse(-0.5 0.5 0.5n 20p 20p 4.96n 10n)
-Einp inp_src cm sign 0 {vid}
-Einn inn_src cm sign 0 {-vid}
+Einp inp_src cm_fine sign 0 {vid}
+Einn inn_src cm_fine sign 0 {-vid}
 
 * means over ten periods
 .meas tran iavdd_a avg i(Vavdd) from=7.5n to=57.5n

@@ -6,7 +6,6 @@
 .include ../../spice/vibfa_bias.sp
 .include ../../spice/vibfa_clock.sp
 .include ../../spice/vibfa_comparator.sp
-.param vcm = {vdd < 1.1 ? 0.92 : (vdd > 1.25 ? 1.075 : 0.96)}
 .param rsrc=800
 
 Vavdd avdd 0 {vdd}
@@ -18,7 +17,18 @@ XMibias_out ibias ibias_gate ibias_sup ibias_sup sg13_lv_pmos w=20u l=2u ng=2
 Xbias ibias pd pdb bias_pre bias_fold avdd 0 vibfa_bias
 Vpd pd 0 0
 
-* clock buffer with the other 16 clock inputs lumped, as in the offset bench
+* common modes of the core at x = 32, from the noise bench's operating point
+*   corner        fine      coarse
+*   typical       0.974 V   1.165 V
+*   slow_cold     0.859 V   1.046 V
+*   fast_hot      1.096 V   1.284 V
+*   ff_lowv_hot   0.879 V   1.048 V
+* slow_cold and ff_lowv_hot share 1.08 V, so the temperature tells them apart.
+* Other corners take the row of their supply (at 1.08 V, of the nearer temperature).
+Bcm_fine cm_fine 0 V = {vdd} < 1.1 ? (temper < 30 ? 0.859 : 0.879) : ({vdd} > 1.25 ? 1.096 : 0.974)
+Bcm_coarse cm_coarse 0 V = {vdd} < 1.1 ? (temper < 30 ? 1.046 : 1.048) : ({vdd} > 1.25 ? 1.284 : 1.165)
+
+* clock buffer with the other 16 clock inputs lumped
 Vclk clk_src 0 pulse(0 {dvdd} 2.475n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 Xclock clk dvdd clkc dvdd 0 vibfa_clock
@@ -26,10 +36,9 @@ Cclk_load clkc 0 {100f + 16*15f}
 
 * 1 mV and 10 mV with the sign flipping, changed early in reset
 * The samples at 17.5 and 22.5 ns take 1 mV, those at 27.5 and 32.5 ns 10 mV.
-Vcm cm 0 {vcm}
 Vin id 0 pwl(0 -1m 15.5n -1m 15.52n 1m 20.5n 1m 20.52n -1m 25.5n -1m 25.52n 10m 30.5n 10m 30.52n -10m)
-Einp inp_src cm id 0 0.5
-Einn inn_src cm id 0 -0.5
+Einp inp_src cm_fine id 0 0.5
+Einn inn_src cm_fine id 0 -0.5
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
 Xdut inp inn clkc bias_fold pd pdb outp outn avdd dvdd 0 vibfa_comparator

@@ -121,30 +121,66 @@ neighbours beyond the range (0.09 to 0.18 LSB at the three locked corners and
 ## Comparator
 
 Each comparator is a StrongARM latch with a NOR set-reset latch, behind two
-resistive-load gain stages (about 10.7 at typical and 8.2 at slow_cold). The
-stages take their tails from the fold bias line and share one footer on pdb.
-The block's ports are `inp inn clk bias pd pdb outp outn avdd dvdd avss`.
-The clock buffer's first stage is a NAND with pdb, so the comparators rest in
-precharge during power-down.
+resistive-load gain stages. The stages take their tails from the fold bias
+line, each tail four 0.75u/4u unit fingers of the fold reference, and share
+one footer on pdb. From fine signal 8 to the StrongARM's input at its crossing
+they give a gain of 11.7 at typical, 15.6 at slow_cold, 8.3 at fast_hot and
+7.3 at ff_lowv_hot (noise bench). The block's ports are
+`inp inn clk bias pd pdb outp outn avdd dvdd avss`. The clock buffer's first
+stage is a NAND with pdb, so the comparators rest in precharge during
+power-down.
 
-The figures below come from the schematic, through
+The figures below come from the schematic on 2026-12-20, through
 `signoff sim signoff/vibfa.toml BENCH --corner NAME`, with each input fed
-through 800 Ohm and the fine common mode of the core at that corner. Offsets
-are 20 mismatch samples drawn with `--samples 20 --seed 1`.
+through 800 Ohm. The benches take their common modes from the core's
+operating point at x = 32 (noise bench, array extracted), the fine ones for
+the fine comparators and the coarse-delay outputs for the coarse ones.
+
+| corner | fine common mode | coarse common mode |
+|---|---|---|
+| typical | 0.974 V | 1.165 V |
+| slow_cold | 0.859 V | 1.046 V |
+| fast_hot | 1.096 V | 1.284 V |
+| ff_lowv_hot | 0.879 V | 1.048 V |
+
+One run of comparator_offset carries 20 fine and 20 coarse comparators on one
+clock buffer, each a separate instance with its own mismatch draw and its own
+input pair, and finds every offset by one binary search. signoff takes at
+least two samples, so each corner below is `--samples 2 --seed 1`, 40 fine and
+40 coarse comparators, with the same draws at every corner. An LSB here is
+the slope of fine signal 8 at its crossing in the noise bench (9.97, 12.44,
+6.85 and 5.82 mV per LSB). The slope differs from crossing to crossing, and a
+shallower crossing turns the same offset into more of an LSB.
+
+| corner | fine sigma | fine worst | coarse sigma | coarse worst |
+|---|---|---|---|---|
+| typical | 2.70 mV (0.27 LSB) | 7.10 mV (0.71 LSB) | 2.40 mV | 5.30 mV |
+| slow_cold | 2.59 mV (0.21 LSB) | 7.32 mV (0.59 LSB) | 2.33 mV | 4.95 mV |
+| fast_hot | 3.11 mV (0.45 LSB) | 8.05 mV (1.18 LSB) | 2.77 mV | 6.48 mV |
+| ff_lowv_hot | 3.04 mV (0.52 LSB) | 7.84 mV (1.35 LSB) | 2.75 mV | 6.51 mV |
+
+A run of 40 comparators takes about 230 s at typical on one core (530 s at
+slow_cold for the draws of seed 10001, whose operating points needed source
+stepping). The model takes its comparator sigma from one such run
+(`model_mc`, the 20 fine comparators of mismatch seed 1): 2.47 mV at typical.
 
 | figure | bench | StrongARM alone | with gain stages |
 |---|---|---|---|
-| offset sigma, typical | comparator_offset | 7.16 mV | 2.57 mV |
-| offset sigma, slow_cold | comparator_offset | not run | 2.73 mV |
-| delay with 1 mV in (typical, slow_cold, fast_hot) | comparator_delay | 0.80, 1.27, 0.64 ns | 0.79, 1.22, 0.66 ns |
-| input capacitance in evaluation, typical | comparator_input | 38.7 fF | 34.4 fF |
-| peak kickback, one input, typical | comparator_input | 148 mV | 6.3 mV |
+| delay with 1 mV in, fine (typical, slow_cold, fast_hot, ff_lowv_hot) | comparator_delay | 0.80, 1.27, 0.64 ns, not run | 0.79, 1.21, 0.66, 0.86 ns |
+| delay with 1 mV in, coarse (same corners) | comparator_delay | not run | 0.79, 1.21, 0.67, 0.87 ns |
+| input capacitance in evaluation, fine (typical, slow_cold, fast_hot) | comparator_input | 38.7 fF at typical | 35.4, 34.6, 36.7 fF |
+| input capacitance in evaluation, coarse (same corners) | comparator_input | not run | 37.9, 36.5, 42.8 fF |
+| peak kickback, one input, fine (typical, slow_cold, fast_hot) | comparator_input | 148 mV at typical | 6.3, 3.4, 13.2 mV |
+| peak kickback, one input, coarse (same corners) | comparator_input | not run | 6.4, 3.4, 14.4 mV |
 | peak kickback, differential, typical | comparator_input | 15.0 mV | 0.004 mV |
-| AVDD leakage of 17, power-down, fast_hot | comparator_leakage | 0.14 uA | 0.26 uA |
-| power of 17 and the clock buffer, typical | comparator_power | 1.14 mW | 2.02 mW |
+| AVDD leakage of 17, power-down, fast_hot | comparator_leakage | 0.14 uA | 0.25 uA |
+| power of 17 and the clock buffer, typical | comparator_power | 1.14 mW | 2.11 mW |
 
-With the gain stages the input capacitance is 30.1 fF at slow_cold and
-36.2 fF at fast_hot, and the peak kickback on one input 3.9 mV and 13.5 mV.
+The StrongARM-alone column comes from runs before the gain stages were added,
+at common modes of 0.92 to 1.075 V set by the supply, and was not rerun.
+comparator_regeneration gives 1.18 ns from the CLK pin with 1 mV in and
+1.04 ns with 10 mV at typical. The coarse comparators' input capacitance at
+fast_hot is above the 40 fF that the first gain stage was sized for.
 The clock buffer gives 0.20 ns from the pin to the comparators and 0.11 ns
 and 0.09 ns rise and fall times at typical (clock_buffer). All 17 clock
 inputs sit on one net in the schematic, so there is no skew to measure yet.
