@@ -10,9 +10,7 @@
 * and this bench reads no code.
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
-* chgtol three times the default takes 12% off the ramp with the same codes;
-* at 1e-13 the slow_cold ramp stopped with "timestep too small".
-.option klu chgtol=3e-14
+.option klu
 
 * the sine bench's clock, power-down pulse and input
 Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)

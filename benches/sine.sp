@@ -9,9 +9,7 @@
 .include encoder.inc
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
-* chgtol three times the default takes 12% off the ramp with the same codes;
-* at 1e-13 the slow_cold ramp stopped with "timestep too small".
-.option klu chgtol=3e-14
+.option klu
 
 * clock and power-down, 50 ps edges through 50 Ohm
 * A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from

@@ -9,9 +9,7 @@
 .include encoder.inc
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
-* chgtol three times the default takes 12% off the ramp with the same codes;
-* at 1e-13 the slow_cold ramp stopped with "timestep too small".
-.option klu chgtol=3e-14
+.option klu
 
 * clock, and PD released at 102.5 ns
 * The synchroniser registers PD on the falling CLK edges (100.025 and 105.025 ns),

@@ -674,11 +674,15 @@ AVSS it ran through and gave 36.71 dB against 36.93 dB, but the ramp at
 slow_cold still stopped at 758 ns, 0.6 ns after a rising clock edge, so that
 tolerance was not kept, nor the decoupling, which had not changed the time.
 At chgtol 3e-14 the ramp at slow_cold took 603 s against 684 s of CPU and
-gave the same 265 codes, so the convert, sine, ramp, wake and power decks
-now run at 3e-14. Convert at fast_hot (0 errors) and wake at slow_cold
-(70.0 ns) ran through at that setting as well. The sine at typical took 440 s
-and gave 36.88 dB against 36.93 dB: one of its 144 codes, a sample that sits
-on a threshold, came out one code lower.
+gave the same 265 codes, convert at fast_hot gave 0 errors and wake at
+slow_cold 70.0 ns, and the sine at typical took 440 s and gave 36.88 dB
+against 36.93 dB (one of its 144 codes, a sample on a threshold, came out one
+code lower). A clean-clone CI run with the converter decks at 3e-14 then
+stopped the ramp at ff_lowv_hot at 303 ns, 0.7 ns after a rising clock edge,
+with "timestep too small". The same deck ran past that instant after the
+comparator tails were refingered, so the failure moves with small changes of
+the circuit and can come back anywhere. Every converter deck is back at
+ngspice's default charge tolerance.
 
 Unsized foot strap in the drawn array
 -------------------------------------
