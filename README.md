@@ -108,7 +108,7 @@ The design choices that the figures above rest on:
 | preamp output sources | 40u/1u PMOS, 33 uA on each output, from a 70 uA copy of the preamp reference | a fifth of the load current, so the outputs sit 43 mV higher and the input pairs stay out of triode at ff, 1.08 V, 85 C |
 | string | taps 1 and 15 moved 6% of a segment outward | takes out the part of the end-fold error that does not move with the corner |
 | folder pairs | 40u/0.5u, weak inversion | 20 um^2, folds close to sine waves |
-| folder tails | 15.7u/4u, 157 uA from a 450 uA reference | large overdrive and area for matching; the reference current settles the line fast |
+| folder tails | 15.75u/4u, 21 unit fingers of 0.75u/4u, 157.5 uA from a 450 uA reference of 60 such fingers | large overdrive and area for matching; every tail on the fold line is built from the reference's unit finger, and the reference current settles the line fast |
 | folder loads | 450 Ohm rppd of 106 um^2 | a load's mismatch is an offset of the whole fold |
 | preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
 
