@@ -550,8 +550,18 @@ analytic or Python estimate rather than one of our benches, the case says so.
        core's, the coarse comparators were never benched at their own, and
        the offset was never measured at fast_hot.
      - minor
-     - @@R26FIX@@
-     - @@R26COV@@
+     - Every tail on the fold line is built from the fold reference's
+       0.75u/4u unit finger (60 in the reference, 21 in a folder tail, 10 in
+       a coarse-delay tail, 4 in a comparator tail). The comparator benches
+       take the fine and coarse common modes of the core's operating point at
+       each corner, and the offset bench carries 20 fine and 20 coarse
+       comparators in one run.
+     - Comparator stage-1 tail against its share of the fold reference:
+       0.985, 0.959, 1.002 and 0.985 at typical, slow_cold, fast_hot and
+       ff_lowv_hot, against 0.91, 0.86, 0.94 and 0.93 before (noise bench
+       operating point, schematic). Offset sigma, fine and coarse, at every
+       corner over 40 draws each (README, Comparator). The reference itself
+       runs 9 to 17% low (``fold-reference`` in the pending list).
    * - R27
      - All 17 comparator clock inputs sit on one node. A 500 um spine of thin
        metal gives 16 to 39 ps end to end by an RC estimate.
@@ -575,7 +585,7 @@ analytic or Python estimate rather than one of our benches, the case says so.
      - Each post's arithmetic is a function of vibfa.measure with
        known-answer tests, worst picks in both orders and bad input.
        model_mc keeps each draw's real worst DNL, prints the share of draws
-       with a missing code and takes its comparator sigma from @@MCDRAWS@@
+       with a missing code and takes its comparator sigma from 20
        draws (comparator_sigma_mv). ``make crossing-sigma`` gives the
        per-crossing sigma. A test checks every device's width and each net's
        capacitance of the reduced netlist against Magic's, on the real
@@ -585,15 +595,20 @@ analytic or Python estimate rather than one of our benches, the case says so.
      - The noise estimate left out the comparators, whose first stage gives
        about 160 uV rms by an analytic estimate.
      - minor
-     - @@R30FIX@@
-     - @@R30COV@@
+     - The noise bench reads the StrongARM's input on fine signal 8, so the
+       .noise estimate holds the front end and both gain stages, and prints
+       each share.
+     - ``signoff sim ... noise`` (an estimate from .noise, schematic): 283,
+       190, 514 and 635 uV rms at typical, slow_cold, fast_hot and
+       ff_lowv_hot, of which the front end gives 94, 74, 137 and 154 uV.
    * - R31
      - One of six mismatch draws of the converter ramp stopped at 1.2 ns with
        "Timestep too small". The rows run nominal and never meet it.
      - serious
-     - Not mended yet. A longer charge tolerance (chgtol 1e-13) made the
-       nominal slow_cold ramp stop the same way (design failures, "Charge
-       tolerance for the converter runs").
+     - Not mended yet. A looser charge tolerance makes nominal runs stop
+       the same way, 0.5 to 0.7 ns after a rising clock edge: the slow_cold
+       ramp at chgtol 1e-13 and the ff_lowv_hot ramp at 3e-14 (design
+       failures, "Charge tolerance for the converter runs").
      - ``converter-draws`` in the pending list.
 
 Calibration plan
