@@ -296,18 +296,22 @@ recovery and removal on that internal reset.
 On a fresh machine of this project's kind:
 
     make          # fs/8 sine at typical: prints SNDR, writes build/sine_spectrum.png
-    make test     # pytest, the array layout and its reduced extraction, then signoff run on every configuration in signoff/
+    make test     # the array layout and its reduced extraction, pytest, the array buses' IR drop, then signoff run on every configuration in signoff/
 
 `signoff` is a tool the project needs; it is installed on the machine and is
 not part of this repository. The last line of `signoff run` gives the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+failed is on the pending list. `make test` starts the converter's run and the
+preamp array's run side by side, each with `-j $(nproc)`, and prints each
+one's log when it has finished, the converter's first.
 
 Design runs outside CI:
 
 | target | what it runs |
 |---|---|
 | `make crossings-corners` | the nominal crossing sweep at the three corners |
+| `make crossing-sigma` | 40 mismatch samples of the crossing sweep at slow_cold, and each crossing's sigma (median and worst) |
+| `make ir-drop` | the array's foot and supply buses from the drawn metal: the worst drop and current density at the four corners (also run by `make test`) |
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
 | `make flow` | the encoder through the stock OpenROAD flow, into build/flow |
