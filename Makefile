@@ -3,8 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
-# The converter's run comes first, because it is the longest. The array's own
-# run goes beside it, since it is mostly serial.
+# The converter's run comes first, because it is the longest, on every core. The
+# array's own run goes beside it on two, since it is mostly serial.
 RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 
@@ -49,8 +49,9 @@ test: rtl extracted
 	@echo "--- signoff/pending"; cat signoff/pending
 	@mkdir -p build; runs=""; status=0; \
 	for config in $(RUN_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config -j $$(nproc) > build/$$name.signoff.log 2>&1 & \
+	  name=$$(basename $$config .toml); jobs=2; \
+	  [ $$config = $(CONFIG) ] && jobs=$$(nproc); \
+	  $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & \
 	  runs="$$runs $$name:$$!"; \
 	done; \
 	for run in $$runs; do \

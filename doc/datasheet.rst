@@ -96,9 +96,10 @@ slow_cold (ss, 1.08 V, -20 C, high resistance and capacitance), fast_hot (ff,
 
 The rows are those of the specification and the project's own rows (own).
 Every figure of a row comes from the ``signoff run signoff/vibfa.toml`` inside
-the ``.ci/run`` on a clean clone of commit 4c8673a on 2026-12-20, which
-ended SIGNOFF OPEN with every failure on the pending list, and the run of
-commit 6b66715 gave every figure the same. The logic rows of
+the ``.ci/run`` on a clean clone of commit a3d1c27 on 2026-12-20, which
+ended SIGNOFF OPEN with every failure on the pending list, and the preamp
+array's bandwidth from the ``signoff run signoff/vibfa_preamp_array.toml``
+of the same ``.ci/run``, which ended SIGNOFF PASS. The logic rows of
 that run equal those of the runs in README.md (Logic).
 
 .. list-table::
@@ -127,7 +128,7 @@ that run equal those of the runs in README.md (Logic).
      - schematic
    * - sndr_fs8
      - at least 34 dB
-     - 36.93 dB (SFDR 43.6 dB, ENOB 5.84)
+     - 36.98 dB (SFDR 44.3 dB, ENOB 5.85)
      - typical
      - schematic
    * - ramp_all_codes
@@ -142,12 +143,17 @@ that run equal those of the runs in README.md (Logic).
      - schematic
    * - zero_crossings
      - yield at least 0.9
-     - 1.0 (40 of 40, worst errors 0.11 to 0.26 LSB)
+     - 1.0 (40 of 40, worst errors 0.13 to 0.26 LSB)
      - slow_cold, 40 mismatch samples
      - schematic
    * - crossing_systematic (own)
      - at most 0.05 LSB
-     - 0.088, 0.085, 0.177 and 0.288 LSB, missed (pending)
+     - 0.091, 0.094, 0.179 and 0.288 LSB, missed (pending)
+     - all four
+     - schematic
+   * - crossings_nominal (own)
+     - every crossing within 0.3 LSB
+     - all 65 at each corner
      - all four
      - schematic
    * - wake_up
@@ -157,32 +163,32 @@ that run equal those of the runs in README.md (Logic).
      - schematic
    * - pd_current
      - at most 5 uA
-     - 0.643 uA
+     - 0.553 uA
      - fast_hot
      - schematic
    * - active_power
      - at most 16 mW
-     - 14.33 mW
+     - 14.27 mW
      - typical
      - schematic
    * - model_agreement
      - within 1.5 dB
-     - +1.02 dB (model 37.95 dB, transistors 36.93 dB)
+     - +0.97 dB (model 37.95 dB, transistors 36.98 dB)
      - typical
      - model and schematic
    * - model_static_dnl (own)
      - at most 0.5 LSB
-     - 0.052 LSB, 64 codes in order
+     - 0.053 LSB, 64 codes in order
      - typical
      - model
    * - model_sndr_hf (stretch)
      - at least 31 dB
-     - 22.5 dB at slow_cold (25.0, 26.9 and 27.7 dB at typical, fast_hot and ff_lowv_hot), missed
+     - 22.5 dB at slow_cold (25.0, 27.1 and 27.7 dB at typical, fast_hot and ff_lowv_hot), missed
      - all four
      - model
    * - model_dnl_yield (stretch)
      - at least 0.99
-     - 0.003 (median worst DNL 1 LSB), missed
+     - 0.024 (a missing code in 3.8% of the draws, median worst DNL 0.84 LSB), missed
      - typical, 1000 draws
      - model
    * - logic_bench, logic_bench_codes
@@ -207,7 +213,7 @@ that run equal those of the runs in README.md (Logic).
      - routed logic
    * - preamp array bandwidth (own)
      - at least 200 MHz
-     - 236.9, 214.7 and 278.5 MHz
+     - 239.2, 216.4 and 279.1 MHz
      - typical, slow_cold, fast_hot
      - extracted layout
 
@@ -220,7 +226,8 @@ Curves
 The curves are drawn by ``python3 -m vibfa.plot datasheet`` (``make
 datasheet-plots``) from the records of the sine, ramp and wake benches in
 the ``signoff run`` of that ``.ci/run``, and from the table of one ``make
-sndr-frequency`` run on the same circuits.
+sndr-frequency`` run on commit ed750db, whose circuits are those of
+a3d1c27.
 
 .. figure:: datasheet/spectrum.png
 
@@ -240,7 +247,7 @@ sndr-frequency`` run on the same circuits.
    transistors (points at 7, 17 and 59 of 128 bins), from one run of ``make
    sndr-frequency``. The comparators' gain stages bring the bandwidth from
    the input to the StrongARM to 159 MHz, so SNDR falls above fs/8. The
-   model is optimistic there: 24.4 dB against the transistors' 19.6 dB at
+   model is optimistic there: 24.4 dB against the transistors' 19.2 dB at
    59/128 fs (doc/model.rst).
 
 .. figure:: datasheet/wake.png
@@ -251,20 +258,20 @@ sndr-frequency`` run on the same circuits.
 
 .. figure:: vibfa_preamp_array.png
 
-   The drawn preamp array, 435.0 x 122.2 um (doc/preamp_array_layout.rst).
+   The drawn preamp array, 435.0 x 126.1 um (doc/preamp_array_layout.rst).
 
 Power
 -----
 
 At typical, converting the fs/8 sine at 200 MS/s (``power`` bench,
-schematic), VIBFA takes 14.33 mW: 13.90 mW from AVDD, 0.21 mW from DVDD
+schematic), VIBFA takes 14.27 mW: 13.84 mW from AVDD, 0.21 mW from DVDD
 (the clock tree and the comparators' latches), 0.17 mW from the references
 and 0.05 mW from IBIAS. The encoder runs in Icarus in the transistor benches, so its own power is not in these figures. The stock flow
 estimates it at 0.81 mW at the fast Liberty corner with its default switching
 activity, an estimate only.
 
 In power-down with CLK held low at fast_hot (``pd`` bench), AVDD draws
-0.643 uA and DVDD 0.35 uA. The bias generator then cuts its reference, so the
+0.553 uA and DVDD 0.35 uA. The bias generator then cuts its reference, so the
 IBIAS pin rises to the supply of the current source (1.316 V, 1.85 uA, of
 which 1.32 uA flows in the testbench's own 1 MOhm).
 
@@ -355,10 +362,9 @@ chip:
   signoff/vibfa.toml comparator_offset --samples 2 --seed 1`` on 2026-12-20,
   schematic). At the slope of fine signal 8 that is 0.21 to 0.52 LSB, and the
   worst of the 40 reaches 1.35 LSB at ff_lowv_hot, against a budget of
-  0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 0.3% of
-  1000 draws in the CI run (model_dnl_yield), and in 2.4% in a ``model_mc``
-  run at typical on 2026-12-20, with the comparator sigma of 2.47 mV from one
-  40-comparator run. The converter ramp at typical over 10 mismatch draws
+  0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 2.4% of
+  1000 draws in the CI run (model_dnl_yield), with the comparator sigma of
+  2.47 mV from one 40-comparator run. The converter ramp at typical over 10 mismatch draws
   (``make ramp-mismatch``) gave all 64 codes in 3 of them. Missing codes must
   be expected on silicon.
 - The systematic error of the fine crossings reaches 0.29 LSB in the end

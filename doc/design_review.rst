@@ -212,9 +212,10 @@ These findings hold for it, and the fixes are in the present design.
        below), and the preamp reference's power-down switch widened so the
        tails get their full current at slow_cold.
      - ``zero_crossings``: 1.0 over 40 samples at slow_cold with the drawn
-       array, worst errors 0.11 to 0.26 LSB (``signoff sim
-       signoff/vibfa.toml crossings``, extracted array). Per-crossing sigma
-       over those samples: median 0.062 LSB, largest 0.087 LSB at x = 64.
+       array, worst errors 0.13 to 0.26 LSB (clean-clone CI run of a3d1c27,
+       extracted array). Per-crossing sigma over those samples
+       (``python3 -m vibfa.measure crossing-sigma``, as in ``make
+       crossing-sigma``): median 0.062 LSB, largest 0.082 LSB at x = 16.
        The schematic array had given 1.0, 0.14 to 0.28 LSB and a median of
        0.063 LSB.
    * - R16
@@ -285,9 +286,9 @@ These findings hold for it, and the fixes are in the present design.
        swings 10% less.
      - Crossed corners below: convert 0 errors and crossings 0.288 LSB at
        ff, 1.08 V, 85 C (extracted array). ``zero_crossings`` at slow_cold:
-       1.0 over 40 samples, worst errors 0.11 to 0.26 LSB, per-crossing
-       sigma median 0.062 LSB and largest 0.087 LSB at x = 64
-       (``signoff sim ... crossings``, extracted array).
+       1.0 over 40 samples, worst errors 0.13 to 0.26 LSB, per-crossing
+       sigma median 0.062 LSB and largest 0.082 LSB at x = 16 (clean-clone
+       CI run of a3d1c27, extracted array).
 
 Mismatch budget at slow_cold
 ----------------------------
@@ -341,10 +342,11 @@ uncertainty on each figure.
      - 0.060
 
 The class runs were made before the preamp impedance went down by 15%, which
-left the crossings and gains as they were. The 40-sample crossing run of the
-present design at slow_cold, with the drawn array extracted, gives a
-per-crossing sigma of 0.062 LSB median and 0.087 LSB at its worst crossing
-(x = 64).
+left the crossings and gains as they were. The 40 samples of zero_crossings
+at slow_cold in the clean-clone CI run of a3d1c27, with the drawn array
+extracted, give a per-crossing sigma of 0.062 LSB median and 0.082 LSB at
+the worst crossing (x = 16), by ``python3 -m vibfa.measure crossing-sigma``
+on that run's sample folders (the step of ``make crossing-sigma``).
 
 Converter ramp over mismatch draws
 ----------------------------------
@@ -512,9 +514,17 @@ analytic or Python estimate rather than one of our benches, the case says so.
        runs along the array. AVSS and AVDD run on stacked Metal1 or Metal2 to
        Metal5 under TopMetal1 buses, fed at both ends. ``make ir-drop``
        reads the nets from the GDS and solves each bus along its length.
-     - ``make ir-drop`` (run by ``make test``, 2 mV budget): @@IRDROP@@.
-       Nominal crossings on the new extraction: @@CROSSNOM@@.
-       ``zero_crossings``: @@ZC@@.
+     - ``make ir-drop`` (run by ``make test``, 2 mV budget): at most 0.85 mV along AVSS, 1.26 mV along
+       AVDD and 1.20 mV from a footer to its tails (fast_hot, the kit's
+       highest metal resistance), every current density under a tenth of the
+       kit's limit (SG13G2 Process Specification, maximum current densities).
+       Nominal crossings on the new extraction: 0.091, 0.094, 0.179 and 0.288 LSB at
+       typical, slow_cold, fast_hot and ff_lowv_hot, all 65 found (own rows
+       ``crossing_systematic``, pending, and ``crossings_nominal``, met, in
+       the clean-clone CI run of a3d1c27, extracted array).
+       ``zero_crossings``: 1.0 over 40 samples at slow_cold, worst errors 0.13
+       to 0.26 LSB, per-crossing sigma median 0.062 LSB and largest 0.082 LSB
+       (same run).
    * - R22
      - Comparator mismatch is in no gating row, and a Python Monte Carlo of
        2.57 mV offset sigma gives all 64 codes in 28 to 80% of dies.
@@ -543,7 +553,8 @@ analytic or Python estimate rather than one of our benches, the case says so.
        with VALID high, and the model's record starts at the same edge. A
        code bit or VALID between 10% and 90% of DVDD at its read edge fails.
      - ``tests/test_measure.py`` (cases convert_cut, sine_short,
-       convert_midlevel). ``sndr_fs8`` and ``model_agreement``: @@SINE@@.
+       convert_midlevel). ``sndr_fs8`` and ``model_agreement``: 36.98 dB, and +0.97 dB with the model at 37.95 dB,
+       both over the last 128 of 144 codes (clean-clone CI run of a3d1c27).
    * - R26
      - The comparator's gain-stage tails (3u/4u, one finger) ran 28% low at
        slow_cold, the comparator benches used a common mode 64 mV above the
@@ -590,7 +601,9 @@ analytic or Python estimate rather than one of our benches, the case says so.
        per-crossing sigma. A test checks every device's width and each net's
        capacitance of the reduced netlist against Magic's, on the real
        extraction.
-     - pytest (``make test``), ``model_mc``: @@MC@@.
+     - pytest (``make test``), ``model_mc``: comparator_sigma_mv 2.47 from 20 fine
+       comparators, a missing code in 3.8% of 1000 draws, median worst DNL
+       0.84 LSB, dnl_yield 0.024 (clean-clone CI run of a3d1c27, model).
    * - R30
      - The noise estimate left out the comparators, whose first stage gives
        about 160 uV rms by an analytic estimate.

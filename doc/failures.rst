@@ -684,6 +684,12 @@ comparator tails were refingered, so the failure moves with small changes of
 the circuit and can come back anywhere. Every converter deck is back at
 ngspice's default charge tolerance.
 
+The encoder's bridges and d_cosim take about a fifth of the time at the same
+iterations: the first 120 ns of convert at typical took 83.9 s with them and
+67.8 s without, both run at once. Built with Verilator (ngspice's vlnggen) in
+place of Icarus, the encoder took that run from 79.0 s to 76.2 s, too little
+to change the CI time, so it was not pursued.
+
 Unsized foot strap in the drawn array
 -------------------------------------
 

@@ -130,10 +130,11 @@ Python for the bench's sine), so
 model_agreement carries about 0.7 dB of pattern on top of the model's own
 error.
 
-At 59/128 fs (92.2 MHz) the transistors give 19.6 dB and the model 24.4 dB
-at typical (``make sndr-frequency`` on 2026-12-20, schematic blocks with the
-array extracted; a model of one pole at the fine signals' bandwidth had given
-27.7 dB in the same kind of run). Both lose about 5% of the amplitude and lag by 1.2 ns. The
+At 59/128 fs (92.2 MHz) the transistors give 19.2 dB and the model 24.4 dB
+at typical (``make sndr-frequency`` on commit ed750db, schematic blocks with
+the array extracted; 19.6 and 24.4 dB before the comparator tails were built
+from unit fingers; a model of one pole at the fine signals' bandwidth had
+given 27.7 dB in the same kind of run). Both lose about 5% of the amplitude and lag by 1.2 ns. The
 transistors' extra error lies in the middle of the range, where the input
 moves fastest, at 2 to 4 LSB. A ramp of 10 LSB/ns through the front end and
 the comparators' gain stages (``benches/blocks/crossing_delay.sp``, a design

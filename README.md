@@ -40,30 +40,29 @@ with its run, the main curves and the figures a receiver's designer needs.
 |---|---|---|---|---|
 | convert_typical | 0 code errors | 0 of 23 steps | typical | schematic, array extracted |
 | convert_corners | 0 code errors | 0 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| sndr_fs8 | at least 34 dB | 36.9 dB (SFDR 43.6 dB, ENOB 5.84) | typical | schematic, array extracted |
+| sndr_fs8 | at least 34 dB | 36.98 dB (SFDR 44.3 dB, ENOB 5.85) | typical | schematic, array extracted |
 | ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| zero_crossings | yield at least 0.9 | 1.0 (40 of 40, worst errors 0.11 to 0.26 LSB) | slow_cold | schematic, array extracted |
+| zero_crossings | yield at least 0.9 | 1.0 (40 of 40, worst errors 0.13 to 0.26 LSB) | slow_cold | schematic, array extracted |
 | wake_up | at most 150 ns | 70.0 ns at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| pd_current | at most 5 uA | 0.64 uA | fast_hot | schematic, array extracted |
+| pd_current | at most 5 uA | 0.55 uA | fast_hot | schematic, array extracted |
 | active_power | at most 16 mW | 14.3 mW | typical | schematic, array extracted |
 | convert_ff_lowv_hot (own) | 0 code errors | 0 of 23 steps | ff_lowv_hot | schematic, array extracted |
-| crossing_systematic (own) | at most 0.05 LSB | 0.088, 0.085, 0.177, 0.288 LSB | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| model_agreement | within 1.5 dB | +1.02 dB (model 37.95 dB, transistors 36.93 dB) | typical | model and schematic |
+| crossing_systematic (own) | at most 0.05 LSB | 0.091, 0.094, 0.179, 0.288 LSB, missed | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| crossings_nominal (own) | every crossing within 0.3 LSB, no mismatch | all 65 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
+| model_agreement | within 1.5 dB | +0.97 dB (model 37.95 dB, transistors 36.98 dB) | typical | model and schematic |
 | model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
-| model_dnl_yield (stretch) | at least 0.99 | 0.003 of 1000 draws, missed | typical | model |
-| model_static_dnl (own) | at most 0.5 LSB | 0.052 LSB | typical | model |
+| model_dnl_yield (stretch) | at least 0.99 | 0.024 of 1000 draws, missed | typical | model |
+| model_static_dnl (own) | at most 0.5 LSB | 0.053 LSB | typical | model |
 | logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model on an ideal front end, RTL |
 | logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
 | logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
 | logic_route_drc | 0 violations | 0 | | routed encoder |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
-`.ci/run` on a clean clone of commit 4c8673a on 2026-12-20, which ended
-SIGNOFF OPEN. The run of commit 6b66715, after a clean-up of the model's and
-the logic's runners, gave every figure the same. The logic rows equal those of the runs given under Logic below,
-and the transistor rows those of two earlier clean-clone runs of the same
-circuits. The corners
+`.ci/run` on a clean clone of commit a3d1c27 on 2026-12-20, which ended
+SIGNOFF OPEN with only crossing_systematic failed, as the pending list has
+it. The logic rows equal those of the runs given under Logic below. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
 and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
 and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
@@ -72,22 +71,27 @@ capacitance), where the input pairs once ran out of drain voltage.
 The wake-up figure is set by VALID, which rises 12 clocks after the reset is
 released. The codes themselves are within 1 LSB of their settled value 25 to
 30 ns after PD falls, and the fold bias line is within 1.0% of its final value
-when VALID rises (0.2 to 0.7% at the three locked corners). In power-down the IBIAS pin
+when VALID rises (0.23 to 0.75% at the three locked corners, 0.997% at
+ff_lowv_hot). In power-down the IBIAS pin
 rises to 1.316 V at fast_hot and takes 1.85 uA, 1.32 uA of it in the
 testbench's own 1 MOhm. DVDD draws 0.35 uA in power-down at fast_hot. Active
-power splits into 13.90 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
+power splits into 13.84 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
 references and 0.05 mW from IBIAS.
 
 The drawn preamp array is signed off by `signoff run
-signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS in its last run:
-no DRC error, an LVS match, and its own bandwidth row on the extracted netlist.
-doc/preamp_array_layout.rst describes the layout.
+signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS in the same
+`.ci/run`: no DRC error, an LVS match, and its own bandwidth row on the
+extracted netlist. doc/preamp_array_layout.rst describes the layout. Its foot
+and supply buses are sized from the drawn metal, because the extraction holds
+capacitance only: `make ir-drop`, which `make test` runs, gives the worst
+drop along AVSS, along AVDD and from a footer to its tails, at most 0.85,
+1.26 and 1.20 mV (fast_hot), against a 2 mV budget.
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| preamp_bandwidth | at least 200 MHz | 236.9, 214.7, 278.5 MHz | typical, slow_cold, fast_hot | extracted array |
-| area | | 435.0 x 122.2 um | | layout |
-| wiring | | 3376 fF | | extracted array |
+| preamp_bandwidth | at least 200 MHz | 239.2, 216.4, 279.1 MHz | typical, slow_cold, fast_hot | extracted array |
+| area | | 435.0 x 126.1 um | | layout |
+| wiring | | 3582 fF | | extracted array |
 
 The rows whose bench or part does not exist yet, and every unmet figure, are
 listed with their reasons in `signoff/pending`, which CI prints. The design
@@ -112,11 +116,14 @@ The design choices that the figures above rest on:
 | folder loads | 450 Ohm rppd of 106 um^2 | a load's mismatch is an offset of the whole fold |
 | preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
 
-At slow_cold the 40 mismatch samples of the crossing run, with the drawn array
-extracted, give a crossing sigma of 0.062 LSB median and 0.087 LSB at the worst
-crossing. The systematic errors are in the end folds, where the folds have no
-neighbours beyond the range (0.09 to 0.18 LSB at the three locked corners and
-0.29 LSB at ff, 1.08 V, 85 C, against the own 0.05 LSB budget).
+At slow_cold the 40 mismatch samples of zero_crossings in the CI run above,
+with the drawn array extracted, give a crossing sigma of 0.062 LSB median and
+0.082 LSB at the worst crossing (x = 16), from `python3 -m vibfa.measure
+crossing-sigma` on that run's sample folders, the step that `make
+crossing-sigma` runs after its own sweep. The systematic errors are in the end
+folds, where the folds have no neighbours beyond the range (0.09 to 0.18 LSB
+at the three locked corners and 0.29 LSB at ff, 1.08 V, 85 C, against the own
+0.05 LSB budget).
 
 ## Comparator
 
@@ -162,7 +169,8 @@ shallower crossing turns the same offset into more of an LSB.
 A run of 40 comparators takes about 230 s at typical on one core (530 s at
 slow_cold for the draws of seed 10001, whose operating points needed source
 stepping). The model takes its comparator sigma from one such run
-(`model_mc`, the 20 fine comparators of mismatch seed 1): 2.47 mV at typical.
+(`model_mc`, the 20 fine comparators of mismatch seed 1): 2.47 mV at typical,
+in the CI run above as well.
 
 | figure | bench | StrongARM alone | with gain stages |
 |---|---|---|---|
@@ -301,9 +309,9 @@ On a fresh machine of this project's kind:
 `signoff` is a tool the project needs; it is installed on the machine and is
 not part of this repository. The last line of `signoff run` gives the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list. `make test` starts the converter's run and the
-preamp array's run side by side, each with `-j $(nproc)`, and prints each
-one's log when it has finished, the converter's first.
+failed is on the pending list. `make test` starts the converter's run with
+`-j $(nproc)` and the preamp array's run beside it with `-j 2`, and prints
+each one's log when it has finished, the converter's first.
 
 Design runs outside CI:
 
@@ -321,32 +329,41 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit 6b66715, on a clean clone with nothing beside it and
-an empty HOME, took 28 min 4 s of wall time and 136.8 core-minutes of user
-time on eight cores (that of 4c8673a took 26 min 36 s and 136.4). Inside it,
-with eight benches at a time, each bench took the time below (one run a
-corner, from its run folder's files).
+The `.ci/run` of commit a3d1c27, on a clean clone with nothing beside it and
+an empty HOME, took 26 min 46 s of wall time and 152.1 core-minutes of user
+time on eight cores. That is over the 25 minutes and 125 core-minutes we aim
+at, to leave room for the calibration bench, and over the 150 core-minutes of
+the project's budget (pending list, ci-time). Inside it, with eight benches at
+a time, each bench took the time below (one run a corner, from its run
+folder's files).
 
 | bench | time |
 |---|---|
-| ramp | 746 to 801 s a corner |
-| model_fs8 | 516 s, most of it the transistor sine |
-| sine | 455 s |
-| model_mc | 343 s |
-| convert | 284 to 307 s a corner |
-| wake | 151 to 167 s a corner |
-| power | 167 s |
-| logic_flow | 148 s |
-| model_hf | 59 to 95 s a corner |
+| ramp | 917 to 949 s a corner |
+| model_fs8 | 648 s, most of it the transistor sine |
+| sine | 584 s |
+| model_mc | 421 s, 247 s of it the 40-comparator offset run |
+| convert | 353 to 390 s a corner |
+| wake | 191 to 209 s a corner |
+| logic_flow | 184 s |
+| power | 177 s |
+| model_hf | 63 to 91 s a corner |
 | model_static | 30 s |
-| pd | 18 s |
-| crossings | 15 to 18 s a corner, and 40 mismatch samples of 17 s on average |
-| logic_bench, logic_reset | 4 s and under 1 s |
+| pd | 19 s |
+| crossings | 13 to 19 s a corner, and 40 mismatch samples of 16.5 s on average |
+| logic_bench, logic_reset | 3 s and under 1 s |
 
-The spec check took 1210 s, the three planted faults 337 s, and the preamp
-array's own sign-off about 2 minutes. The ramp is over the 10 minutes planned
-for a bench (pending list). The wake bench took 257 to 286 s a corner before
-it took up the ramp's trtol of 7 and 0.5 ns encoder delay.
+The spec check took 1454 s and the three planted faults 80 s. The preamp
+array's own sign-off ran beside it and took about 5 minutes. Against the run
+of commit 6b66715 (28 min 4 s, 136.8 core-minutes), the closure fault now
+reruns the nominal crossing sweep in place of convert (337 s for the three
+faults then), the crossing sweep runs with KLU (a third faster alone, with the
+same voltages to 0.1 nV), and the array's run no longer waits for the
+converter's. The sine record grew by six clocks, and model_mc runs 40
+comparators for its offset sigma in place of 5 single runs. Every transient
+bench took 15 to 25% longer than in that run, although the same decks run
+alone took as long as before (the first 120 ns of convert at typical: 72 s
+against 78 s). The ramp is still over the 10 minutes planned for a bench.
 
 ## Pins
 
