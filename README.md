@@ -378,7 +378,7 @@ The pins, the operating conditions and the timing are in doc/datasheet.rst.
 | model/ | the real-number model of the converter and its testbench (doc/model.rst) |
 | flow/ | the encoder's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
 | benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
-| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the reduction of the array's extracted netlist, the model's and the logic benches' runners |
+| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the IR drop of the array's buses from its GDS, the reduction of the array's extracted netlist, the model's and the logic benches' runners |
 | tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
 | layout/ | the KLayout script that draws the preamp array (`make layout`; `make extracted` adds the reduced netlist that the converter simulates) |
 | signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
