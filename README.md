@@ -329,41 +329,44 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit a3d1c27, on a clean clone with nothing beside it and
-an empty HOME, took 26 min 46 s of wall time and 152.1 core-minutes of user
-time on eight cores. That is over the 25 minutes and 125 core-minutes we aim
-at, to leave room for the calibration bench, and over the 150 core-minutes of
-the project's budget (pending list, ci-time). Inside it, with eight benches at
-a time, each bench took the time below (one run a corner, from its run
-folder's files).
+The `.ci/run` of commit f32bc3e, on a clean clone with nothing beside it and
+an empty HOME, took 25 min 59 s of wall time and 147.1 core-minutes of user
+time on eight cores, and gave every figure of the run of a3d1c27 (26 min 46 s,
+152.1 core-minutes). That is within the project's 30 minutes, but over the 25
+minutes and 125 core-minutes we aim at to leave room for the calibration
+bench, and the run of a3d1c27 was over the 150 core-minutes of the budget
+(pending list, ci-time). Inside the run of f32bc3e, with eight benches at a
+time, each bench took the time below (one run a corner, from its run folder's
+files).
 
 | bench | time |
 |---|---|
-| ramp | 917 to 949 s a corner |
-| model_fs8 | 648 s, most of it the transistor sine |
-| sine | 584 s |
-| model_mc | 421 s, 247 s of it the 40-comparator offset run |
-| convert | 353 to 390 s a corner |
-| wake | 191 to 209 s a corner |
+| ramp | 830 to 932 s a corner |
+| model_fs8 | 656 s, most of it the transistor sine |
+| sine | 530 s |
+| model_mc | 433 s, with the 40-comparator offset run beside the mismatch sweeps |
+| convert | 321 to 343 s a corner |
+| wake | 177 to 189 s a corner |
 | logic_flow | 184 s |
-| power | 177 s |
-| model_hf | 63 to 91 s a corner |
-| model_static | 30 s |
-| pd | 19 s |
-| crossings | 13 to 19 s a corner, and 40 mismatch samples of 16.5 s on average |
-| logic_bench, logic_reset | 3 s and under 1 s |
+| power | 182 s |
+| model_hf | 55 to 100 s a corner |
+| model_static | 33 s |
+| pd | 17 s |
+| crossings | 15 to 22 s a corner, and 40 mismatch samples of 15 s on average |
+| logic_bench, logic_reset | 4 s and under 1 s |
 
-The spec check took 1454 s and the three planted faults 80 s. The preamp
-array's own sign-off ran beside it and took about 5 minutes. Against the run
-of commit 6b66715 (28 min 4 s, 136.8 core-minutes), the closure fault now
-reruns the nominal crossing sweep in place of convert (337 s for the three
-faults then), the crossing sweep runs with KLU (a third faster alone, with the
-same voltages to 0.1 nV), and the array's run no longer waits for the
-converter's. The sine record grew by six clocks, and model_mc runs 40
-comparators for its offset sigma in place of 5 single runs. Every transient
-bench took 15 to 25% longer than in that run, although the same decks run
-alone took as long as before (the first 120 ns of convert at typical: 72 s
-against 78 s). The ramp is still over the 10 minutes planned for a bench.
+The spec check took 1394 s and the three planted faults 88 s. The preamp
+array's own sign-off ran beside it on two jobs and took about 6 minutes.
+Against the run of commit 6b66715 (28 min 4 s, 136.8 core-minutes), the
+closure fault now reruns the nominal crossing sweep in place of convert (the
+three faults took 337 s then), the crossing sweep runs with KLU (a third
+faster alone, with the same voltages to 0.1 nV), and the array's run no
+longer waits for the converter's. The sine record grew by six clocks, and
+model_mc runs 40 comparators for its offset sigma in place of 5 single runs.
+Every transient bench took 10 to 20% longer than in that run, although the
+same decks run alone took as long as before (the first 120 ns of convert at
+typical: 72 s against 78 s). The ramp is still over the 10 minutes planned
+for a bench.
 
 ## Pins
 
