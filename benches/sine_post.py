@@ -9,8 +9,7 @@ from vibfa import measure, post
 
 
 def compute():
-    codes = measure.valid_codes(post.read_codes(), measure.SINE_RECORD, measure.SINE_LENGTH)
-    spectrum = measure.coherent_spectrum(codes, measure.SINE_BIN)
+    spectrum = measure.sine_record_spectrum(post.read_codes())
     measure.write_spectrum(post.run_folder() / "spectrum.txt", spectrum)
     return {"sndr_db": spectrum.sndr_db, "sfdr_db": spectrum.sfdr_db, "enob": spectrum.enob}
 

@@ -224,18 +224,18 @@ def test_convert_steps_match_deck():
 
 
 def test_ideal_sine_sndr():
-    codes = codes_of("sine_ideal").codes
-    spectrum = measure.sine_spectrum(codes)
-    assert spectrum.sndr_db == pytest.approx(fitted_sndr(codes[-128:], 17), abs=1e-9)
+    record = codes_of("sine_ideal")
+    spectrum = measure.sine_record_spectrum(record)
+    assert spectrum.sndr_db == pytest.approx(fitted_sndr(record.codes[-128:], 17), abs=1e-9)
     # Ideal 6-bit quantisation at -0.5 dBFS
     assert spectrum.sndr_db == pytest.approx(6.02 * 6 + 1.76 - 0.5, abs=0.5)
     assert spectrum.enob == pytest.approx((spectrum.sndr_db - 1.76) / 6.02)
 
 
 def test_noisy_sine_sndr():
-    codes = codes_of("sine_noisy").codes
-    spectrum = measure.sine_spectrum(codes)
-    assert spectrum.sndr_db == pytest.approx(fitted_sndr(codes[-128:], 17), abs=1e-9)
+    record = codes_of("sine_noisy")
+    spectrum = measure.sine_record_spectrum(record)
+    assert spectrum.sndr_db == pytest.approx(fitted_sndr(record.codes[-128:], 17), abs=1e-9)
     signal = generate.SINE_AMPLITUDE**2 / 2
     noise = generate.NOISE_SIGMA**2 + 1 / 12
     # 128 samples leave about 0.5 dB of spread; doubled noise would be 3 dB off
@@ -284,23 +284,24 @@ def test_full_scale_reference():
 
 
 def test_spectrum_uses_last_codes_only():
-    codes = codes_of("sine_ideal").codes.copy()
-    reference = measure.sine_spectrum(codes).sndr_db
-    codes[:generate.SINE_LEAD_IN] = 63
-    assert measure.sine_spectrum(codes).sndr_db == reference
+    record = codes_of("sine_ideal")
+    reference = measure.sine_record_spectrum(record).sndr_db
+    record.codes[:generate.SINE_LEAD_IN] = 63
+    assert measure.sine_record_spectrum(record).sndr_db == reference
 
 
 def test_wrong_frequency_gives_low_sndr():
-    x = 32 + 30 * np.sin(2 * np.pi * 16 * np.arange(136) / 128)
-    assert measure.sine_spectrum(generate.quantise(x)).sndr_db < 0
+    x = 32 + 30 * np.sin(2 * np.pi * 16 * np.arange(128) / 128)
+    assert measure.coherent_spectrum(generate.quantise(x), 17).sndr_db < 0
 
 
 def test_short_or_flat_sine_fails():
-    codes = codes_of("sine_ideal").codes
-    with pytest.raises(MeasureError, match="lead-in"):
-        measure.sine_spectrum(codes[:130])
+    record = codes_of("sine_ideal")
+    record.codes = record.codes[:130]
+    with pytest.raises(MeasureError, match="the bench gives"):
+        measure.sine_record_spectrum(record)
     with pytest.raises(MeasureError, match="signal bin"):
-        measure.sine_spectrum(np.full(136, 31))
+        measure.coherent_spectrum(np.full(128, 31), 17)
 
 
 # Ramp
@@ -596,7 +597,7 @@ def test_post_without_run_folder_or_file(tmp_path):
 
 def test_spectrum_plot(tmp_path):
     from vibfa import plot
-    spectrum = measure.sine_spectrum(codes_of("sine_ideal").codes)
+    spectrum = measure.sine_record_spectrum(codes_of("sine_ideal"))
     measure.write_spectrum(tmp_path / "spectrum.txt", spectrum)
     plot.plot_spectrum(tmp_path / "spectrum.txt", tmp_path / "spectrum.png")
     assert (tmp_path / "spectrum.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -22,9 +22,9 @@ def png_size(path):
 
 
 def spectrum_file(folder):
-    codes = measure.read_codes(CASES / "sine_ideal" / "codes.txt").codes
+    record = measure.read_codes(CASES / "sine_ideal" / "codes.txt")
     path = folder / "spectrum.txt"
-    measure.write_spectrum(path, measure.sine_spectrum(codes))
+    measure.write_spectrum(path, measure.sine_record_spectrum(record))
     return path
 
 

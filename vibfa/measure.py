@@ -342,15 +342,6 @@ def coherent_spectrum(values, signal_bin, full_scale=CODES):
                     float((sndr - 1.76) / 6.02))
 
 
-def sine_spectrum(codes, signal_bin=17, length=128, min_lead_in=4):
-    """Spectrum of the last length codes; at least min_lead_in codes must come before them."""
-    codes = np.asarray(codes)
-    if len(codes) < length + min_lead_in:
-        raise MeasureError(
-            f"{len(codes)} codes, the spectrum needs {length} after a lead-in of at least {min_lead_in}")
-    return coherent_spectrum(codes[-length:], signal_bin)
-
-
 def valid_codes(record, samples, length=128):
     """The last length codes of a sine record, each read with VALID high.
 
@@ -367,6 +358,11 @@ def valid_codes(record, samples, length=128):
     if len(low):
         raise MeasureError(f"{record.table.path}: {len(low)} of the last {length} codes read while VALID is low")
     return record.codes[-length:]
+
+
+def sine_record_spectrum(record, signal_bin=SINE_BIN):
+    """Spectrum of the sine bench's record: its last 128 codes, each read with VALID high."""
+    return coherent_spectrum(valid_codes(record, SINE_RECORD, SINE_LENGTH), signal_bin)
 
 
 def write_spectrum(path, spectrum):
