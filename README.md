@@ -329,33 +329,33 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit f32bc3e, on a clean clone with nothing beside it and
-an empty HOME, took 25 min 59 s of wall time and 147.1 core-minutes of user
-time on eight cores, and gave every figure of the run of a3d1c27 (26 min 46 s,
-152.1 core-minutes). That is within the project's 30 minutes, but over the 25
-minutes and 125 core-minutes we aim at to leave room for the calibration
-bench, and the run of a3d1c27 was over the 150 core-minutes of the budget
-(pending list, ci-time). Inside the run of f32bc3e, with eight benches at a
-time, each bench took the time below (one run a corner, from its run folder's
-files).
+The `.ci/run` of commit d5093ad, on a clean clone with nothing beside it and
+an empty HOME, took 24 min 44 s of wall time and 147.9 core-minutes of user
+time on eight cores, and gave every figure of the runs of f32bc3e (25 min 59 s,
+147.1 core-minutes) and a3d1c27 (26 min 46 s, 152.1 core-minutes). The wall
+time is within the 25 minutes we aim at, but the user time is over the 125
+core-minutes that would leave room for the calibration bench, and the run of
+a3d1c27 was over the 150 core-minutes of the budget (pending list, ci-time).
+Inside the run of d5093ad, with eight benches at a time, each bench took the
+time below (one run a corner, from its run folder's files).
 
 | bench | time |
 |---|---|
-| ramp | 830 to 932 s a corner |
-| model_fs8 | 656 s, most of it the transistor sine |
-| sine | 530 s |
-| model_mc | 433 s, with the 40-comparator offset run beside the mismatch sweeps |
-| convert | 321 to 343 s a corner |
-| wake | 177 to 189 s a corner |
-| logic_flow | 184 s |
-| power | 182 s |
-| model_hf | 55 to 100 s a corner |
-| model_static | 33 s |
-| pd | 17 s |
-| crossings | 15 to 22 s a corner, and 40 mismatch samples of 15 s on average |
+| ramp | 827 to 969 s a corner |
+| sine | 606 s |
+| model_fs8 | 530 s, most of it the transistor sine |
+| convert | 384 to 406 s a corner |
+| model_mc | 345 s, with the 40-comparator offset run beside the mismatch sweeps |
+| wake | 168 to 195 s a corner |
+| power | 177 s |
+| logic_flow | 163 s |
+| model_hf | 61 to 90 s a corner |
+| model_static | 27 s |
+| pd | 18 s |
+| crossings | 14 to 18 s a run, 15.9 s on average over the 4 nominal runs and 40 mismatch samples |
 | logic_bench, logic_reset | 4 s and under 1 s |
 
-The spec check took 1394 s and the three planted faults 88 s. The preamp
+The spec check took 1353 s and the three planted faults 57 s. The preamp
 array's own sign-off ran beside it on two jobs and took about 6 minutes.
 Against the run of commit 6b66715 (28 min 4 s, 136.8 core-minutes), the
 closure fault now reruns the nominal crossing sweep in place of convert (the
@@ -363,7 +363,7 @@ three faults took 337 s then), the crossing sweep runs with KLU (a third
 faster alone, with the same voltages to 0.1 nV), and the array's run no
 longer waits for the converter's. The sine record grew by six clocks, and
 model_mc runs 40 comparators for its offset sigma in place of 5 single runs.
-Every transient bench took 10 to 20% longer than in that run, although the
+Most transient benches took 10 to 30% longer than in that run, although the
 same decks run alone took as long as before (the first 120 ns of convert at
 typical: 72 s against 78 s). The ramp is still over the 10 minutes planned
 for a bench.
