@@ -535,9 +535,17 @@ analytic or Python estimate rather than one of our benches, the case says so.
      - ``model_agreement`` passes a model with no front end at all
        (+0.41 dB), and at 59/128 fs the model is 4.8 dB above the transistors.
      - serious
-     - An own row comparing the model's and the transistors' codes sample by
-       sample at fs/8 and near 0.45 fs. Not built yet.
-     - ``model-codes`` in the pending list.
+     - Own rows compare the model's and the transistors' codes of the fs/8
+       sine sample by sample: model_codes_mismatch (at most 0.02 of the 128
+       samples more than 1 LSB apart) and model_codes_rms (at most 0.5 LSB).
+       Near 0.45 fs no row compares codes, because model_hf runs no
+       transistor sine.
+     - Real-number model, Codes compared sample by sample: the model gives 0
+       and 0.36 LSB, an ideal quantiser with no front end 0.875 and 5.26 LSB
+       (model_fs8 records of the clean-clone CI run of d5093ad, typical), and
+       at 59/128 fs the model 0.27 and 1.60 LSB (``make sndr-frequency`` on
+       ed750db). ``tests/test_measure.py`` and ``tests/test_model.py``. The
+       0.45 fs part is ``model-codes`` in the pending list.
    * - R24
      - The datasheet's curves named a CI run made after they were committed.
      - serious

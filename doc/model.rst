@@ -91,7 +91,8 @@ Benches
      - row
    * - model_fs8
      - the transistor sine bench and the model's sine, both at 17/128 fs and 17 degrees
-     - model_agreement (``sndr_gap_db``, model less transistors)
+     - model_agreement (``sndr_gap_db``, model less transistors); model_codes_mismatch and
+       model_codes_rms (own rows, below)
    * - model_hf
      - the model's sine at 57/128 fs (89.1 MHz), every corner
      - model_sndr_hf (stretch)
@@ -146,6 +147,75 @@ model far too pessimistic (31 dB at 7/128 fs against the transistors'
 37.0 dB), so they are not the delays of a linear filter, and the model leaves
 them out (doc/failures.rst). The stretch row model_sndr_hf is therefore an
 optimistic figure.
+
+Codes compared sample by sample
+-------------------------------
+
+SNDR alone cannot tell a good model from none. An ideal quantiser that
+samples the bench's sine at the transistor record's own edges, with no front
+end at all, gives 37.0 dB on the fs/8 record named below (computed in
+Python), within 0.1 dB of the transistors' 36.98 dB, and would pass
+model_agreement. model_fs8 therefore also compares the model's 128
+codes with the transistors' sample by sample. It prints the share of samples
+whose codes lie more than 1 LSB apart (``code_mismatch_share``) and the rms
+difference in LSB (``code_rms_lsb``), and beside them the same two figures for
+the ideal quantiser (``ideal_code_mismatch_share`` and ``ideal_code_rms_lsb``),
+which gate nothing. ``make sndr-frequency`` prints them at its three
+transistor bins (``bin59_code_rms_lsb`` and so on), and
+``python3 -m vibfa.model codes MODEL_RECORD TRANSISTOR_RECORD BIN``, with
+SIGNOFF_DVDD set to the run's logic supply, gives them from the records of a
+finished run. The figures below were taken that way, at typical, from the
+records of model_fs8 in the clean-clone CI run of d5093ad (those of a3d1c27
+and f32bc3e are identical) and of ``make sndr-frequency`` on commit ed750db,
+both schematic blocks with the array extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - run
+     - model, share over 1 LSB
+     - model, rms
+     - ideal quantiser, share over 1 LSB
+     - ideal quantiser, rms
+   * - 7/128 fs (10.9 MHz)
+     - make sndr-frequency, ed750db
+     - 0
+     - 0.20 LSB
+     - 0.71
+     - 2.26 LSB
+   * - 17/128 fs (26.6 MHz)
+     - model_fs8, CI run of d5093ad
+     - 0
+     - 0.36 LSB
+     - 0.875
+     - 5.26 LSB
+   * - 59/128 fs (92.2 MHz)
+     - make sndr-frequency, ed750db
+     - 0.27
+     - 1.60 LSB
+     - 0.95
+     - 14.2 LSB
+
+The transistors trail the input by about 1.5 ns, the group delay of the
+front end's and the comparators' poles, so at fs/8 the ideal quantiser is up
+to 8 codes off where the sine is steepest. The own rows model_codes_mismatch
+and model_codes_rms hold the fs/8 figures at typical to at most 0.02 (2 of
+the 128 samples) and at most 0.5 LSB. When no sample is more than 1 LSB off,
+0.5 LSB rms means that a quarter of the samples stand one code apart. The
+rms row also catches a pole 10% below the measured one: the model in Icarus on the
+parameter file of that CI run gives 0.61 LSB with f_in 10% lower and 0.69 LSB
+with f_cmp 10% lower, and with all three poles left out a share of 0.875 and
+5.15 LSB at 37.2 dB.
+
+The rows tell the model from one without a front end, not from a bare delay.
+An ideal quantiser delayed by 1.49 ns, a delay fitted to this very record,
+gives no sample more than 1 LSB off and 0.46 LSB rms at fs/8 (computed in
+Python on the same records). At 59/128 fs the best such delay gives 2.5 LSB
+rms, where the model gives 1.60 LSB, but near 0.45 fs only model_hf runs, and
+it has no transistor sine to compare with, so no row compares codes there.
+The figures at 59/128 fs come from ``make sndr-frequency``, which gates
+nothing.
 
 Limits of the model
 -------------------

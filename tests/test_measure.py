@@ -765,6 +765,47 @@ def test_sine_post_refuses_short_record(tmp_path):
     assert not (tmp_path / "spectrum.txt").exists()
 
 
+# Codes compared sample by sample
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_difference_known(order):
+    # differences 0, -1, 1, -2, 0, 3, 0, 0: two samples more than 1 LSB apart
+    first = [10, 10, 10, 10, 10, 10, 10, 10]
+    second = [10, 11, 9, 12, 10, 7, 10, 10]
+    figures = measure.code_difference(*[first, second][::order])
+    assert figures["code_mismatch_share"] == pytest.approx(2 / 8)
+    assert figures["code_rms_lsb"] == pytest.approx(np.sqrt(15 / 8))
+
+
+def test_code_difference_of_one_lsb_is_no_mismatch():
+    figures = measure.code_difference([5, 6, 0, 63], [6, 5, 1, 62])
+    assert figures == {"code_mismatch_share": 0.0, "code_rms_lsb": 1.0}
+    assert measure.code_difference(np.arange(64), np.arange(64)) == {"code_mismatch_share": 0.0,
+                                                                      "code_rms_lsb": 0.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_difference_of_unequal_lengths_fails(order):
+    records = [np.arange(64), np.arange(63)][::order]
+    with pytest.raises(MeasureError, match=f"{len(records[0])} codes against {len(records[1])}"):
+        measure.code_difference(*records)
+
+
+def test_code_difference_of_empty_records_fails():
+    with pytest.raises(MeasureError, match="empty record"):
+        measure.code_difference([], [])
+
+
+@pytest.mark.parametrize("garbled", [[1, 2, 64], [1, -1, 3], [1, 2.5, 3], [1, np.nan, 3], ["1", "x", "3"],
+                                     [[1, 2, 3]]])
+def test_code_difference_of_garbled_record_fails(garbled):
+    with pytest.raises(MeasureError, match="the second record"):
+        measure.code_difference([1, 2, 3], garbled)
+    with pytest.raises(MeasureError, match="the first record"):
+        measure.code_difference(garbled, [1, 2, 3])
+
+
 # Logic levels at the read edge
 
 

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -195,18 +197,84 @@ def test_model_static_ideal(tmp_path):
 def test_model_sine_ideal(tmp_path):
     # with no pole and no offsets the model quantises x at each rising edge
     params = model.ideal_parameters()
-    spectrum, start = model.model_sine(tmp_path, params, model.SINE_BIN, "ideal")
+    run = model.model_sine(tmp_path, params, model.SINE_BIN, "ideal")
     time = 2.5e-9 + model.PERIOD_S * np.arange(measure.SINE_RECORD)
     x = 32 + model.SINE_AMPLITUDE * np.sin(2 * np.pi * model.SINE_BIN / 128 / model.PERIOD_S * time
                                            + np.radians(model.SINE_PHASE_DEG))
     expected = measure.coherent_spectrum(np.clip(np.floor(x[-128:]), 0, 63).astype(int), model.SINE_BIN)
-    assert spectrum.sndr_db == pytest.approx(expected.sndr_db, abs=0.01)
+    assert run.spectrum.sndr_db == pytest.approx(expected.sndr_db, abs=0.01)
 
     # the transistor bench's window: codes 16 to 143, VALID from code 12
-    assert start == pytest.approx(time[16], abs=1e-12)
+    assert run.start == pytest.approx(time[16], abs=1e-12)
     record = measure.read_codes(tmp_path / "ideal.txt", model.MODEL_DVDD)
     assert len(record.codes) == measure.SINE_RECORD
     assert np.flatnonzero(record.valid)[0] == 12 and record.valid[12:].all()
+
+    # sample by sample, it is the ideal quantiser on its own edges
+    assert np.array_equal(run.codes, model.ideal_sine_codes(run.edges, model.SINE_BIN))
+    figures = model.code_agreement(run, run, model.SINE_BIN)
+    assert figures == {"code_mismatch_share": 0.0, "code_rms_lsb": 0.0,
+                       "ideal_code_mismatch_share": 0.0, "ideal_code_rms_lsb": 0.0}
+
+    # and so from its record through the codes command
+    environment = {**os.environ, "SIGNOFF_DVDD": str(model.MODEL_DVDD)}
+    result = subprocess.run([sys.executable, "-m", "vibfa.model", "codes", str(tmp_path / "ideal.txt"),
+                             str(tmp_path / "ideal.txt"), str(model.SINE_BIN)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:4] == ["code_mismatch_share = 0", "code_rms_lsb = 0",
+                                             "ideal_code_mismatch_share = 0", "ideal_code_rms_lsb = 0"]
+
+
+def test_sine_positions_are_the_bench_input():
+    # Vx x 0 SIN(32 30.21 {sine_bin*1.5625meg} 0 0 17), with 1.5625 MHz = fs / 128
+    source = next(line for line in (ROOT / "benches" / "sine.sp").read_text().splitlines()
+                  if line.startswith("Vx "))
+    words = source.split("SIN(", 1)[1].rstrip(")").split()
+    assert float(words[0]) == 32.0
+    assert float(words[1]) == model.SINE_AMPLITUDE
+    assert words[2] == "{sine_bin*1.5625meg}" and 1.5625e6 == pytest.approx(1 / 128 / model.PERIOD_S)
+    assert float(words[3]) == 0.0 and float(words[4]) == 0.0
+    assert float(words[5]) == model.SINE_PHASE_DEG
+
+
+def test_ideal_sine_codes_known():
+    # at the sine's peak and trough, and just after its two mid-scale crossings
+    period = 128 / model.SINE_BIN * model.PERIOD_S
+    phase = np.radians(model.SINE_PHASE_DEG) / (2 * np.pi) * period
+    instants = np.array([0.25, 0.75, 0.001, 0.501]) * period - phase + period
+    positions = model.sine_positions(instants, model.SINE_BIN)
+    assert list(positions[:2]) == pytest.approx([62.21, 1.79])
+    assert 32 < positions[2] < 32.2 and 31.8 < positions[3] < 32
+    assert list(model.ideal_sine_codes(instants, model.SINE_BIN)) == [62, 1, 32, 31]
+
+
+def sine_run(codes, start=82.5e-9):
+    edges = start + model.PERIOD_S * np.arange(len(codes))
+    return model.SineRun(measure.coherent_spectrum(codes, model.SINE_BIN), np.asarray(codes), edges)
+
+
+@pytest.mark.parametrize("delay_ns, share, rms", [(0.0, 0.0, 0.0), (1.5, 0.875, 5.22)])
+def test_code_agreement_known(delay_ns, share, rms):
+    # transistors as an ideal quantiser delayed by delay_ns; the model follows them
+    # but for three samples, 1, 2 and 4 LSB off
+    edges = 82.5e-9 + model.PERIOD_S * np.arange(128)
+    transistor = model.ideal_sine_codes(edges - delay_ns * 1e-9, model.SINE_BIN)
+    drawn = transistor.copy()
+    drawn[[10, 50, 90]] += np.where(drawn[[10, 50, 90]] < 32, 1, -1) * np.array([1, 2, 4])
+    figures = model.code_agreement(sine_run(drawn), sine_run(transistor), model.SINE_BIN)
+    assert figures["code_mismatch_share"] == pytest.approx(2 / 128)
+    assert figures["code_rms_lsb"] == pytest.approx(np.sqrt(21 / 128))
+    assert figures["ideal_code_mismatch_share"] == pytest.approx(share, abs=0.02)
+    assert figures["ideal_code_rms_lsb"] == pytest.approx(rms, abs=0.1)
+
+
+def test_code_agreement_on_other_samples_fails():
+    codes = model.ideal_sine_codes(82.5e-9 + model.PERIOD_S * np.arange(128), model.SINE_BIN)
+    with pytest.raises(MeasureError, match="the model's window starts at 82.50 ns, the transistors' at 87.50 ns"):
+        model.code_agreement(sine_run(codes), sine_run(codes, 87.5e-9), model.SINE_BIN)
+    with pytest.raises(MeasureError, match="127 codes against 128"):
+        model.code_agreement(sine_run(codes[:127]), sine_run(codes), model.SINE_BIN)
 
 
 def test_same_window():
@@ -222,16 +290,31 @@ def test_transistor_sine_reads_the_run_supply(tmp_path, monkeypatch):
     names, data = generate.code_record(generate.quantise(x), x, generate.sine_valid())
     (tmp_path / "codes.txt").write_text(generate.format_table(names, data))
     monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
-    spectrum, start = model.transistor_sine(tmp_path, model.SINE_BIN)
-    assert spectrum.sndr_db == pytest.approx(
+    run = model.transistor_sine(tmp_path, model.SINE_BIN)
+    assert run.spectrum.sndr_db == pytest.approx(
         measure.coherent_spectrum(generate.quantise(x)[-128:], model.SINE_BIN).sndr_db)
-    assert start == pytest.approx(generate.FIRST_EDGE + generate.CLOCK_EDGE / 2 + 16 * generate.PERIOD)
+    assert np.array_equal(run.codes, generate.quantise(x)[-128:])
+    assert run.start == pytest.approx(generate.FIRST_EDGE + generate.CLOCK_EDGE / 2 + 16 * generate.PERIOD)
     monkeypatch.setenv("SIGNOFF_DVDD", "1.08")
     with pytest.raises(MeasureError, match="CLK peaks at 1.200 V"):
         model.transistor_sine(tmp_path, model.SINE_BIN)
     monkeypatch.delenv("SIGNOFF_DVDD")
     with pytest.raises(MeasureError, match="SIGNOFF_DVDD is not set"):
         model.transistor_sine(tmp_path, model.SINE_BIN)
+
+
+def test_fs8_prints_code_figures(tmp_path, monkeypatch):
+    # the ideal model's own record stands in for the transistor sine
+    sine = tmp_path / "sine"
+    sine.mkdir()
+    model.model_sine(sine, model.ideal_parameters(), model.SINE_BIN, "codes")
+    monkeypatch.setattr(model, "parameters", lambda corner: model.ideal_parameters())
+    monkeypatch.setattr(model.Corner, "run", lambda self, deck, name, header=None, params=None: (sine, ""))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(model.MODEL_DVDD))
+    figures = model.fs8(model.Corner(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path))
+    for name in ("sndr_gap_db", "code_mismatch_share", "code_rms_lsb", "ideal_code_mismatch_share",
+                 "ideal_code_rms_lsb"):
+        assert figures[name] == pytest.approx(0.0, abs=1e-9), name
 
 
 def test_model_rejects_short_parameters(tmp_path):

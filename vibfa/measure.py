@@ -365,6 +365,35 @@ def sine_record_spectrum(record, signal_bin=SINE_BIN):
     return coherent_spectrum(valid_codes(record, SINE_RECORD, SINE_LENGTH), signal_bin)
 
 
+def code_difference(first, second):
+    """Share of samples whose codes lie more than 1 LSB apart, and the rms difference in LSB.
+
+    The two records must hold the same samples in the same order, each a code
+    from 0 to 63.
+    """
+    records = []
+    for name, codes in (("first", first), ("second", second)):
+        try:
+            values = np.asarray(codes, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasureError(f"the {name} record holds a value that is not a code (garbled)") from None
+        if values.ndim != 1:
+            raise MeasureError(f"the {name} record is not a single row of codes")
+        if not np.all(np.isfinite(values)) or np.any(values != np.round(values)) \
+                or np.any((values < 0) | (values >= CODES)):
+            raise MeasureError(f"the {name} record holds a value that is not a code from 0 to {CODES - 1} (garbled)")
+        records.append(values.astype(int))
+    if len(records[0]) != len(records[1]):
+        raise MeasureError(f"{len(records[0])} codes against {len(records[1])}; the records must hold the same samples")
+    if len(records[0]) == 0:
+        raise MeasureError("empty record")
+    difference = records[0] - records[1]
+    return {
+        "code_mismatch_share": float(np.mean(np.abs(difference) > 1)),
+        "code_rms_lsb": float(np.sqrt(np.mean(np.square(difference)))),
+    }
+
+
 def write_spectrum(path, spectrum):
     lines = ["bin dbfs"]
     lines += [f"{k} {level:.4f}" for k, level in enumerate(spectrum.dbfs)]

@@ -1,7 +1,8 @@
 """The model's command benches: block runs give the parameters, the model gives the figures.
 
 Run from the project's root by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static|frequency.
+SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static|frequency. The codes
+command repeats fs8's comparison of codes on the records of a finished run.
 """
 
 import math
@@ -348,32 +349,69 @@ def run_model(folder, params_path, record, **plusargs):
     return Path(folder) / record
 
 
-def sine_window(record):
-    """The last SINE_LENGTH codes of a sine record and the sampling edge of the first."""
+@dataclass
+class SineRun:
+    spectrum: measure.Spectrum
+    codes: np.ndarray
+    edges: np.ndarray          # sampling edge of each code, s
+
+    @property
+    def start(self):
+        return float(self.edges[0])
+
+
+def sine_window(record, signal_bin):
+    """The last SINE_LENGTH codes of a sine record, with their sampling edges and spectrum."""
     codes = measure.valid_codes(record, measure.SINE_RECORD, measure.SINE_LENGTH)
-    return codes, float(record.edges[-measure.SINE_LENGTH])
+    return SineRun(measure.coherent_spectrum(codes, signal_bin), codes, record.edges[-measure.SINE_LENGTH:])
 
 
 def model_sine(folder, params, signal_bin, name):
-    """Spectrum of the model's sine, on the transistor sine's clocks; returns it and the window's start."""
+    """The model's sine on the transistor sine's clocks; writes its spectrum."""
     path = folder / f"{name}.params"
     params.write(path)
     record = run_model(folder, path, f"{name}.txt", mode="sine", bin=signal_bin, amplitude=SINE_AMPLITUDE,
                        phase_deg=SINE_PHASE_DEG, samples=measure.SINE_LENGTH,
                        lead_in=measure.SINE_RECORD - measure.SINE_LENGTH)
-    codes, start = sine_window(measure.read_codes(record, MODEL_DVDD))
-    spectrum = measure.coherent_spectrum(codes, signal_bin)
-    measure.write_spectrum(folder / f"{name}_spectrum.txt", spectrum)
-    return spectrum, start
+    run = sine_window(measure.read_codes(record, MODEL_DVDD), signal_bin)
+    measure.write_spectrum(folder / f"{name}_spectrum.txt", run.spectrum)
+    return run
+
+
+def sine_positions(edges, signal_bin):
+    """The sine bench's input in LSB at the given instants."""
+    frequency = signal_bin / 128 / PERIOD_S
+    return 32.0 + SINE_AMPLITUDE * np.sin(2 * np.pi * frequency * np.asarray(edges) + np.radians(SINE_PHASE_DEG))
+
+
+def ideal_sine_codes(edges, signal_bin):
+    """Codes of an ideal quantiser that samples the sine bench's input at the given edges.
+
+    It has no front end and no delay, so it stands for a model that leaves the
+    front end out.
+    """
+    return np.clip(np.floor(sine_positions(edges, signal_bin)), 0, measure.CODES - 1).astype(int)
+
+
+def code_agreement(model, transistor, signal_bin):
+    """The model's codes against the transistors', sample by sample, and an ideal quantiser's.
+
+    Both runs must take the same samples. The ideal quantiser samples the
+    input at the transistor record's own edges.
+    """
+    same_window(model.start, transistor.start)
+    figures = measure.code_difference(model.codes, transistor.codes)
+    ideal = measure.code_difference(ideal_sine_codes(transistor.edges, signal_bin), transistor.codes)
+    figures.update({f"ideal_{name}": value for name, value in ideal.items()})
+    return figures
 
 
 # Commands
 
 
 def transistor_sine(folder, signal_bin):
-    """Spectrum of the transistor sine bench's record in folder, and the window's start."""
-    codes, start = sine_window(measure.read_codes(folder / "codes.txt", supply()))
-    return measure.coherent_spectrum(codes, signal_bin), start
+    """The transistor sine bench's record in folder."""
+    return sine_window(measure.read_codes(folder / "codes.txt", supply()), signal_bin)
 
 
 def same_window(model_start, transistor_start):
@@ -386,22 +424,22 @@ def same_window(model_start, transistor_start):
 def fs8(corner):
     params = parameters(corner)
     folder, _ = corner.run("benches/sine.sp", "sine")
-    transistor, transistor_start = transistor_sine(folder, SINE_BIN)
-    model, model_start = model_sine(corner.folder, params, SINE_BIN, "model_sine")
-    same_window(model_start, transistor_start)
+    transistor = transistor_sine(folder, SINE_BIN)
+    model = model_sine(corner.folder, params, SINE_BIN, "model_sine")
     figures = {
-        "sndr_gap_db": model.sndr_db - transistor.sndr_db,
-        "model_sndr_db": model.sndr_db,
-        "transistor_sndr_db": transistor.sndr_db,
-        "model_sfdr_db": model.sfdr_db,
+        "sndr_gap_db": model.spectrum.sndr_db - transistor.spectrum.sndr_db,
+        "model_sndr_db": model.spectrum.sndr_db,
+        "transistor_sndr_db": transistor.spectrum.sndr_db,
+        "model_sfdr_db": model.spectrum.sfdr_db,
     }
+    figures.update(code_agreement(model, transistor, SINE_BIN))
     figures.update(parameter_figures(params))
     return figures
 
 
 def hf(corner):
     params = parameters(corner)
-    model, _ = model_sine(corner.folder, params, HF_BIN, "model_hf")
+    model = model_sine(corner.folder, params, HF_BIN, "model_hf").spectrum
     figures = {"sndr_db": model.sndr_db, "sfdr_db": model.sfdr_db, "enob": model.enob,
                "input_mhz": HF_BIN / 128 / PERIOD_S / 1e6}
     figures.update(parameter_figures(params))
@@ -412,27 +450,30 @@ def frequency(corner):
     """Model SNDR across input frequency, with transistor sines at a few bins.
 
     Writes sndr_frequency.txt for the datasheet's plot. The transistor sines run
-    side by side, one ngspice each.
+    side by side, one ngspice each, and at their bins the codes are compared
+    sample by sample as in fs8.
     """
     params = parameters(corner)
     started = {bin: corner.start("benches/sine.sp", f"sine_bin{bin}", params={"sine_bin": bin})
                for bin in TRANSISTOR_BINS}
-    transistor, starts = {}, {}
+    transistor = {}
     for bin, (folder, process) in started.items():
         corner.finish("benches/sine.sp", folder, process)
-        spectrum, starts[bin] = transistor_sine(folder, bin)
-        transistor[bin] = spectrum.sndr_db
+        transistor[bin] = transistor_sine(folder, bin)
     lines = ["frequency_mhz model_sndr_db transistor_sndr_db"]
-    figures = {}
+    figures, agreement = {}, {}
     for bin in sorted(set(FREQUENCY_BINS) | set(TRANSISTOR_BINS)):
-        spectrum, start = model_sine(corner.folder, params, bin, f"model_bin{bin}")
-        if bin in starts:
-            same_window(start, starts[bin])
-        sndr = spectrum.sndr_db
-        lines.append(f"{bin / 128 / PERIOD_S / 1e6:.4f} {sndr:.3f} {transistor.get(bin, float('nan')):.3f}")
+        model = model_sine(corner.folder, params, bin, f"model_bin{bin}")
+        sndr = model.spectrum.sndr_db
+        if bin in transistor:
+            for name, value in code_agreement(model, transistor[bin], bin).items():
+                agreement[f"bin{bin}_{name}"] = value
+        measured = transistor[bin].spectrum.sndr_db if bin in transistor else float("nan")
+        lines.append(f"{bin / 128 / PERIOD_S / 1e6:.4f} {sndr:.3f} {measured:.3f}")
         figures[f"model_bin{bin}_sndr_db"] = sndr
     (corner.folder / "sndr_frequency.txt").write_text("\n".join(lines) + "\n")
-    figures.update({f"transistor_bin{bin}_sndr_db": value for bin, value in transistor.items()})
+    figures.update({f"transistor_bin{bin}_sndr_db": run.spectrum.sndr_db for bin, run in transistor.items()})
+    figures.update(agreement)
     return figures
 
 
@@ -594,14 +635,28 @@ def mc_statistics(results):
     }
 
 
+def recorded_codes(model_record, transistor_record, signal_bin):
+    """code_agreement on the records of a finished run, with SIGNOFF_DVDD set to the run's supply."""
+    model = sine_window(measure.read_codes(model_record, MODEL_DVDD), signal_bin)
+    transistor = sine_window(measure.read_codes(transistor_record, supply()), signal_bin)
+    return code_agreement(model, transistor, signal_bin)
+
+
 def main():
     commands = {"fs8": fs8, "hf": hf, "mc": mc, "static": static, "frequency": frequency}
-    if len(sys.argv) != 2 or sys.argv[1] not in commands:
-        print(f"usage: python3 -m vibfa.model {'|'.join(commands)}", file=sys.stderr)
+    arguments = sys.argv[1:]
+    if len(arguments) == 1 and arguments[0] in commands:
+        def figures():
+            return commands[arguments[0]](corner_from_environment())
+    elif len(arguments) == 4 and arguments[0] == "codes" and arguments[3].isdigit():
+        def figures():
+            return recorded_codes(Path(arguments[1]), Path(arguments[2]), int(arguments[3]))
+    else:
+        print(f"usage: python3 -m vibfa.model {'|'.join(commands)}\n"
+              f"       python3 -m vibfa.model codes MODEL_RECORD TRANSISTOR_RECORD BIN", file=sys.stderr)
         sys.exit(2)
     try:
-        corner = corner_from_environment()
-        lines = format_figures(commands[sys.argv[1]](corner))
+        lines = format_figures(figures())
     except (MeasureError, OSError) as error:
         print(f"vibfa.model: error: {error}", file=sys.stderr)
         sys.exit(1)
