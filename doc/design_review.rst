@@ -626,11 +626,14 @@ analytic or Python estimate rather than one of our benches, the case says so.
      - One of six mismatch draws of the converter ramp stopped at 1.2 ns with
        "Timestep too small". The rows run nominal and never meet it.
      - serious
-     - Not mended yet. A looser charge tolerance makes nominal runs stop
-       the same way, 0.5 to 0.7 ns after a rising clock edge: the slow_cold
-       ramp at chgtol 1e-13 and the ff_lowv_hot ramp at 3e-14 (design
-       failures, "Charge tolerance for the converter runs").
-     - ``converter-draws`` in the pending list.
+     - The operating point left every set-reset latch of the comparators
+       balanced at mid-supply, and with mismatch one tipped over before the
+       first clock edge (design failures, "Comparator latches balanced at
+       the operating point"). Each latch now starts with outp low.
+     - A 4 ns cut of the ramp deck at typical: sample 4 of seed 15 stopped
+       at 1.006 ns before and runs through now, as do all six samples of
+       seeds 18 to 23. Whole mismatch ramps are left to the calibrated
+       converter target (``converter-draws`` in the pending list).
 
 Calibration plan
 ----------------

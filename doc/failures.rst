@@ -714,7 +714,7 @@ current density under a tenth of the kit's limit and every narrow piece under
 half of it. The nominal crossings came out at 0.092, 0.093 and 0.292 LSB at
 typical, slow_cold and ff_lowv_hot. The preamplifier array layout
 document gives the runs (Foot and supply nets, Inside the converter).
-=======
+
 Comparator tails on the fold bias line
 --------------------------------------
 
@@ -742,3 +742,20 @@ The first run of the 40-comparator offset bench wrote a file named
 ``threshold`` into its run folder, and the search took each output's voltage
 for its decision. The loop compared ``v(out) > threshold``, and ngspice reads
 ``>`` on a control line as output redirection. The bench now uses ``gt``.
+
+Comparator latches balanced at the operating point
+--------------------------------------------------
+
+One of six mismatch draws of the converter ramp at typical stopped with
+"timestep too small" about 1 ns into the run. We found such a draw again with
+a 4 ns cut of the ramp deck (``signoff sim`` at typical, six samples of each
+of seeds 2 and 4 to 17, schematic blocks with the array extracted): sample 4
+of seed 15 stopped at 1.006 ns. In the operating point CLK is low, so every
+StrongARM precharges and every set-reset latch holds with both inputs low.
+The operating point then leaves each latch balanced at its metastable point,
+with both outputs near 0.62 V. In the nominal netlist they stay there until
+the first rising CLK edge decides them, but with mismatch the latch of fine
+signal 11 drifted off and its regeneration stopped the time step. Each
+latch now starts with outp low (``.ic`` in the converter fixture), as after a
+decision of 0. The same draw then ran through, and so did every draw of seeds
+15 and 18 to 23 in the cut deck.
