@@ -7,12 +7,14 @@ CONFIG := signoff/vibfa.toml
 # array's own run goes beside it on two, since it is mostly serial.
 RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
+LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
+LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
 
 .PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
 
 all: sine
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(LOGIC_COSIM)
 
 # the kit's PCells load from its KLayout path
 layout:
@@ -36,6 +38,10 @@ ir-drop: layout
 $(COSIM): benches/cosim/vibfa_encoder_cosim.sv rtl/vibfa_encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s vibfa_encoder_cosim -o $@ $^
+
+$(LOGIC_COSIM): benches/cosim/vibfa_logic_cosim.sv $(LOGIC_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s vibfa_logic_cosim -o $@ $^
 
 # fs/8 sine at typical: SNDR and its spectrum
 sine: rtl extracted

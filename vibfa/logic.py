@@ -15,7 +15,8 @@ from vibfa.measure import MeasureError
 from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, icarus, ideal_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
+LOGIC_SOURCES = ["rtl/vibfa_logic.sv", "rtl/vibfa_calibration.sv", "rtl/vibfa_encoder.sv"]
+BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv"] + LOGIC_SOURCES
 RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv", "rtl/vibfa_encoder.sv"]
 
 # Coarse crossings moved late (+) and early (-) in LSB, coarse 1 to 5. The
@@ -98,7 +99,7 @@ def bench():
     write_draws(draws, COARSE_SHIFTS)
     output = simulate(folder, "vibfa_logic_tb", BENCH_SOURCES,
                       {"params": params, "draws": draws, "draw_count": len(COARSE_SHIFTS)})
-    notes = [line for line in output.splitlines() if line.startswith(("FAIL", "wake:"))]
+    notes = [line for line in output.splitlines() if line.startswith(("FAIL", "wake:", "calibration:"))]
     return bench_figures(output), notes
 
 

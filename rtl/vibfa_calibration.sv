@@ -1,0 +1,168 @@
+// Offset calibration of the comparators. With the comparator inputs shorted (CALMODE), every
+// trim code is found at once by a successive approximation over the signed range in offset
+// binary, where code 2^(TRIM_BITS-1) is zero correction. For each bit from the MSB the trial
+// code settles, a majority of the comparator's decisions, captured on the falling edge, keeps
+// or drops the bit, and a 1 keeps it because it means the trip point is still below zero.
+// The codes and the pending flag are cleared only by CAL, so a power-down holds them.
+
+module vibfa_calibration #(
+    parameter int CHANNELS = 17,
+    parameter int TRIM_BITS = 7,
+    // as the encoder's count, so that the search starts on a settled fold bias line
+    parameter int WAKE_CYCLES = 12,
+    // S: the first counted decision comes 1.5 clocks (7.5 ns) after a trial code changes.
+    // The two gain stages have 18 kOhm loads and about 1 ns time constants, so even the
+    // MSB's 16 mV step has settled to well under a trim step by then.
+    parameter int SETTLE_CYCLES = 2,
+    // V: with 0.3 mV rms of comparator noise at the input and a 0.25 mV step, one decision
+    // one step from the threshold is wrong 20% of the time and a majority of 23 is wrong
+    // 7e-4 of the time, so a trim ends more than one step from its noise-free code in
+    // about 5e-5 of the channels. V must be odd.
+    parameter int VOTES = 23,
+    // W: after CALMODE falls the first stage takes a few ns to leave the shorted input, so
+    // the encoder is released only after two clocks and never counts a word from that step.
+    parameter int END_CYCLES = 2
+) (
+    input  logic                               clk,
+    input  logic                               pd,
+    input  logic                               cal,
+    input  logic [CHANNELS-1:0]                decision,
+    output logic [CHANNELS-1:0][TRIM_BITS-1:0] trim,
+    output logic                               calmode,
+    output logic                               hold_encoder
+);
+
+    localparam logic [TRIM_BITS-1:0] Zero = 1 << (TRIM_BITS - 1);
+    localparam int BitCycles = SETTLE_CYCLES + VOTES;
+    localparam int Majority = (VOTES + 1) / 2;
+    localparam int CountLimit = (BitCycles > WAKE_CYCLES) ? BitCycles : WAKE_CYCLES;
+    localparam int CountWidth = $clog2(((CountLimit > END_CYCLES) ? CountLimit : END_CYCLES) + 1);
+    localparam int VoteWidth = $clog2(VOTES + 1);
+
+    typedef enum logic [1:0] {Waking, Searching, Ending, Idle} phase_t;
+
+    // CAL released
+    logic [1:0] cal_sync;
+
+    always_ff @(negedge clk or posedge cal) begin
+        if (cal) cal_sync <= '0;
+        else     cal_sync <= {cal_sync[0], 1'b1};
+    end
+
+    // Engine reset, held by CAL or PD
+    logic       stop;
+    logic [1:0] run_sync;
+    logic       reset;
+
+    assign stop = cal | pd;
+
+    always_ff @(negedge clk or posedge stop) begin
+        if (stop) run_sync <= '0;
+        else      run_sync <= {run_sync[0], 1'b1};
+    end
+
+    assign reset = ~run_sync[1];
+
+    // Sequence
+    phase_t                             phase;
+    logic [CountWidth-1:0]              count;
+    logic [TRIM_BITS-1:0]               trial;
+    logic [CHANNELS-1:0]                word;
+    logic [CHANNELS-1:0][VoteWidth-1:0] votes;
+    logic                               active;
+    logic                               pending;
+    logic                               start, counting, decide;
+
+    assign start = phase == Waking && count == CountWidth'(WAKE_CYCLES - 1) && pending;
+    assign counting = phase == Searching && count >= CountWidth'(SETTLE_CYCLES);
+    assign decide = phase == Searching && count == CountWidth'(BitCycles - 1);
+
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset) begin
+            phase   <= Waking;
+            count   <= '0;
+            trial   <= '0;
+            word    <= '0;
+            votes   <= '0;
+            calmode <= 1'b0;
+            active  <= 1'b0;
+        end else begin
+            word <= decision;
+            count <= count + 1'b1;
+            case (phase)
+                Waking:
+                    if (count == CountWidth'(WAKE_CYCLES - 1)) begin
+                        count <= '0;
+                        if (pending) phase <= Searching;
+                        else         phase <= Idle;
+                        calmode <= pending;
+                        active <= pending;
+                        trial <= Zero;
+                        votes <= '0;
+                    end
+                Searching:
+                    if (decide) begin
+                        count <= '0;
+                        votes <= '0;
+                        trial <= trial >> 1;
+                        if (trial[0]) begin
+                            phase <= Ending;
+                            calmode <= 1'b0;
+                        end
+                    end else if (counting) begin
+                        for (int j = 0; j < CHANNELS; j++)
+                            votes[j] <= votes[j] + VoteWidth'(word[j]);
+                    end
+                Ending:
+                    if (count == CountWidth'(END_CYCLES - 1)) begin
+                        phase <= Idle;
+                        active <= 1'b0;
+                    end
+                default:
+                    count <= count;
+            endcase
+        end
+    end
+
+    // Majority, the last decision taken straight from the capture register
+    logic [CHANNELS-1:0] keep;
+
+    always_comb begin
+        for (int j = 0; j < CHANNELS; j++)
+            keep[j] = ({1'b0, votes[j]} + (VoteWidth + 1)'(word[j])) >= (VoteWidth + 1)'(Majority);
+    end
+
+    // Trim codes and the pending flag
+    logic [CHANNELS-1:0][TRIM_BITS-1:0] code;
+
+    always_ff @(negedge clk or posedge cal) begin
+        if (cal) begin
+            code    <= {CHANNELS{Zero}};
+            pending <= 1'b1;
+        end else if (start) begin
+            code <= {CHANNELS{Zero}};
+        end else if (decide) begin
+            for (int j = 0; j < CHANNELS; j++)
+                code[j] <= (keep[j] ? code[j] : code[j] & ~trial) | (trial >> 1);
+            if (trial[0]) pending <= 1'b0;
+        end
+    end
+
+    // A calibration cut short by PD leaves zero correction. pending falls at the last
+    // decision and active END_CYCLES later, so the select never changes with the codes.
+    always_comb begin
+        for (int j = 0; j < CHANNELS; j++)
+            trim[j] = (pending && !active) ? Zero : code[j];
+    end
+
+    // Encoder hold
+    // It keeps the encoder in power-down from CAL's release to the end of the settling
+    // after a calibration. It follows the synchronised release of CAL, because CAL can fall
+    // at any time, and it is cleared by CAL itself so that CAL held high converts.
+    always_ff @(negedge clk or posedge cal) begin
+        if (cal) hold_encoder <= 1'b0;
+        else     hold_encoder <= cal_sync[1]
+                                 && (pending || (phase == Ending && count != CountWidth'(END_CYCLES - 1)));
+    end
+
+endmodule
