@@ -1,11 +1,11 @@
-"""Figures of the encoder's routed design from the stock flow's metrics and reports."""
+"""Figures of the logic's routed design from the stock flow's metrics and reports."""
 
 import json
 import re
 import sys
 from pathlib import Path
 
-DESIGN = "ihp-sg13g2/vibfa_encoder/base"
+DESIGN = "ihp-sg13g2/vibfa_logic/base"
 
 
 def fail(message):

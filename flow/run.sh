@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Encoder through the stock OpenROAD flow, routed, with its timing and routing figures
+# Logic top through the stock OpenROAD flow, routed, with its timing and routing figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -10,9 +10,10 @@ module vibfa_calibration #(
     parameter int TRIM_BITS = 7,
     // as the encoder's count, so that the search starts on a settled fold bias line
     parameter int WAKE_CYCLES = 12,
-    // S: the first counted decision comes 1.5 clocks (7.5 ns) after a trial code changes.
-    // The two gain stages have 18 kOhm loads and about 1 ns time constants, so even the
-    // MSB's 16 mV step has settled to well under a trim step by then.
+    // S: the first counted decision comes 1.5 clocks (7.5 ns) after the edge that changes
+    // a trial code, and the flow delivers the code within half a clock. The two gain stages
+    // have 18 kOhm loads and about 1 ns time constants, so the DAC's step has settled to
+    // under 1% in the 5 ns or more that are left.
     parameter int SETTLE_CYCLES = 2,
     // V: with 0.3 mV rms of comparator noise at the input and a 0.25 mV step, one decision
     // one step from the threshold is wrong 20% of the time and a majority of 23 is wrong
@@ -87,7 +88,6 @@ module vibfa_calibration #(
             calmode <= 1'b0;
             active  <= 1'b0;
         end else begin
-            word <= decision;
             count <= count + 1'b1;
             case (phase)
                 Waking:
@@ -100,7 +100,8 @@ module vibfa_calibration #(
                         trial <= Zero;
                         votes <= '0;
                     end
-                Searching:
+                Searching: begin
+                    word <= decision;
                     if (decide) begin
                         count <= '0;
                         votes <= '0;
@@ -113,6 +114,7 @@ module vibfa_calibration #(
                         for (int j = 0; j < CHANNELS; j++)
                             votes[j] <= votes[j] + VoteWidth'(word[j]);
                     end
+                end
                 Ending:
                     if (count == CountWidth'(END_CYCLES - 1)) begin
                         phase <= Idle;

@@ -17,7 +17,10 @@ from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, icarus, ideal_parameters
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_SOURCES = ["rtl/vibfa_logic.sv", "rtl/vibfa_calibration.sv", "rtl/vibfa_encoder.sv"]
 BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv"] + LOGIC_SOURCES
-RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv", "rtl/vibfa_encoder.sv"]
+RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv"] + LOGIC_SOURCES
+
+# CODE, VALID, CALMODE and the trims of 17 comparators, 7 bits each
+OUTPUTS = 6 + 1 + 1 + 17 * 7
 
 # Coarse crossings moved late (+) and early (-) in LSB, coarse 1 to 5. The
 # correction reaches just under half a fold (6 LSB).
@@ -86,8 +89,8 @@ def reset_figures(output):
     found = figures(output, ["samples", "unknown_outputs"], "vibfa_reset_tb")
     if found["samples"] == 0:
         raise MeasureError("vibfa_reset_tb took no samples")
-    if found["unknown_outputs"] > 7:
-        raise MeasureError(f"vibfa_reset_tb found {found['unknown_outputs']} unknown outputs of 7")
+    if found["unknown_outputs"] > OUTPUTS:
+        raise MeasureError(f"vibfa_reset_tb found {found['unknown_outputs']} unknown outputs of {OUTPUTS}")
     return found
 
 

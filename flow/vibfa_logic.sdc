@@ -1,5 +1,5 @@
-# VIBFA encoder constraints, read by the stock flow at its slow and fast corners
-current_design vibfa_encoder
+# VIBFA logic constraints, read by the stock flow at its slow and fast corners
+current_design vibfa_logic
 
 # Clock
 create_clock -name clk -period 5.0 [get_ports clk]
@@ -14,8 +14,9 @@ set_timing_derate -late 1.05
 # in for them. The load is a receiving register's gate and its wire.
 set comparator_words [get_ports {fine[*] coarse[*]}]
 set outputs [get_ports {code[*] valid}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [concat $comparator_words [get_ports pd]]
-set_load 0.01 $outputs
+set calibration_outputs [get_ports {calmode trim[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [concat $comparator_words [get_ports {pd cal}]]
+set_load 0.01 [concat $outputs $calibration_outputs]
 
 # Comparator words
 # The comparators decide on the rising edge of CLK, so the delays count from
@@ -35,12 +36,16 @@ set_load 0.01 $outputs
 set_input_delay -clock clk -max 1.55 $comparator_words
 set_input_delay -clock clk -min 0.40 $comparator_words
 
-# Power-down
-# PD is asynchronous and reaches only the clear of the two-flop synchroniser,
-# so its paths are false. The synchroniser's output then clears the other
-# registers, and the timer checks recovery and removal on that internal reset.
-set_input_delay -clock clk 0 [get_ports pd]
-set_false_path -from [get_ports pd]
+# Power-down and CAL
+# PD and CAL are asynchronous, so their paths are false. They reach only
+# clears and presets: those of the two-flop synchronisers, whose second flop
+# takes up a late release, and through CAL those of the trim codes, the
+# pending flag and the encoder hold, which are all released while their
+# inputs equal their cleared values. The synchronisers' outputs then clear the
+# other registers, and the timer checks recovery and removal on those
+# internal resets, the hold's path into the encoder's synchroniser included.
+set_input_delay -clock clk 0 [get_ports {pd cal}]
+set_false_path -from [get_ports {pd cal}]
 
 # Code and valid
 # They leave registers on the falling edge and are read by a register on the
@@ -49,3 +54,12 @@ set_false_path -from [get_ports pd]
 # clock arriving late take up to 0.5 ns after the edge (min).
 set_output_delay -clock clk -max 1.0 $outputs
 set_output_delay -clock clk -min -0.5 $outputs
+
+# CALMODE and the trims
+# They leave registers on the falling edge and set the comparators' muxes and
+# DACs, and no register reads them. The comparators' first decision after a
+# change is never counted, so they need only arrive before the next rising
+# edge, which leaves the DACs and stages a whole clock before the first
+# decision that counts.
+set_output_delay -clock clk -max 0.0 $calibration_outputs
+set_output_delay -clock clk -min -0.5 $calibration_outputs
