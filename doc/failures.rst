@@ -742,3 +742,26 @@ The first run of the 40-comparator offset bench wrote a file named
 ``threshold`` into its run folder, and the search took each output's voltage
 for its decision. The loop compared ``v(out) > threshold``, and ngspice reads
 ``>`` on a control line as output redirection. The bench now uses ``gt``.
+
+Trims scrambled in d_cosim
+--------------------------
+
+The first wrapper of the logic top gave d_cosim one output port of 127 bits.
+In ngspice the trims came out shifted by 12 places and only the first 32
+nodes ever changed, because the Icarus shim keeps one 32-bit word for each
+port. The wrapper now splits the outputs over six ports of at most 32 bits,
+which the shim joins in order, so the include still lists one vector of 127
+nodes. A hand run of benches/blocks/encoder_cosim.sp with benches/logic.inc in
+place of the encoder's lines gives the encoder's codes, every trim at 64 and
+CALMODE low.
+
+Trims over the code budget
+--------------------------
+
+The first routed logic top missed setup by 0.47 ns (slow Liberty corner) on
+the trim outputs, which had been given the output budget of CODE (1 ns before
+the next rising edge). The zero-correction select fans out to all 119 trims
+through a buffer tree, behind 0.7 ns of clock tree. No register reads the
+trims, and the comparators' first decision after a change is never counted, so
+the trims and CALMODE now only have to arrive before the next rising edge. The
+routed logic meets that with 0.30 ns to spare.

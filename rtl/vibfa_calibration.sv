@@ -1,9 +1,9 @@
-// Offset calibration of the comparators. With the comparator inputs shorted (CALMODE), every
-// trim code is found at once by a successive approximation over the signed range in offset
-// binary, where code 2^(TRIM_BITS-1) is zero correction. For each bit from the MSB the trial
-// code settles, a majority of the comparator's decisions, captured on the falling edge, keeps
-// or drops the bit, and a 1 keeps it because it means the trip point is still below zero.
-// The codes and the pending flag are cleared only by CAL, so a power-down holds them.
+// Offset calibration of the comparators. With their inputs shorted (CALMODE) we find every
+// trim code at once by successive approximation over the signed range in offset binary, where
+// code 2^(TRIM_BITS-1) is zero correction. For each bit from the MSB the trial code settles,
+// and a majority of the decisions captured on the falling edge keeps the bit when it is 1,
+// because a 1 means that the trip point is still below zero. Only CAL clears the codes and
+// the pending flag, so a power-down holds them.
 
 module vibfa_calibration #(
     parameter int CHANNELS = 17,
@@ -17,8 +17,8 @@ module vibfa_calibration #(
     parameter int SETTLE_CYCLES = 2,
     // V: with 0.3 mV rms of comparator noise at the input and a 0.25 mV step, one decision
     // one step from the threshold is wrong 20% of the time and a majority of 23 is wrong
-    // 7e-4 of the time, so a trim ends more than one step from its noise-free code in
-    // about 5e-5 of the channels. V must be odd.
+    // 7e-4 of the time, so a wrong majority costs more than one step only rarely. V must
+    // be odd.
     parameter int VOTES = 23,
     // W: after CALMODE falls the first stage takes a few ns to leave the shorted input, so
     // the encoder is released only after two clocks and never counts a word from that step.

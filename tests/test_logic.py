@@ -69,3 +69,33 @@ def test_runner_exits_non_zero_without_sources(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "iverilog failed" in captured.err
     assert "unknown_outputs" not in captured.out
+
+
+# The logic top with its calibration
+def test_bench_with_calibration():
+    text = output("bench_calibration.log")
+    assert logic.bench_figures(text) == {"checks": 44936, "failures": 0, "codes_covered": 64}
+    notes = logic.bench_notes(text)
+    assert sum(line.startswith("calibration:") for line in notes) == 16
+    assert "calibration: 255 trims checked" in notes
+    assert not [line for line in notes if line.startswith("FAIL")]
+
+
+def test_bench_keep_sense_fault_is_counted():
+    text = output("bench_keep_sense.log")
+    assert logic.bench_figures(text)["failures"] == 507
+    notes = logic.bench_notes(text)
+    assert sum(line.startswith("FAIL") for line in notes) == 10
+    assert "calibration: offsets at the ends and near zero, worst trim error 127 steps" in notes
+
+
+def test_reset_with_calibration():
+    assert logic.reset_figures(output("reset_calibration.log")) == {"samples": 1667, "unknown_outputs": 0}
+
+
+# CODE, VALID, CALMODE and 119 trim bits can each be unknown, and no more.
+def test_reset_counts_every_output():
+    assert logic.OUTPUTS == 127
+    assert logic.reset_figures(output("reset_all_unknown.log"))["unknown_outputs"] == 127
+    with pytest.raises(MeasureError, match="128 unknown outputs of 127"):
+        logic.reset_figures(output("reset_too_many.log"))

@@ -1,4 +1,4 @@
-"""The encoder's logic benches in Icarus: python3 -m vibfa.logic bench|reset.
+"""The logic benches in Icarus: python3 -m vibfa.logic bench|reset.
 
 Run from the project's root, by signoff with SIGNOFF_DIR set or by hand, when
 the runs go to build/logic.
@@ -94,6 +94,11 @@ def reset_figures(output):
     return found
 
 
+def bench_notes(output):
+    """The lines of the logic bench worth printing: failures, wake-ups and calibrations."""
+    return [line for line in output.splitlines() if line.startswith(("FAIL", "wake:", "calibration:"))]
+
+
 def bench():
     folder = run_folder()
     params = folder / "ideal.params"
@@ -102,8 +107,7 @@ def bench():
     write_draws(draws, COARSE_SHIFTS)
     output = simulate(folder, "vibfa_logic_tb", BENCH_SOURCES,
                       {"params": params, "draws": draws, "draw_count": len(COARSE_SHIFTS)})
-    notes = [line for line in output.splitlines() if line.startswith(("FAIL", "wake:", "calibration:"))]
-    return bench_figures(output), notes
+    return bench_figures(output), bench_notes(output)
 
 
 def reset():

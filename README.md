@@ -54,15 +54,15 @@ with its run, the main curves and the figures a receiver's designer needs.
 | model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
 | model_dnl_yield (stretch) | at least 0.99 | 0.024 of 1000 draws, missed | typical | model |
 | model_static_dnl (own) | at most 0.5 LSB | 0.053 LSB | typical | model |
-| logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model on an ideal front end, RTL |
-| logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
-| logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
-| logic_route_drc | 0 violations | 0 | | routed encoder |
+| logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model and RTL logic top on ideal front ends, RTL |
+| logic_setup_slack | at least 0 ns | 0.299 ns | slow and fast Liberty | routed logic top |
+| logic_hold_slack | at least 0 ns | 0.121 ns | slow and fast Liberty | routed logic top |
+| logic_route_drc | 0 violations | 0 | | routed logic top |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
 `.ci/run` on a clean clone of commit a3d1c27 on 2026-12-20, which ended
 SIGNOFF OPEN with only crossing_systematic failed, as the pending list has
-it. The logic rows equal those of the runs given under Logic below. The corners
+it, except the logic rows, which come from the runs given under Logic below. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
 and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
 and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
@@ -203,6 +203,55 @@ below 6 and down a fold otherwise, so a coarse crossing may sit up to just under
 6 LSB late or early. The code is 12 times the fold plus the position, clamped to
 0..63.
 
+### Offset calibration
+
+rtl/vibfa_calibration.sv trims the offset of each of the 17 comparators through
+a 7-bit code in offset binary, where code 64 is zero correction and each code
+above it raises the comparator's trip point by one step. The top module
+rtl/vibfa_logic.sv holds the calibration and the encoder, and is what d_cosim
+runs (benches/logic.inc) and what the stock flow routes.
+
+| port | direction | function |
+|---|---|---|
+| CAL | in | high clears every trim to 64 and resets the calibration at once, with no clock; its fall makes a calibration pending |
+| CALMODE | out | high while the search runs; it puts both gates of each comparator's first pair on its inp node |
+| TRIM[16:0][6:0] | out | channel j's code, fine comparators 0 to 11 and coarse comparators 1 to 5 as channels 12 to 16 |
+
+A calibration runs as soon as PD is low and the wake-up count (two clocks of
+synchroniser and 12 clocks) has run. The 17 codes are searched in parallel by
+successive approximation, from the MSB. Each trial bit settles for S clocks,
+then V comparator words captured on the falling edge vote, and the bit is kept
+when most decisions are 1, because with the inputs shorted a 1 means that the
+trip point is still below zero. After the last bit CALMODE falls, the
+pre-amplifiers settle for W clocks and the encoder, which the calibration holds
+in power-down while a calibration is pending or running, is released to run its
+own wake-up count.
+
+| parameter | value | reason |
+|---|---|---|
+| S (SETTLE_CYCLES) | 2 | the first counted decision comes 7.5 ns after the edge that changes a trial code; the gain stages' time constants are about 1 ns |
+| V (VOTES) | 23 | with 0.3 mV rms of input-referred comparator noise and a 0.25 mV step, a single decision one step from the threshold is wrong 20% of the time, and a majority of 23 is wrong 7e-4 of the time |
+| W (END_CYCLES) | 2 | the first stages leave the shorted input before the encoder counts its first word |
+
+The search takes 7 x (2 + 23) = 175 clocks with CALMODE high, and VALID
+rises W + 14 = 16 clocks after CALMODE falls, 191 clocks (955 ns at 200 MS/s)
+after CALMODE rose.
+
+| situation | behaviour |
+|---|---|
+| CAL held high | the converter wakes and converts as before, with every trim at 64, and never calibrates |
+| CAL falls | a calibration becomes pending and runs after the next wake-up count with PD low |
+| PD alone | the trims and the pending flag are held through any number of power-downs, and the wake-up is unchanged |
+| PD rises during the search | the search stops, every trim reads 64 at once, and the calibration runs again after the next release |
+| PD rises after CALMODE has fallen | the calibration has finished and its codes are kept |
+
+CAL can fall at any time, so the encoder hold follows a two-flop synchroniser of
+CAL's release. When CAL and PD fall together, or CAL falls while the clock is
+stopped, the encoder's synchroniser may release one clock before the hold
+rises. The encoder then registers one code from its cleared comparator word,
+which is 0, and VALID stays low. When CAL falls while the converter runs, VALID
+falls three clocks later and the calibration starts eleven clocks after that.
+
 The logic bench (benches/logic/vibfa_logic_tb.sv) runs the real-number model
 around the RTL encoder, on an ideal front end whose fine signals cross at the
 integer codes and whose coarse signals cross at 12, 24, 36, 48 and 60 LSB. It
@@ -228,32 +277,56 @@ after PD rises. VALID must then rise on the 14th falling edge after PD falls
 (two in the synchroniser and 12 wake cycles), for releases 1.2 ns and 2.3 ns
 after a rising edge.
 
-The reset test (benches/logic/vibfa_reset_tb.sv) runs the encoder alone,
-because the model's comparator word starts at 0. PD is unknown until it is
-asserted at 1 ns, and the comparator bits are unknown until their first
-decision after each release. Every bit of CODE and VALID is read after every
-clock edge and every change of PD, through three power-downs, one of them
-released while the clock is stopped.
+The same bench then runs the logic top on an ideal front end of its own, whose
+comparators, in CALMODE, decide 1 while their trim is below an offset code of
+their own, with optional seeded noise. Out of CALMODE the residual offset moves
+each crossing at 0.02 LSB a step, so an untrimmed offset at the end of the
+range moves codes. The comparators see a trim or CALMODE change 5 ns late, as
+a crude stand-in for the DAC and stage settling. The sequences follow the
+table above. CAL and PD are high from power-up through the model's sweeps.
+With CAL held high the converter wakes twice with no calibration and sweeps
+every code. CAL then falls in power-down and the release runs a calibration.
+The codes are held through a power-down with the clock stopped, CAL is raised
+and released with the clock stopped, and PD cuts three calibrations short in
+their first, fourth and last bit. Offsets at both ends of the range, on both
+sides of zero, 5 steps from zero and beyond the range must give exactly the
+noise-free code, and 7 calibrations with 1.2 steps rms of noise (0.3 mV
+against 0.25 mV) must land within one step of it. After each calibration the
+bench checks that CALMODE rose on the 14th falling edge of the release, stayed
+high for 175 clocks and that VALID rose 16 falling edges after it fell. It also
+checks, 1 ps after every clock edge, that CODE and VALID are 0 while CALMODE is
+high and while PD is high, and that CAL high leaves every trim at 64 and
+CALMODE low. The logic top's code sweeps (with CAL held high and after two
+calibrations) read 0.1, 0.5 and 0.9 LSB above each code's lower edge.
+
+The reset test (benches/logic/vibfa_reset_tb.sv) runs the logic top alone,
+because the model's comparator word starts at 0. PD and CAL are unknown until
+both are asserted at 1 ns, and the comparator bits are unknown until their
+first decision after each release. Every bit of CODE, VALID, CALMODE and the
+trims is read after every clock edge and every change of PD or CAL, through
+five power-downs (power-up included), two of them released while the clock is
+stopped and one of them cutting a calibration short, and three calibrations.
 
 | row | limit | figure | from |
 |---|---|---|---|
-| logic_bench | 0 failures | 0 in 3090 checks | model on the ideal front end, RTL encoder |
-| logic_bench_codes | at least 64 codes | 64 | model on the ideal front end, RTL encoder |
-| logic_reset | 0 unknown outputs | 0 of 7 bits, in 169 samples | RTL encoder |
+| logic_bench | 0 failures | 0 in 44936 checks, 255 trims | model and RTL logic top on ideal front ends |
+| logic_bench_codes | at least 64 codes | 64 | model and RTL logic top on ideal front ends |
+| logic_reset | 0 unknown outputs | 0 of 127 bits, in 1667 samples | RTL logic top |
 
 The figures come from `signoff sim signoff/vibfa.toml logic_bench --out
-build/lb` and the same for logic_reset on 2026-12-20, which took 3.2 s and 1.9 s.
+build/lb` and the same for logic_reset, which took 6.8 s and 3.9 s.
 `python3 -m vibfa.logic bench` (or `reset`) runs the same benches outside
 signoff, in build/logic. The planted fault tests/faults/correction_off_by_one.patch
 puts position 6 on the late side of the correction. It gives 12 failures, all
-in draws 6 and 7, where a coarse crossing is more than 5 LSB early.
+in draws 6 and 7, where a coarse crossing is more than 5 LSB early. The planted fault tests/faults/keep_sense.patch
+keeps a trial bit on a majority of 0s, and gives 507 failures.
 
 ### Stock flow
 
-The encoder (rtl/vibfa_encoder.sv) is placed and routed as a block of its own
-by the kit's stock OpenROAD-flow-scripts, run where they are installed
+The logic top (rtl/vibfa_logic.sv with the calibration and the encoder) is
+placed and routed as a block of its own by the kit's stock OpenROAD-flow-scripts, run where they are installed
 (`$FLOW_HOME`, platform ihp-sg13g2). `flow/run.sh` drives them with
-flow/config.mk and the constraints in flow/vibfa_encoder.sdc, writes everything
+flow/config.mk and the constraints in flow/vibfa_logic.sdc, writes everything
 under a work folder of its own, and prints the routed design's figures. The
 bench logic_flow runs it in signoff's run folder, and `make flow` runs it by
 hand into build/flow. Yosys reads the SystemVerilog through read_slang.
@@ -266,16 +339,21 @@ the routing figure is the detailed router's violation count.
 
 | figure | limit | value |
 |---|---|---|
-| setup slack | at least 0 ns | 0.562 ns (slow: VALID's output budget) |
-| hold slack | at least 0 ns | 0.119 ns (fast: the synchroniser's second flop) |
+| setup slack | at least 0 ns | 0.299 ns (slow: a trim output, from the pending flag) |
+| hold slack | at least 0 ns | 0.121 ns (fast: the second flop of CAL's synchroniser) |
 | routing violations | 0 | 0 |
-| standard cells | | 259, 3629 um^2, 30 registers |
-| die | | 129.9 x 129.9 um |
-| power | | 810 uW at the fast corner, vectorless |
+| standard cells | | 2030, 29713 um^2, 274 registers |
+| die | | 301.4 x 301.4 um |
+| power | | 6910 uW at the fast corner, vectorless |
 
 These come from `signoff sim signoff/vibfa.toml logic_flow --out
-build/flow-sim` on 2026-12-20, on the routed layout with extracted wiring. The
-power uses the flow's default switching activity and is only an estimate.
+build/flow-sim`, on the routed layout with extracted wiring, which took 6 min
+31 s. The power uses the flow's default switching activity and is only an
+estimate, and it was not broken down. It is far above what the converter can
+spend. The calibration's 244 registers are clocked at every clock, also while
+it is idle, and no clock gating has been tried. Before the encoder was joined by the calibration the same run gave 0.562
+and 0.119 ns, 259 cells (3629 um^2, 30 registers), a die of 129.9 x 129.9 um
+and 810 uW.
 
 The comparators decide on CLK's rising edge, and their SR latches hold the
 word until the next one. The encoder registers the word on the falling edge,
@@ -295,9 +373,12 @@ corners, so each is the extreme over the analog corners, rounded outward.
 CODE and VALID get a budget for a receiver that registers them on CLK's
 rising edge. It may use 1 ns of the 2.5 ns after the falling edge for its
 setup time, an early clock and the wire, and needs them held for 0.5 ns after
-its edge. PD is asynchronous, so its paths into the synchroniser are false.
-The synchroniser's output then clears the other registers, and the flow times
-recovery and removal on that internal reset.
+its edge. PD and CAL are asynchronous, so their paths into the synchronisers, and CAL's
+into the registers it clears, are false. The synchronisers' outputs then clear
+the other registers, and the flow times recovery and removal on those internal
+resets. CALMODE and the trims set the comparators' muxes and DACs, which no
+register reads, and the first decision after a change is never counted, so they
+only have to arrive before the next rising edge.
 
 ## Using it
 
@@ -322,7 +403,7 @@ Design runs outside CI:
 | `make ir-drop` | the array's foot and supply buses from the drawn metal: the worst drop and current density at the four corners (also run by `make test`) |
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
-| `make flow` | the encoder through the stock OpenROAD flow, into build/flow |
+| `make flow` | the logic top through the stock OpenROAD flow, into build/flow |
 | `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
 | `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator and clock buffer benches) |
@@ -377,7 +458,7 @@ The pins, the operating conditions and the timing are in doc/datasheet.rst.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
-| rtl/ | the encoder in SystemVerilog |
+| rtl/ | the encoder, the offset calibration and the logic top that holds both, in SystemVerilog |
 | model/ | the real-number model of the converter and its testbench (doc/model.rst) |
 | flow/ | the encoder's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
 | benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
