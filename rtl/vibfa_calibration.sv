@@ -11,9 +11,9 @@ module vibfa_calibration #(
     // as the encoder's count, so that the search starts on a settled fold bias line
     parameter int WAKE_CYCLES = 12,
     // S: the first counted decision comes 1.5 clocks (7.5 ns) after the edge that changes
-    // a trial code, and the flow delivers the code within half a clock. The two gain stages
-    // have 18 kOhm loads and about 1 ns time constants, so the DAC's step has settled to
-    // under 1% in the 5 ns or more that are left.
+    // a trial code, and the flow delivers the code within half a clock. The 5 ns or more
+    // that are left are several time constants of the two gain stages (18 kOhm loads, 159 MHz
+    // from the comparator's input to the StrongARM in the bandwidth bench).
     parameter int SETTLE_CYCLES = 2,
     // V: with 0.3 mV rms of comparator noise at the input and a 0.25 mV step, one decision
     // one step from the threshold is wrong 20% of the time and a majority of 23 is wrong
