@@ -12,8 +12,8 @@ module vibfa_calibration #(
     parameter int WAKE_CYCLES = 12,
     // S: the first counted decision comes 1.5 clocks (7.5 ns) after the edge that changes
     // a trial code, and the flow delivers the code within half a clock. The 5 ns or more
-    // that are left are several time constants of the two gain stages (18 kOhm loads, 159 MHz
-    // from the comparator's input to the StrongARM in the bandwidth bench).
+    // that are left are several time constants of the two gain stages (18 kOhm loads). Even
+    // the whole path from the converter's input to the StrongARM has 159 MHz (bandwidth bench).
     parameter int SETTLE_CYCLES = 2,
     // V: with 0.3 mV rms of comparator noise at the input and a 0.25 mV step, one decision
     // one step from the threshold is wrong 20% of the time and a majority of 23 is wrong

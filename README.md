@@ -229,7 +229,7 @@ own wake-up count.
 
 | parameter | value | reason |
 |---|---|---|
-| S (SETTLE_CYCLES) | 2 | the first counted decision comes 7.5 ns after the edge that changes a trial code, at least 5 ns after the code arrives, which is several time constants of the gain stages (159 MHz in the bandwidth bench) |
+| S (SETTLE_CYCLES) | 2 | the first counted decision comes 7.5 ns after the edge that changes a trial code, at least 5 ns after the code arrives, which is several time constants of the gain stages (the whole path from the converter's input to the StrongARM has 159 MHz in the bandwidth bench) |
 | V (VOTES) | 23 | with 0.3 mV rms of input-referred comparator noise and a 0.25 mV step, a single decision one step from the threshold is wrong 20% of the time, and a majority of 23 is wrong 7e-4 of the time |
 | W (END_CYCLES) | 2 | the first stages leave the shorted input before the encoder counts its first word |
 
