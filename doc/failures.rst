@@ -759,3 +759,26 @@ signal 11 drifted off and its regeneration stopped the time step. Each
 latch now starts with outp low (``.ic`` in the converter fixture), as after a
 decision of 0. The same draw then ran through, and so did every draw of seeds
 15 and 18 to 23 in the cut deck.
+
+Trims scrambled in d_cosim
+--------------------------
+
+The first wrapper of the logic top gave d_cosim one output port of 127 bits.
+In ngspice the trims came out shifted by 12 places and only the first 32
+nodes ever changed, because the Icarus shim keeps one 32-bit word for each
+port. The wrapper now splits the outputs over six ports of at most 32 bits,
+which the shim joins in order, so the include still lists one vector of 127
+nodes. A hand run of benches/blocks/encoder_cosim.sp with benches/logic.inc in
+place of the encoder's lines gives the encoder's codes, every trim at 64 and
+CALMODE low.
+
+Trims over the code budget
+--------------------------
+
+The first routed logic top missed setup by 0.47 ns (slow Liberty corner) on
+the trim outputs, which had been given the output budget of CODE (1 ns before
+the next rising edge). The zero-correction select fans out to all 119 trims
+through a buffer tree, behind 0.7 ns of clock tree. No register reads the
+trims, and the comparators' first decision after a change is never counted, so
+the trims and CALMODE now only have to arrive before the next rising edge. The
+routed logic meets that with 0.30 ns to spare.

@@ -1,4 +1,4 @@
-"""The encoder's logic benches in Icarus: python3 -m vibfa.logic bench|reset.
+"""The logic benches in Icarus: python3 -m vibfa.logic bench|reset.
 
 Run from the project's root, by signoff with SIGNOFF_DIR set or by hand, when
 the runs go to build/logic.
@@ -15,8 +15,12 @@ from vibfa.measure import MeasureError
 from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, icarus, ideal_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv", "rtl/vibfa_encoder.sv"]
-RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv", "rtl/vibfa_encoder.sv"]
+LOGIC_SOURCES = ["rtl/vibfa_logic.sv", "rtl/vibfa_calibration.sv", "rtl/vibfa_encoder.sv"]
+BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv"] + LOGIC_SOURCES
+RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv"] + LOGIC_SOURCES
+
+# CODE, VALID, CALMODE and the trims of 17 comparators, 7 bits each
+OUTPUTS = 6 + 1 + 1 + 17 * 7
 
 # Coarse crossings moved late (+) and early (-) in LSB, coarse 1 to 5. The
 # correction reaches just under half a fold (6 LSB).
@@ -85,9 +89,14 @@ def reset_figures(output):
     found = figures(output, ["samples", "unknown_outputs"], "vibfa_reset_tb")
     if found["samples"] == 0:
         raise MeasureError("vibfa_reset_tb took no samples")
-    if found["unknown_outputs"] > 7:
-        raise MeasureError(f"vibfa_reset_tb found {found['unknown_outputs']} unknown outputs of 7")
+    if found["unknown_outputs"] > OUTPUTS:
+        raise MeasureError(f"vibfa_reset_tb found {found['unknown_outputs']} unknown outputs of {OUTPUTS}")
     return found
+
+
+def bench_notes(output):
+    """The lines of the logic bench worth printing: failures, wake-ups and calibrations."""
+    return [line for line in output.splitlines() if line.startswith(("FAIL", "wake:", "calibration:"))]
 
 
 def bench():
@@ -98,8 +107,7 @@ def bench():
     write_draws(draws, COARSE_SHIFTS)
     output = simulate(folder, "vibfa_logic_tb", BENCH_SOURCES,
                       {"params": params, "draws": draws, "draw_count": len(COARSE_SHIFTS)})
-    notes = [line for line in output.splitlines() if line.startswith(("FAIL", "wake:"))]
-    return bench_figures(output), notes
+    return bench_figures(output), bench_notes(output)
 
 
 def reset():
