@@ -6,7 +6,8 @@
 .param encoder_delay=0.5n
 .include ../spice/vibfa_core.sp
 .include fixture.inc
-.include encoder.inc
+* logic top with CAL held high: zero correction, no calibration
+.include logic.inc
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
 .option klu
