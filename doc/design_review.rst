@@ -639,8 +639,10 @@ Calibration plan
 ----------------
 
 The offset self-calibration of the comparators was reviewed before any
-design work on it. The ids below are those of that review, and nothing of
-it is built yet, so each row is covered by the pending item
+design work on it. The ids C1 to C7 below are those of that review. The
+calibration logic is built and routed, and the converter decks run it with
+CAL held high. The comparator's mux and trim DAC are not in the converter yet
+(C8), so the rows that need them are covered by the pending item
 ``calibration``.
 
 .. list-table::
@@ -676,7 +678,10 @@ it is built yet, so each row is covered by the pending item
      - CAL high clears and resets, a calibration becomes pending when CAL
        falls and runs once PD is low, PD alone holds the codes, and PD during
        a calibration leaves zero correction and keeps it pending.
-     - Not built yet. ``logic_bench``, ``logic_reset``.
+     - ``logic_bench`` (the sequences, with offsets of both signs and at
+       both range ends, every trim within one step of its ideal code) and
+       ``logic_reset`` (power-up with PD and CAL high, TRIM and CALMODE
+       among the outputs), on the RTL logic top.
    * - C4
      - A calibrated convert row and a four-corner comparator bench do not
        fit the CPU time CI had left.
@@ -697,8 +702,9 @@ it is built yet, so each row is covered by the pending item
        steps to magnitude 31.
      - minor
      - Successive approximation over the signed range in offset binary.
-     - Not built yet. ``logic_bench`` with offsets of both signs and at both
-       range ends.
+     - ``logic_bench`` with offsets of both signs and at both range ends,
+       and the planted fault ``keep_sense`` (the keep rule on a majority of
+       0s), which it catches.
    * - C7
      - ngspice's devices are silent in transient, so neither the majority
        vote nor the noise step is ever exercised.
@@ -706,3 +712,22 @@ it is built yet, so each row is covered by the pending item
      - The calibration bench adds a seeded random differential input sized
        from .noise (about 0.2 mV rms).
      - Not built yet. Comparator-row calibration bench.
+   * - C8
+     - The mux and the DAC sit in every comparator, so every converter
+       transient in CI carries them. By the bench times of the clean-clone CI
+       run of d5093ad those transients make about 120 of its 148
+       core-minutes. Eight added MOS in each comparator (136 in all, against
+       830 in the core) made a 60 ns cut of the convert deck at typical take
+       44.2 s against 37.3 s (``signoff sim``, schematic blocks with the
+       array extracted), and ten rppd resistors in each took 43.1 s. A first cut of the mux and a divider-and-steering
+       DAC added 44 MOS and two resistors to each comparator's 37 devices,
+       and the power bench then took 298 s against 177 s. Even a 7-bit DAC
+       of about 15 devices would add some 40 core-minutes, and the
+       comparator-row bench, with its 175 search clocks, about 8 for each
+       sample of 17 comparators.
+     - serious
+     - Not decided. The calibrated comparator enters the converter only when
+       CI can carry it: a comparator and DAC with fewer devices (the trim's
+       complements from the logic, a voltage DAC from the logic's outputs
+       into a small steering pair), and CI time found elsewhere.
+     - ``calibration`` and ``ci-time`` in the pending list.
