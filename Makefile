@@ -11,7 +11,7 @@ COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
 LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
 
-.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -89,6 +89,11 @@ crossing-sigma: extracted
 # for the comparators' share of each code transition
 ramp-mismatch: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ramp --corner typical --samples 10 --seed 3 -j 2 --out build/ramp-mismatch
+
+# Codes for DC inputs out to 1.5 times full scale, at every corner, for the
+# datasheet's over-range behaviour
+overrange: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) overrange --corner typical,slow_cold,fast_hot,ff_lowv_hot -j 2 --out build/overrange
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot

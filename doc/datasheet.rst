@@ -35,6 +35,9 @@ Pins
    * - PD
      - in
      - power-down, active high
+   * - CAL
+     - in
+     - calibration control; hold high (see Calibration)
    * - CODE[5:0]
      - out
      - output code, 0 in power-down
@@ -81,6 +84,16 @@ release passes a two-flop synchroniser on the falling edges. VALID rises 12
 clocks after that, about 68 ns after PD falls, when the fold bias line is
 within 1% of its final value. The codes themselves settle within 1 LSB 25 to
 30 ns after the release.
+
+Calibration
+-----------
+
+The logic holds an offset calibration for the seventeen comparators (CAL
+high clears every trim code to zero correction, and its fall starts a
+search after the next wake-up, 191 clocks from its start to VALID), but the
+comparators carry no trim DAC or calibration mux yet. A calibration would
+therefore only delay VALID, so CAL must be held high from power-up, and every
+figure below was taken with CAL high. README gives the logic's sequences.
 
 Characteristics
 ---------------
@@ -349,6 +362,16 @@ The front end's share is its noise at fine signal 8 shaped by the gain stages
 on the way to the StrongARM, and the gain stages' share is the rest of the
 total. The gain stages' resistors and input pairs thus set most of the noise,
 which is still small beside the 0.29 LSB rms of quantisation.
+
+Over-range inputs
+-----------------
+
+DC inputs beyond the range give the end codes. Steps at x = -16, -12, -8, -4,
+-2 and -0.5 gave code 0 and steps at x = 64.5, 66, 68, 72, 76 and 80 gave
+code 63 at all four corners, 4 clocks each (``make overrange``, schematic with
+the drawn array extracted, 2026-12-21). At x = -16 and 80 the input pins
+carry 1.5 times the full-scale difference, and at slow_cold VINP then sits at
+1.1 V, above the 1.08 V supply.
 
 Known limitations
 -----------------
