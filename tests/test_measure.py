@@ -220,6 +220,23 @@ def test_convert_steps_match_deck():
     assert bench_steps("convert.sp") == convert_post.STEPS == list(STEPS)
 
 
+def test_overrange_steps_match_deck():
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import overrange_post
+    assert bench_steps("blocks/overrange.sp") == overrange_post.STEPS
+    assert min(overrange_post.STEPS) < -15 and max(overrange_post.STEPS) > 79
+
+
+@pytest.mark.parametrize("code_below, code_above, errors", [(0, 63, 0), (1, 63, 2), (0, 62, 2), (63, 0, 4)])
+def test_overrange_codes_are_the_end_codes(code_below, code_above, errors):
+    steps = [-16.0, -0.5, 64.5, 80.0]
+    x = np.repeat(steps, 4)
+    codes = np.where(x < 0, code_below, code_above)
+    figures = measure.convert_errors(x, codes, steps)
+    assert figures["code_errors"] == errors * 3
+    assert figures["steps_checked"] == 4
+
+
 # Spectrum
 
 
