@@ -209,7 +209,12 @@ rtl/vibfa_calibration.sv trims the offset of each of the 17 comparators through
 a 7-bit code in offset binary, where code 64 is zero correction and each code
 above it raises the comparator's trip point by one step. The top module
 rtl/vibfa_logic.sv holds the calibration and the encoder, and is what d_cosim
-runs (benches/logic.inc) and what the stock flow routes.
+runs (benches/logic.inc) and what the stock flow routes. The converter's
+benches (convert, sine, ramp, wake and the model's sine) hold CAL high from
+time 0, so they convert with zero correction and never calibrate. The
+comparators carry no trim DAC or calibration mux yet, because their devices
+would slow every converter run beyond what CI can carry (design review, C8),
+so a receiver must hold CAL high for now.
 
 | port | direction | function |
 |---|---|---|
