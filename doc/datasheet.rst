@@ -325,6 +325,59 @@ line while converting (``convert`` bench, mean pin voltage over the run), and
 its source must reach AVDD in power-down. The gain error is below the 3%
 budget at every corner.
 
+The pins load their drivers as below: each pin's admittance at 100 MHz
+with the converter on, CLK low and the input at mid-scale, as a capacitance
+(``signoff sim signoff/vibfa.toml pin_capacitance`` at each corner on
+2026-12-21, schematic blocks with estimated wire loads and the array
+extracted). VINP and VINN each see the 17 preamplifiers' input pairs. CLK
+and PD hold only the analog part; the logic's own clock, PD and CAL inputs
+add the pin loads of the routed logic's standard cells. IBIAS is a diode of
+about 1.0 to 1.4 kOhm, so its figure is only the imaginary part at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - typical
+     - slow_cold
+     - fast_hot
+     - ff_lowv_hot
+   * - VINP or VINN, the other held
+     - 4.58 pF
+     - 4.59 pF
+     - 4.58 pF
+     - 4.84 pF
+   * - VINP to VINN, differential
+     - 2.64 pF
+     - 2.65 pF
+     - 2.61 pF
+     - 2.76 pF
+   * - VREFP
+     - 3.33 pF
+     - 4.08 pF
+     - 3.25 pF
+     - 5.36 pF
+   * - VREFN
+     - 2.62 pF
+     - 2.55 pF
+     - 2.70 pF
+     - 2.74 pF
+   * - CLK (analog part)
+     - 2.9 fF
+     - 2.8 fF
+     - 2.9 fF
+     - 2.9 fF
+   * - PD (analog part)
+     - 635 fF
+     - 620 fF
+     - 649 fF
+     - 649 fF
+   * - IBIAS, resistance
+     - 1118 Ohm
+     - 1037 Ohm
+     - 1359 Ohm
+     - 1187 Ohm
+
 The input-referred noise is an estimate from a ``.noise`` analysis (``signoff
 sim signoff/vibfa.toml noise`` on 2026-12-20, schematic blocks with the array
 extracted), because ngspice has no periodic noise analysis and its devices are
