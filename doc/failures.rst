@@ -765,3 +765,42 @@ through a buffer tree, behind 0.7 ns of clock tree. No register reads the
 trims, and the comparators' first decision after a change is never counted, so
 the trims and CALMODE now only have to arrive before the next rising edge. The
 routed logic meets that with 0.30 ns to spare.
+
+Slow routing of the logic top
+-----------------------------
+
+With the calibration joined to the encoder, the stock flow took about 7
+minutes of wall time and 10 minutes of user time on two cores, against 163 s
+for the encoder alone. The detailed router took 400 s of CPU and the global
+route 99 s. Pin access ran twice, once in each of them (85 s and 69 s of
+CPU), and the router made three full passes of about 100 s each. The
+violations of its first pass (410) were same-net spacing on Metal2 next to
+Via1 landings spread over the core, not congestion: the global route filled
+24% of Metal2, 16% of Metal3 and almost none of Metal4 and Metal5.
+
+Three settings were kept. The detailed router takes ``-no_pin_access`` and
+reuses the access points that the global route left in the database, with
+the same routing result. Every cell has a free site either side, which
+brings the global route's pin access from 85 s to about 25 s of CPU. Signals
+are routed on Metal2 and Metal3 only, and each pass of the detailed router
+took about half the CPU it took with Metal2 to Metal5. The slack and the
+routing figures are met at each step. The user times below come from
+``/usr/bin/time -v bash flow/run.sh`` and vary by up to a third with the
+load of the machine (the last run took 387 s beside other simulations).
+
+=================================================  ==========  =========  =========  ========  ==========
+settings                                           user        wall       setup ns   hold ns   violations
+=================================================  ==========  =========  =========  ========  ==========
+as before (logs of the earlier run)                about 600   7 min      0.299      0.121     0
+``-no_pin_access``                                 496 s       5:48       0.299      0.121     0
+and one site of padding                            488 s       5:41       0.256      0.120     0
+and Metal2 to Metal4                               317 s       3:50       0.258      0.121     0
+and Metal2 to Metal3 (kept)                        277 s       3:24       0.258      0.120     0
+and no port buffers (not kept)                     348 s       4:14       0.229      0.107     0
+=================================================  ==========  =========  =========  ========  ==========
+
+The port buffers stay, because the run without them was slower. The
+platform's own tracks, which miss the cells' grid, made 678 classes of pin
+access in place of 63 and took 442 s of CPU for pin access alone. Vias in the
+Metal1 pins (``VIA_IN_PIN_MIN_LAYER`` and ``VIA_IN_PIN_MAX_LAYER`` at Metal1)
+left the NAND4 inputs with no access point.

@@ -339,17 +339,23 @@ the routing figure is the detailed router's violation count.
 
 | figure | limit | value |
 |---|---|---|
-| setup slack | at least 0 ns | 0.299 ns (slow: a trim output, from the pending flag) |
-| hold slack | at least 0 ns | 0.121 ns (fast: the second flop of CAL's synchroniser) |
+| setup slack | at least 0 ns | 0.258 ns |
+| hold slack | at least 0 ns | 0.120 ns |
 | routing violations | 0 | 0 |
-| standard cells | | 2030, 29713 um^2, 274 registers |
+| standard cells | | 2074, 30511 um^2, 274 registers |
 | die | | 301.4 x 301.4 um |
-| power | | 6910 uW at the fast corner, vectorless |
+| power | | 7570 uW at the fast corner, vectorless |
 
 These come from `signoff sim signoff/vibfa.toml logic_flow --out
-build/flow-sim`, on the routed layout with extracted wiring, which took 6 min
-31 s. The power uses the flow's default switching activity and is only an
-estimate, and it was not broken down. It is far above what the converter can
+build/chk_final`, on the routed layout with extracted wiring, which took 5 min
+13 s of wall time and 6 min 27 s of user time beside other simulations. The
+same settings took 3 min 24 s and 4 min 37 s on a quieter machine
+(`/usr/bin/time -v bash flow/run.sh`). Signals are routed on Metal2 and Metal3
+only, every cell has a free site either side, and the detailed router reuses
+the pin access of the global route. The power uses the flow's default
+switching activity and is only an estimate. About 95% of it is the clock
+edges at the registers and in the clock tree, so it hardly depends on that
+activity. It is far above what the converter can
 spend. The calibration's 244 registers are clocked at every clock, also while
 it is idle, and no clock gating has been tried. Before the encoder was joined by the calibration the same run gave 0.562
 and 0.119 ns, 259 cells (3629 um^2, 30 registers), a die of 129.9 x 129.9 um
