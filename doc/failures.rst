@@ -655,8 +655,7 @@ edge. The time a clock can therefore only come down with fewer time points
 or iterations. Four settings were tried on that 120 ns run (``signoff sim``
 with the deck cut short, schematic blocks with the array extracted):
 
-==================  ============  ===========  ======================
-
+==================  ============  ===========  =============================
 setting             iterations    time points  result
 ==================  ============  ===========  =============================
 as before           6698          1647
