@@ -1,7 +1,9 @@
 """Figures of the logic's routed design from the stock flow's metrics and reports."""
 
 import json
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -49,6 +51,47 @@ def corner_power(report):
     return power
 
 
+def port_delays(report, name):
+    """Delay from the launching falling CLK edge to each of CODE[5:0] and VALID, in ns."""
+    found = {}
+    for check in report.get("checks", []):
+        try:
+            port = check["source_path"][-1]["pin"]
+            edge = check["source_clock_edge"]
+            delay = check["data_arrival_time"] - check["source_clock_path"][0]["arrival"]
+        except (KeyError, IndexError, TypeError):
+            fail(f"{name}.json holds a path without its port, edge or arrival")
+        if edge != "fall":
+            fail(f"{name}.json: {port} is launched on the {edge} edge, not the falling one")
+        found[port] = delay * 1e9
+    expected = {f"code[{bit}]" for bit in range(6)} | {"valid"}
+    if set(found) != expected:
+        fail(f"{name}.json covers {sorted(found)} rather than CODE[5:0] and VALID")
+    return found
+
+
+def output_delays(work):
+    """Clock-to-output of CODE and VALID from the CLK pin's falling edge, in ns.
+
+    Returns the latest (slow corner) and earliest (fast corner) over CODE[5:0]
+    and over VALID, from OpenSTA on the routed design and its extraction.
+    """
+    results = work / "results" / DESIGN
+    environment = dict(os.environ, RESULTS_DIR=str(results), OUTPUT_DIR=str(work),
+                       PLATFORM_DIR=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"))
+    script = Path(__file__).resolve().parent / "output_timing.tcl"
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], env=environment,
+                         capture_output=True, text=True)
+    (work / "output_timing.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        fail(f"the output timing run failed, see {work / 'output_timing.log'}")
+    delays = {}
+    for name, extreme in (("outputs_slow_max", max), ("outputs_fast_min", min)):
+        found = port_delays(load(work / f"{name}.json"), name)
+        delays[name] = (extreme(found[f"code[{bit}]"] for bit in range(6)), found["valid"])
+    return delays
+
+
 def main():
     work = Path(sys.argv[1])
     logs = work / "logs" / DESIGN
@@ -65,12 +108,18 @@ def main():
     die_area = metric(finish, "finish__design__die__area", final)
     power = corner_power(work / "reports" / DESIGN / "6_finish.rpt")
 
+    delays = output_delays(work)
+
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"drc_violations = {violations:.0f}")
     print(f"logic_power_uw = {max(power.values()) * 1e6:.1f}")
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"die_area_um2 = {die_area:.1f}")
+    print(f"code_clock_to_output_max_ns = {delays['outputs_slow_max'][0]:.4f}")
+    print(f"code_clock_to_output_min_ns = {delays['outputs_fast_min'][0]:.4f}")
+    print(f"valid_clock_to_output_max_ns = {delays['outputs_slow_max'][1]:.4f}")
+    print(f"valid_clock_to_output_min_ns = {delays['outputs_fast_min'][1]:.4f}")
 
 
 if __name__ == "__main__":
