@@ -820,3 +820,32 @@ platform's own tracks, which miss the cells' grid, made 678 classes of pin
 access in place of 63 and took 442 s of CPU for pin access alone. Vias in the
 Metal1 pins (``VIA_IN_PIN_MIN_LAYER`` and ``VIA_IN_PIN_MAX_LAYER`` at Metal1)
 left the NAND4 inputs with no access point.
+
+First cut of the calibration mux and trim DAC
+---------------------------------------------
+
+The first calibration circuit in each comparator had a mux of three PMOS
+switches on the first pair's gates and a 7-bit current-steering DAC: one
+1.5u/4u device on the fold bias line (about 14 uA) feeding a divider of 128
+fingers of 0.15u/15u with gates on AVDD, whose binary groups PMOS switches
+steered to a tap 0.3 of the way down either first-stage load, with the bits'
+complements from inverters in the cell. On the schematic (``signoff sim``,
+array extracted) its step was 0.214 mV at slow_cold and 0.278 mV at fast_hot,
+with a range of at least +-13.5 mV, monotonic at every measured code in 8
+mismatch samples at fast_hot (``comparator_trim`` design bench). It missed
+four budgets. The bandwidth to the StrongARM input fell by 6.8 and 7.1% at
+ff_lowv_hot against 5% (bandwidth bench), the coarse input capacitance rose
+from 37.9 to 41.8 fF at typical against 40 fF, the fold bias line was 1.24%
+short of its final value at VALID at ff_lowv_hot against 1% (wake bench),
+and the step grew by 31% from -20 to 85 C (a DC check at tt, 1.2 V), where it
+was to stay a fixed voltage. On the way, a divider tapped at the middle of the
+load lost saturation at fast_hot and halved the bandwidth, a cascode under
+the tap left the steering switches nearly off at slow_cold, and a mux with two
+switches on each gate added 4 fF of input.
+
+It also added 44 MOS and two resistors to the comparator's 37 devices, and the
+power bench took 298 s against 177 s. That cost is the design review's C8, and
+the circuit is not in the converter. A next cut needs far fewer devices (the
+complements from the logic, a voltage DAC from the logic's outputs into a
+small steering pair whose transconductance tracks the first pair's) and a
+divider bias that keeps its drains saturated at the hot corners.
