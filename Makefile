@@ -3,9 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/vibfa.toml
-# The converter's run comes first, because it is the longest. The array's own run
-# goes beside it on two jobs, since it is mostly serial, and the converter takes
-# one core less than the machine has, so that the two runs do not crowd the cores.
+# The converter's run comes first, because it is the longest, on every core. The
+# array's own run goes beside it on two, since it is mostly serial.
 RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
@@ -57,7 +56,7 @@ test: rtl extracted
 	@mkdir -p build; runs=""; status=0; \
 	for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); jobs=2; \
-	  [ $$config = $(CONFIG) ] && jobs=$$(( $$(nproc) > 2 ? $$(nproc) - 1 : 1 )); \
+	  [ $$config = $(CONFIG) ] && jobs=$$(nproc); \
 	  $(SIGNOFF) run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & \
 	  runs="$$runs $$name:$$!"; \
 	done; \

@@ -12,12 +12,13 @@
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
 .option klu
 
-* clock, and PD released at 102.5 ns
-* The synchroniser registers PD on the falling CLK edges (100.025 and 105.025 ns),
-* so the release is placed half-way between them, clear of both.
+* clock, and PD released at 22.5 ns
+* The operating point is taken with PD high, so the run starts from a long
+* power-down. The synchroniser registers PD on the falling CLK edges (20.025 and
+* 25.025 ns), so the release is placed half-way between them, clear of both.
 Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
-Vpd pd_src 0 PWL(0 {dvdd} 102.475n {dvdd} 102.525n 0)
+Vpd pd_src 0 PWL(0 {dvdd} 22.475n {dvdd} 22.525n 0)
 Rpd pd_src pd 50
 
 * DC input in the middle of code 40
@@ -34,7 +35,7 @@ save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(c
 * ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device. The largest
 * step must not exceed encoder_delay, as in the ramp bench.
 set xtrtol=7
-tran 0.5n 300n 0 0.5n
+tran 0.5n 220n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vibfa import measure, post
 
-# The deck runs to 300 ns; a shorter record was cut off.
-RUN_END = 300e-9
+# The deck runs to 220 ns; a shorter record was cut off.
+RUN_END = 220e-9
 
 
 def compute():
