@@ -849,3 +849,28 @@ the circuit is not in the converter. A next cut needs far fewer devices (the
 complements from the logic, a voltage DAC from the logic's outputs into a
 small steering pair whose transconductance tracks the first pair's) and a
 divider bias that keeps its drains saturated at the hot corners.
+
+CI time with the logic top
+--------------------------
+
+With the logic top routed and run in every converter deck, a clean-clone
+.ci/run (commit 59e308e) took 28 min 40 s and 158.7 core-minutes, against
+147.9 for commit d5093ad. Each converter deck took exactly as many time
+points as before (convert, ramp, wake, sine and power, every corner), so the
+logic top costs the transients nothing, and their run times moved by -17 to
++19% with the machine. The flow of the logic top took 337 s of CPU against
+131 s for the encoder alone (the steps' own CPU times in the flow's logs). Three changes were tried against it:
+
+- The converter's sign-off on one core less than the machine has, so that it
+  and the array's run never crowd the cores. The user time did not fall and the
+  run took 4 minutes longer, so every core is used again.
+- The flow on one thread (NUM_CORES=1). It took 325 s of CPU against 337 s
+  on two threads, within the machine's spread, so two threads stay.
+- No bridges on the logic's outputs, with the codes taken from the digital
+  nodes. A 150 ns cut of the convert deck at typical took 1766 time points
+  against 1792 and 105 s against 101 s, so the bridges stay.
+
+What was kept is the wake bench's earlier release: its operating point is
+taken with PD high, which is already the long power-down, so PD is now
+released at 22.5 ns rather than 102.5 ns, with the same 197.5 ns after it.
+At slow_cold that run gave the same settle_ns (70.008 ns) and took 163 s.
