@@ -85,6 +85,29 @@ clocks after that, about 68 ns after PD falls, when the fold bias line is
 within 1% of its final value. The codes themselves settle within 1 LSB 25 to
 30 ns after the release.
 
+CODE and VALID come from standard cells of the routed logic. Their delay from
+the falling CLK edge at the pin, with 10 fF on each output, is given by
+OpenSTA on the routed logic with its extraction (``logic_flow``, in the CI
+run of commit 1a4ebea):
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - earliest (fast Liberty corner)
+     - latest (slow Liberty corner)
+   * - CODE[5:0]
+     - 0.444 ns
+     - 1.157 ns
+   * - VALID
+     - 0.474 ns
+     - 1.242 ns
+
+A receiver therefore registers CODE and VALID on the rising CLK edge, which
+comes 2.5 ns after the falling one at a 50% duty cycle. PD and CAL are
+asynchronous and pass two-flop synchronisers, so they have no setup time; a
+release takes effect on the second falling edge after it.
+
 Calibration
 -----------
 
@@ -279,9 +302,13 @@ Power
 At typical, converting the fs/8 sine at 200 MS/s (``power`` bench,
 schematic), VIBFA takes 14.27 mW: 13.84 mW from AVDD, 0.21 mW from DVDD
 (the clock tree and the comparators' latches), 0.17 mW from the references
-and 0.05 mW from IBIAS. The encoder runs in Icarus in the transistor benches, so its own power is not in these figures. The stock flow
-estimates it at 0.81 mW at the fast Liberty corner with its default switching
-activity, an estimate only.
+and 0.05 mW from IBIAS. The logic runs in Icarus in the transistor benches,
+so its own power is not in these figures. The stock flow estimates the logic
+top at 7.57 mW at the fast Liberty corner (``logic_flow``, with no activity
+file, an estimate only), against 0.81 mW for the encoder alone. About half is
+in the registers and half in the clock tree, and 244 of the 274 registers are
+the calibration's, which the clock reaches at every cycle although they change
+only during a calibration. This is the pending item ``logic-power``.
 
 In power-down with CLK held low at fast_hot (``pd`` bench), AVDD draws
 0.553 uA and DVDD 0.35 uA. The bias generator then cuts its reference, so the
