@@ -592,8 +592,15 @@ analytic or Python estimate rather than one of our benches, the case says so.
      - The datasheet has no power-up rule, output timing and load, clock
        limits, pin capacitances, timing diagram or over-range behaviour.
      - minor
-     - Not done yet.
-     - ``datasheet-interface`` in the pending list.
+     - The datasheet gives the clock-to-output of CODE and VALID at 10 fF
+       (``logic_flow`` prints it from OpenSTA on the routed logic), the
+       synchronised PD and CAL, the pins' loads (``pin_capacitance`` design
+       bench) and the over-range codes (``make overrange``). The power-up
+       timing diagram and the clock's duty-cycle and jitter limits are not
+       done yet.
+     - ``logic_flow`` in CI; ``pin_capacitance`` and ``make overrange`` at
+       the four corners on 2026-12-21 (schematic, array extracted); the rest
+       is ``datasheet-interface`` in the pending list.
    * - R29
      - The array's bandwidth post, the skew and crossing-delay posts and the
        model's mismatch draws had no tests, model_mc counted a missing code
