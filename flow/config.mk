@@ -1,12 +1,18 @@
-# VIBFA logic (encoder and offset calibration) on the stock flow, ihp-sg13g2
+# VIBFA logic on the stock flow, ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export DESIGN_NAME = vibfa_logic
-export DESIGN_NICKNAME = vibfa_logic
+# The logic top by default; DESIGN_NAME=vibfa_encoder routes the encoder alone.
+export DESIGN_NAME ?= vibfa_logic
+export DESIGN_NICKNAME = $(DESIGN_NAME)
 export PLATFORM = ihp-sg13g2
 
+ifeq ($(DESIGN_NAME),vibfa_encoder)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/vibfa_encoder.sv)
+export SDC_FILE = $(FLOW_DIR)/vibfa_encoder.sdc
+else
 export VERILOG_FILES = $(abspath $(addprefix $(FLOW_DIR)/../rtl/,vibfa_logic.sv vibfa_calibration.sv vibfa_encoder.sv))
 export SDC_FILE = $(FLOW_DIR)/vibfa_logic.sdc
+endif
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing at both Liberty corners

@@ -7,7 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-DESIGN = "ihp-sg13g2/vibfa_logic/base"
 
 
 def fail(message):
@@ -70,13 +69,13 @@ def port_delays(report, name):
     return found
 
 
-def output_delays(work):
+def output_delays(work, design):
     """Clock-to-output of CODE and VALID from the CLK pin's falling edge, in ns.
 
     Returns the latest (slow corner) and earliest (fast corner) over CODE[5:0]
     and over VALID, from OpenSTA on the routed design and its extraction.
     """
-    results = work / "results" / DESIGN
+    results = work / "results" / design
     environment = dict(os.environ, RESULTS_DIR=str(results), OUTPUT_DIR=str(work),
                        PLATFORM_DIR=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"))
     script = Path(__file__).resolve().parent / "output_timing.tcl"
@@ -93,8 +92,11 @@ def output_delays(work):
 
 
 def main():
+    if len(sys.argv) != 3:
+        fail("usage: figures.py WORK DESIGN")
     work = Path(sys.argv[1])
-    logs = work / "logs" / DESIGN
+    design = f"ihp-sg13g2/{sys.argv[2]}/base"
+    logs = work / "logs" / design
     final = logs / "6_report.json"
     route = logs / "5_2_route.json"
     finish = load(final)
@@ -106,9 +108,9 @@ def main():
     violations = metric(routing, "detailedroute__route__drc_errors", route)
     cell_area = metric(finish, "finish__design__instance__area", final)
     die_area = metric(finish, "finish__design__die__area", final)
-    power = corner_power(work / "reports" / DESIGN / "6_finish.rpt")
+    power = corner_power(work / "reports" / design / "6_finish.rpt")
 
-    delays = output_delays(work)
+    delays = output_delays(work, design)
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Logic top through the stock OpenROAD flow, routed, with its timing and routing figures
+# Logic through the stock OpenROAD flow, routed, with its timing and routing figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
+design=${FLOW_DESIGN:-vibfa_logic}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
@@ -17,10 +18,10 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 # The flow's own output goes to its log, so that signoff judges only the figures.
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+     DESIGN_NAME="$design" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "run.sh: the flow failed, see $work/flow.log" >&2
   exit 1
 fi
 
-python3 "$root/flow/figures.py" "$work"
+python3 "$root/flow/figures.py" "$work" "$design"

@@ -502,7 +502,7 @@ def mismatch_sigmas(corner, nominal):
     """
     headers = [mismatch_header(corner.header, corner.folder, seed) for seed in range(1, MISMATCH_SAMPLES + 1)]
     offset_header = mismatch_header(corner.header, corner.folder, OFFSET_SEED)
-    offset_run = corner.start("benches/blocks/comparator_offset.sp", f"offset_seed{OFFSET_SEED}", offset_header)
+    offset_run = corner.start("benches/blocks/comparator_offset_fine.sp", f"offset_seed{OFFSET_SEED}", offset_header)
     fine, coarse = [], []
     try:
         for seed, header in enumerate(headers, 1):
@@ -513,7 +513,7 @@ def mismatch_sigmas(corner, nominal):
     except BaseException:
         offset_run[1].kill()
         raise
-    _, text = corner.finish("benches/blocks/comparator_offset.sp", *offset_run)
+    _, text = corner.finish("benches/blocks/comparator_offset_fine.sp", *offset_run)
     offsets = [printed(text, f"offset_fine_mv_{number}", "comparator_offset")
                for number in range(1, OFFSET_COMPARATORS + 1)]
     return float(np.sqrt(np.mean(np.square(fine)))), float(np.sqrt(np.mean(np.square(coarse)))), \
