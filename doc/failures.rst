@@ -870,7 +870,12 @@ logic top costs the transients nothing, and their run times moved by -17 to
   nodes. A 150 ns cut of the convert deck at typical took 1766 time points
   against 1792 and 105 s against 101 s, so the bridges stay.
 
-What was kept is the wake bench's earlier release: its operating point is
-taken with PD high, which is already the long power-down, so PD is now
-released at 22.5 ns rather than 102.5 ns, with the same 197.5 ns after it.
-At slow_cold that run gave the same settle_ns (70.008 ns) and took 163 s.
+Three changes were kept. The wake bench's operating point is taken with PD
+high, which is already the long power-down, so PD is now released at 22.5 ns
+rather than 102.5 ns, with the same 197.5 ns after it. At slow_cold that run
+gave the same settle_ns (70.008 ns) and took 163 s. model_mc now runs the
+offset deck with the 20 fine comparators whose sigma it uses, which halves
+that run (144 s against 294 s at typical, two samples side by side). And the
+CI flow routes the encoder alone again (199 s of user time in all), while
+``make flow`` routes the logic top. With the wake change alone the CI run of
+commit 1a4ebea took 26 min 16 s and 153.0 core-minutes.

@@ -72,7 +72,7 @@ each deck to the corner and runs it in its own folder.
      - the crossing sweep in 6 mismatch draws (seeds 1 to 6)
      - rms shift of the fine crossings, and separately of the coarse ones
    * - sigma of o_j
-     - ``benches/blocks/comparator_offset.sp`` in 5 mismatch draws (seeds 1 to 5)
+     - ``benches/blocks/comparator_offset_fine.sp``, 20 fine comparators of mismatch seed 1
      - standard deviation of the offsets
 
 The mismatch draws use the kit's mismatch sections in place of the corner's

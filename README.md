@@ -168,9 +168,12 @@ shallower crossing turns the same offset into more of an LSB.
 
 A run of 40 comparators takes about 230 s at typical on one core (530 s at
 slow_cold for the draws of seed 10001, whose operating points needed source
-stepping). The model takes its comparator sigma from one such run
-(`model_mc`, the 20 fine comparators of mismatch seed 1): 2.47 mV at typical,
-in the CI run above as well.
+stepping). The model takes its comparator sigma from comparator_offset_fine,
+the same deck with the 20 fine comparators alone, which it runs with mismatch
+seed 1 (`model_mc`): 2.47 mV at typical. With the coarse half gone that run
+takes half the time, and its draws are those of the fine half of the full run,
+whose offsets it repeats within two 16 uV search steps (both decks with
+`--samples 2 --seed 1` at typical on 2026-12-21).
 
 | figure | bench | StrongARM alone | with gain stages |
 |---|---|---|---|
