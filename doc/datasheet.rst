@@ -87,8 +87,8 @@ within 1% of its final value. The codes themselves settle within 1 LSB 25 to
 
 CODE and VALID come from standard cells of the routed logic. Their delay from
 the falling CLK edge at the pin, with 10 fF on each output, is given by
-OpenSTA on the routed logic with its extraction (``logic_flow``, in the CI
-run of commit 1a4ebea):
+OpenSTA on the routed logic top with its extraction (the logic top's flow in
+the CI run of commit 1a4ebea, which ``make flow`` repeats):
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +304,9 @@ schematic), VIBFA takes 14.27 mW: 13.84 mW from AVDD, 0.21 mW from DVDD
 (the clock tree and the comparators' latches), 0.17 mW from the references
 and 0.05 mW from IBIAS. The logic runs in Icarus in the transistor benches,
 so its own power is not in these figures. The stock flow estimates the logic
-top at 7.57 mW at the fast Liberty corner (``logic_flow``, with no activity
-file, an estimate only), against 0.81 mW for the encoder alone. About half is
+top at 7.57 mW at the fast Liberty corner (the logic top's flow in the CI run
+of commit 1a4ebea, with no activity file, an estimate only), against 0.81 mW
+for the encoder alone. About half is
 in the registers and half in the clock tree, and 244 of the 274 registers are
 the calibration's, which the clock reaches at every cycle although they change
 only during a calibration. This is the pending item ``logic-power``.

@@ -331,43 +331,43 @@ keeps a trial bit on a majority of 0s, and gives 507 failures.
 
 ### Stock flow
 
-The logic top (rtl/vibfa_logic.sv with the calibration and the encoder) is
-placed and routed as a block of its own by the kit's stock OpenROAD-flow-scripts, run where they are installed
-(`$FLOW_HOME`, platform ihp-sg13g2). `flow/run.sh` drives them with
-flow/config.mk and the constraints in flow/vibfa_logic.sdc, writes everything
-under a work folder of its own, and prints the routed design's figures. The
-bench logic_flow runs it in signoff's run folder, and `make flow` runs it by
-hand into build/flow. Yosys reads the SystemVerilog through read_slang.
+The logic is placed and routed as a block of its own by the kit's stock
+OpenROAD-flow-scripts, run where they are installed (`$FLOW_HOME`, platform
+ihp-sg13g2). `flow/run.sh` drives them with flow/config.mk, writes everything
+under a work folder of its own, and prints the routed design's figures,
+OpenSTA's clock-to-output of CODE and VALID among them. Yosys reads the
+SystemVerilog through read_slang. `make flow` routes the logic top
+(rtl/vibfa_logic.sv with the calibration and the encoder, constraints in
+flow/vibfa_logic.sdc) into build/flow. The CI bench logic_flow routes the
+encoder alone (flow/vibfa_encoder.sdc), because the logic top's flow takes
+about 3 core-minutes more than CI can spare (pending list, logic-flow).
 
 The flow times the design at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners at once, with a 5% derate early and late, and repairs
 both. Each slack below is the worst over both corners after the flow's own
 extraction of the routed layout (OpenRCX), recovery and removal included, and
-the routing figure is the detailed router's violation count.
+the routing figure is the detailed router's violation count. Signals are
+routed on Metal2 and Metal3 only, every cell has a free site either side, and
+the detailed router reuses the pin access of the global route.
 
-| figure | limit | value |
-|---|---|---|
-| setup slack | at least 0 ns | 0.258 ns |
-| hold slack | at least 0 ns | 0.120 ns |
-| routing violations | 0 | 0 |
-| standard cells | | 2074, 30511 um^2, 274 registers |
-| die | | 301.4 x 301.4 um |
-| power | | 7570 uW at the fast corner, vectorless |
+| figure | limit | encoder (CI) | logic top (`make flow`) |
+|---|---|---|---|
+| setup slack | at least 0 ns | 0.584 ns | 0.258 ns |
+| hold slack | at least 0 ns | 0.120 ns | 0.120 ns |
+| routing violations | 0 | 0 | 0 |
+| standard cells | | 3636 um^2 | 30511 um^2, 274 registers |
+| die | | 129.9 x 129.9 um | 301.4 x 301.4 um |
+| power | | 809 uW | 7570 uW |
+| CPU time | | about 200 s | about 320 s |
 
-These come from `signoff sim signoff/vibfa.toml logic_flow --out
-build/chk_final`, on the routed layout with extracted wiring, which took 5 min
-13 s of wall time and 6 min 27 s of user time beside other simulations. The
-same settings took 3 min 24 s and 4 min 37 s on a quieter machine
-(`/usr/bin/time -v bash flow/run.sh`). Signals are routed on Metal2 and Metal3
-only, every cell has a free site either side, and the detailed router reuses
-the pin access of the global route. The power uses the flow's default
-switching activity and is only an estimate. About 95% of it is the clock
-edges at the registers and in the clock tree, so it hardly depends on that
-activity. It is far above what the converter can
-spend. The calibration's 244 registers are clocked at every clock, also while
-it is idle, and no clock gating has been tried. Before the encoder was joined by the calibration the same run gave 0.562
-and 0.119 ns, 259 cells (3629 um^2, 30 registers), a die of 129.9 x 129.9 um
-and 810 uW.
+The encoder's figures come from the CI run of commit e0e8c83, the logic top's
+from the CI run of commit 1a4ebea, whose logic_flow still routed the top; the
+flow is the same in both, on the routed layout with extracted wiring. The
+power is the flow's estimate at the fast corner with its default switching
+activity. About 95% of it is the clock edges at the registers and in the
+clock tree, so it hardly depends on that activity. The calibration's 244
+registers are clocked at every clock, also while it is idle, and no clock
+gating has been tried (pending list, logic-power).
 
 The comparators decide on CLK's rising edge, and their SR latches hold the
 word until the next one. The encoder registers the word on the falling edge,
