@@ -27,21 +27,11 @@ export TNS_END_PERCENT = 100
 # Floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
-# A free site either side of every cell. The cells' pins take vias only, and
-# pin access works out abutting cells together, so it runs about twice as fast.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The Liberty fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Routing layers
-# Signals stay on Metal2 and Metal3, which leaves Metal4 and above to the
-# converter's top level. The global route put under 2% of its wire on Metal4
-# and none on Metal5, and every layer taken out of the detailed router's grid
-# saves about a quarter of its CPU.
-export MAX_ROUTING_LAYER = Metal3
 
 # Tracks on the cells' grid and a 0.3 layer adjustment, because the platform's
 # tracks miss the grid and slow the router down.
@@ -51,8 +41,24 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # No decap cells, which are not clean when placed after routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Settings of the logic top
+# The encoder alone routes in half the CPU without them.
+ifeq ($(DESIGN_NAME),vibfa_logic)
+# A free site either side of every cell. The cells' pins take vias only, and
+# pin access works out abutting cells together, so it runs about twice as fast.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing layers
+# Signals stay on Metal2 and Metal3, which leaves Metal4 and above to the
+# converter's top level. The global route put under 2% of its wire on Metal4
+# and none on Metal5, and every layer taken out of the detailed router's grid
+# saves about a quarter of its CPU.
+export MAX_ROUTING_LAYER = Metal3
+
 # Detailed routing
 # Global routing has already computed the pin access points and kept them in
 # the database, so the router reuses them rather than spending a minute of CPU
 # on a second pass.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1
+endif
