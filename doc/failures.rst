@@ -876,6 +876,13 @@ rather than 102.5 ns, with the same 197.5 ns after it. At slow_cold that run
 gave the same settle_ns (70.008 ns) and took 163 s. model_mc now runs the
 offset deck with the 20 fine comparators whose sigma it uses, which halves
 that run (144 s against 294 s at typical, two samples side by side). And the
-CI flow routes the encoder alone again (199 s of user time in all), while
+CI flow routes the encoder alone again, with the settings it had (147 s of
+user time in all, against 199 s with the logic top's settings), while
 ``make flow`` routes the logic top. With the wake change alone the CI run of
 commit 1a4ebea took 26 min 16 s and 153.0 core-minutes.
+
+The machine's own speed moved more than any of these. The CI run of commit
+e0e8c83, with less to simulate than that of 1a4ebea, took 30 min 23 s and
+164.9 core-minutes: every converter deck took the same time points as before,
+and 20 to 25% longer (the ramp 1072 to 1142 s a corner against 876 to 915 s,
+the power bench 249 s against 178 s).

@@ -346,23 +346,24 @@ The flow times the design at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners at once, with a 5% derate early and late, and repairs
 both. Each slack below is the worst over both corners after the flow's own
 extraction of the routed layout (OpenRCX), recovery and removal included, and
-the routing figure is the detailed router's violation count. Signals are
-routed on Metal2 and Metal3 only, every cell has a free site either side, and
-the detailed router reuses the pin access of the global route.
+the routing figure is the detailed router's violation count. For the logic
+top, signals are routed on Metal2 and Metal3 only, every cell has a free site
+either side, and the detailed router reuses the pin access of the global
+route. The encoder alone routes in half the CPU without these settings.
 
 | figure | limit | encoder (CI) | logic top (`make flow`) |
 |---|---|---|---|
-| setup slack | at least 0 ns | 0.584 ns | 0.258 ns |
-| hold slack | at least 0 ns | 0.120 ns | 0.120 ns |
+| setup slack | at least 0 ns | 0.562 ns | 0.258 ns |
+| hold slack | at least 0 ns | 0.119 ns | 0.120 ns |
 | routing violations | 0 | 0 | 0 |
-| standard cells | | 3636 um^2 | 30511 um^2, 274 registers |
+| standard cells | | 3629 um^2, 30 registers | 30511 um^2, 274 registers |
 | die | | 129.9 x 129.9 um | 301.4 x 301.4 um |
-| power | | 809 uW | 7570 uW |
-| CPU time | | about 200 s | about 320 s |
+| power | | 810 uW | 7570 uW |
+| CPU time | | about 150 s | about 320 s |
 
-The encoder's figures come from the CI run of commit e0e8c83, the logic top's
-from the CI run of commit 1a4ebea, whose logic_flow still routed the top; the
-flow is the same in both, on the routed layout with extracted wiring. The
+The encoder's figures come from the CI run of commit 5bee7f0, the logic top's
+from the CI run of commit 1a4ebea, whose logic_flow still routed the top, both
+on the routed layout with extracted wiring. The
 power is the flow's estimate at the fast corner with its default switching
 activity. About 95% of it is the clock edges at the registers and in the
 clock tree, so it hardly depends on that activity. The calibration's 244
