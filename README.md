@@ -54,15 +54,17 @@ with its run, the main curves and the figures a receiver's designer needs.
 | model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
 | model_dnl_yield (stretch) | at least 0.99 | 0.024 of 1000 draws, missed | typical | model |
 | model_static_dnl (own) | at most 0.5 LSB | 0.053 LSB | typical | model |
+| model_codes_mismatch (own) | at most 0.02 of the samples more than 1 LSB apart | 0 | typical | model and schematic |
+| model_codes_rms (own) | at most 0.5 LSB | 0.364 LSB | typical | model and schematic |
 | logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model and RTL logic top on ideal front ends, RTL |
-| logic_setup_slack | at least 0 ns | 0.299 ns | slow and fast Liberty | routed logic top |
-| logic_hold_slack | at least 0 ns | 0.121 ns | slow and fast Liberty | routed logic top |
-| logic_route_drc | 0 violations | 0 | | routed logic top |
+| logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
+| logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
+| logic_route_drc | 0 violations | 0 | | routed encoder |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
-`.ci/run` on a clean clone of commit a3d1c27 on 2026-12-20, which ended
+`.ci/run` on a clean clone of commit 5bee7f0 on 2026-12-21, which ended
 SIGNOFF OPEN with only crossing_systematic failed, as the pending list has
-it, except the logic rows, which come from the runs given under Logic below. The corners
+it. The logic top's routed figures are under Logic below. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
 and capacitance), fast_hot (ff, 1.32 V, 85 C, low resistance and capacitance)
 and the own corner ff_lowv_hot (ff, 1.08 V, 85 C, low resistance and
@@ -425,44 +427,37 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit d5093ad, on a clean clone with nothing beside it and
-an empty HOME, took 24 min 44 s of wall time and 147.9 core-minutes of user
-time on eight cores, and gave every figure of the runs of f32bc3e (25 min 59 s,
-147.1 core-minutes) and a3d1c27 (26 min 46 s, 152.1 core-minutes). The wall
-time is within the 25 minutes we aim at, but the user time is over the 125
-core-minutes that would leave room for the calibration bench, and the run of
-a3d1c27 was over the 150 core-minutes of the budget (pending list, ci-time).
-Inside the run of d5093ad, with eight benches at a time, each bench took the
-time below (one run a corner, from its run folder's files).
+The `.ci/run` of commit 5bee7f0, on a clean clone with nothing beside it and
+an empty HOME, took 30 min 36 s of wall time and 162.8 core-minutes of user
+time on eight cores, over the 30 minutes and 150 core-minutes of the budget
+(pending list, ci-time). The same decks took 147.9 core-minutes in the run of
+commit d5093ad. Every converter deck took exactly the time points it took
+there, and the work has shrunk since (the wake bench's power-down, the model's
+offset run), but each ran 20 to 25% longer: the machine was slower that day,
+and the run of commit 1a4ebea, with more to simulate, took 153.0
+core-minutes earlier on it. Inside the run of 5bee7f0, with eight benches at
+a time, each bench took the time below (one run a corner, from its run
+folder's files).
 
 | bench | time |
 |---|---|
-| ramp | 827 to 969 s a corner |
-| sine | 606 s |
-| model_fs8 | 530 s, most of it the transistor sine |
-| convert | 384 to 406 s a corner |
-| model_mc | 345 s, with the 40-comparator offset run beside the mismatch sweeps |
-| wake | 168 to 195 s a corner |
-| power | 177 s |
-| logic_flow | 163 s |
-| model_hf | 61 to 90 s a corner |
-| model_static | 27 s |
-| pd | 18 s |
-| crossings | 14 to 18 s a run, 15.9 s on average over the 4 nominal runs and 40 mismatch samples |
-| logic_bench, logic_reset | 4 s and under 1 s |
+| ramp | 1087 to 1149 s a corner |
+| model_fs8 | 740 s, most of it the transistor sine |
+| sine | 659 s |
+| convert | 401 to 426 s a corner |
+| model_mc | 297 s, with the 20-comparator offset run beside the mismatch sweeps |
+| wake | 222 to 247 s a corner |
+| logic_flow | 216 s, the encoder |
+| power | 198 s |
+| model_hf | 75 to 109 s a corner |
+| model_static | 35 s |
+| pd | 20 s |
+| crossings | 18 to 22 s a nominal run |
+| logic_bench, logic_reset | 6 s and 4 s |
 
-The spec check took 1353 s and the three planted faults 57 s. The preamp
-array's own sign-off ran beside it on two jobs and took about 6 minutes.
-Against the run of commit 6b66715 (28 min 4 s, 136.8 core-minutes), the
-closure fault now reruns the nominal crossing sweep in place of convert (the
-three faults took 337 s then), the crossing sweep runs with KLU (a third
-faster alone, with the same voltages to 0.1 nV), and the array's run no
-longer waits for the converter's. The sine record grew by six clocks, and
-model_mc runs 40 comparators for its offset sigma in place of 5 single runs.
-Most transient benches took 10 to 30% longer than in that run, although the
-same decks run alone took as long as before (the first 120 ns of convert at
-typical: 72 s against 78 s). The ramp is still over the 10 minutes planned
-for a bench.
+The spec check took 1672 s and the four planted faults 94 s. The preamp
+array's own sign-off ran beside it on two jobs. doc/failures.rst (CI time
+with the logic top) gives the changes tried for CI time and what each gave.
 
 ## Pins
 
