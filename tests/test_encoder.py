@@ -1,28 +1,16 @@
 """Encoder RTL under Icarus and Yosys."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tools import run, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 ENCODER = ROOT / "rtl" / "vibfa_encoder.sv"
 BENCH = ROOT / "tests" / "encoder_tb.sv"
 COSIM = ROOT / "benches" / "cosim" / "vibfa_encoder_cosim.sv"
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found on PATH")
-    return path
-
-
-def run(command, cwd, timeout=60):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    return result, result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("wake_cycles", [12, 5])

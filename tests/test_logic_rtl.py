@@ -1,11 +1,11 @@
 """The logic top and its calibration under Icarus, Verilator and Yosys."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tools import run as run_tool, tool
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("vibfa_logic.sv", "vibfa_calibration.sv", "vibfa_encoder.sv")]
@@ -13,16 +13,8 @@ COSIM = ROOT / "benches" / "cosim" / "vibfa_logic_cosim.sv"
 INCLUDE = ROOT / "benches" / "logic.inc"
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found on PATH")
-    return path
-
-
 def run(command, cwd, timeout=120):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    return result, result.stdout + result.stderr
+    return run_tool(command, cwd, timeout)
 
 
 def test_cosim_wrapper_builds(tmp_path):
