@@ -14,7 +14,9 @@ Vpd pd 0 0
 Vx x 0 32
 
 .control
-dc Vx -0.5 64.5 0.05
+* Linear interpolation at 0.1 LSB steps placed every crossing of the slow_cold
+* mismatch samples within 0.0001 LSB of a 0.05 LSB sweep.
+dc Vx -0.5 64.5 0.1
 
 * gain error of the string, at the sweep's first point
 * The crossings are placed on V_str, inside the ladder's switch, so the switch

@@ -20,8 +20,8 @@ Rclk clk_src clk 50
 Vpd pd_src 0 PWL(0 0 0.2n 0 0.25n {dvdd} 0.5n {dvdd} 0.55n 0)
 Rpd pd_src pd 50
 
-* ramp after a 40 ns lead-in
-Vx x 0 PWL(0 -0.5 40n -0.5 1320n 64.5)
+* ramp after two clocks at -0.5 LSB
+Vx x 0 PWL(0 -0.5 10n -0.5 1290n 64.5)
 
 .control
 save v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
@@ -31,7 +31,7 @@ set xtrtol=7
 * The largest step must not exceed encoder_delay. A longer step could end
 * past a code change by more than the delay, and d_cosim would then cut it
 * back behind Icarus, which stops the run with a time reversal.
-tran 0.5n 1335n 0 0.5n
+tran 0.5n 1305n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(pd) v(x) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -45,7 +45,13 @@ Parameters
 Every parameter comes from a block run at the corner of the bench, inside the
 same command, through signoff's header and cells, so the drawn array is
 simulated from its extraction wherever it takes part. ``vibfa/model.py`` binds
-each deck to the corner and runs it in its own folder.
+each deck to the corner and runs it. The model benches of one sign-off run share
+these runs. At typical, model_fs8, model_hf, model_static and model_mc all need the
+nominal sweep and the regeneration run, so the first bench that asks for a run
+simulates it in ``shared/`` beside ``spec/`` and the others wait for it and read
+it. A run is named by a hash of its deck, header, cells and logic image, so only
+identical simulations are shared, and each bench's folder keeps a link to the runs
+it used.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +60,7 @@ each deck to the corner and runs it in its own folder.
      - block run
      - how it is taken
    * - T_j (17 curves)
-     - ``benches/crossings.sp``, DC sweep of the front end from x = -0.5 to 64.5 in 0.05 LSB steps
+     - ``benches/crossings.sp``, DC sweep of the front end from x = -0.5 to 64.5 in 0.1 LSB steps
      - each channel's differential voltage on that grid, interpolated linearly
    * - f_in, f_fold, f_cmp
      - ``benches/blocks/bandwidth.sp``, small signal with the comparators as loads

@@ -170,7 +170,7 @@ def test_convert_errors_case_skips_unsettled_sample():
 
 @pytest.mark.parametrize("first, second", [(3, -1), (-1, 3), (-3, 1), (1, -3)])
 def test_convert_worst_in_either_order(first, second):
-    x, codes = generate.convert_steps([(5, first), (70, second)])
+    x, codes = generate.convert_steps([(5, first), (61, second)])
     figures = measure.convert_errors(x, codes, STEPS)
     assert figures["worst_code_error"] == 3
     assert figures["code_errors"] == 2
@@ -448,7 +448,7 @@ def test_swapped_polarity_fails_the_row():
 
 def test_coarse_or_short_sweep_fails():
     with pytest.raises(MeasureError, match="coarser"):
-        crossing_report({}, x=generate.sweep_positions(step=0.1))
+        crossing_report({}, x=generate.sweep_positions(step=0.2))
     with pytest.raises(MeasureError, match="short of"):
         crossing_report({}, x=generate.sweep_positions(stop=60))
 
@@ -829,7 +829,7 @@ def test_code_difference_of_garbled_record_fails(garbled):
 def test_midlevel_bit_case_fails():
     # bit 3 at 0.61 V, above half of DVDD, where code 59 has a 1: read at
     # DVDD / 2 it gave 59 and no code error
-    with pytest.raises(MeasureError, match=r"code3 is 0.610 V at the read edge at 382.525 ns"):
+    with pytest.raises(MeasureError, match=r"code3 is 0.610 V at the read edge at 292.525 ns"):
         codes_of("convert_midlevel")
     result = run_post("convert", CASES / "convert_midlevel")
     assert result.returncode != 0

@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -163,6 +164,80 @@ def test_bind_deck(tmp_path):
     assert "R1 a b 1k" not in text
     assert ".subckt top a b" in text
     assert f"{model.ROOT}/build/a.vvp" in text
+
+
+# Runs shared by the benches of one sign-off run
+
+
+def shared_run_setup(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 {vdd}\nR1 a b 1k\nR2 b 0 1k\n.control\nop\n"
+                    "echo half = $&v(b)\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param vdd=1.2\n")
+    corners = []
+    for bench in ("model_fs8", "model_hf"):
+        folder = tmp_path / "out" / "spec" / bench / "typical"
+        folder.mkdir(parents=True)
+        netlist = folder / "cells.spice"
+        netlist.write_text(f"* The cells of bench {bench}\n")
+        corners.append(model.Corner(header, netlist, folder))
+    return deck, corners
+
+
+def test_identical_runs_are_shared(tmp_path, monkeypatch):
+    deck, corners = shared_run_setup(tmp_path)
+    started = []
+    popen = subprocess.Popen
+
+    def counted(command, **options):
+        started.append(options["cwd"])
+        return popen(command, **options)
+
+    monkeypatch.setattr(model.subprocess, "Popen", counted)
+    first, text = corners[0].run(deck, "divider")
+    second, again = corners[1].run(deck, "divider")
+    assert first == second and text == again
+    assert len(started) == 1
+    assert model.printed(text, "half", "divider") == pytest.approx(0.6)
+    assert first.parent == tmp_path / "out" / "shared"
+    for corner in corners:
+        assert (corner.folder / "divider").resolve() == first.resolve()
+
+
+def test_runs_on_other_headers_are_not_shared(tmp_path):
+    deck, corners = shared_run_setup(tmp_path)
+    other = tmp_path / "slow.spice"
+    other.write_text("* slow_cold\n.param vdd=1.08\n")
+    first, _ = corners[0].run(deck, "divider")
+    second, text = corners[1].run(deck, "divider", header=other)
+    assert first != second
+    assert model.printed(text, "half", "divider") == pytest.approx(0.54)
+
+
+def test_a_waiting_bench_takes_the_finished_run(tmp_path, monkeypatch):
+    # the second bench asks while the first still runs, and must wait for it
+    deck, corners = shared_run_setup(tmp_path)
+    started = []
+    popen = subprocess.Popen
+
+    def slow(command, **options):
+        started.append(options["cwd"])
+        return popen(["bash", "-c", "sleep 1; exec \"$@\"", "-"] + command, **options)
+
+    monkeypatch.setattr(model.subprocess, "Popen", slow)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda corner: corner.run(deck, "divider"), corners))
+    assert len(started) == 1
+    assert runs[0] == runs[1]
+
+
+def test_a_failed_shared_run_fails_every_bench(tmp_path):
+    deck, corners = shared_run_setup(tmp_path)
+    deck.write_text("* broken\nV1 a 0 {vdd}\nR1 a b 1k\nQ1 b a 0 nomodel\n.control\nop\n.endc\n.end\n")
+    for corner in corners:
+        with pytest.raises(MeasureError, match="ngspice failed"):
+            corner.run(deck, "divider")
 
 
 def test_mismatch_header(tmp_path):

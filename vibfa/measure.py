@@ -574,7 +574,7 @@ def zero_crossings(x, values):
     return result
 
 
-def fine_crossings(x, fine, limit=0.3, max_step=0.05, margin=0.25):
+def fine_crossings(x, fine, limit=0.3, max_step=0.1, margin=0.25):
     """Match the zero crossings of the fine signals with their ideal positions.
 
     fine holds one row per fine signal (finep - finen). Every fine signal is

@@ -5,6 +5,8 @@ SIGNOFF_DIR set, as python3 -m vibfa.model fs8|hf|mc|static|frequency. The codes
 command repeats fs8's comparison of codes on the records of a finished run.
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -71,8 +73,8 @@ def _inline(path, leaves, lines):
         lines.append(line.replace("$ROOT", str(ROOT)))
 
 
-def bind_deck(deck, folder, header, netlist):
-    """Write deck into folder as run.sp, on the corner's header and cells.
+def bound_text(deck, header, netlist, params=None):
+    """deck as a run.sp on the corner's header and cells, with params set last.
 
     The header goes last, so its parameters (vdd, dvdd) override the deck's.
     """
@@ -82,11 +84,33 @@ def bind_deck(deck, folder, header, netlist):
     _inline(deck, leaves, lines)
     title, body = lines[0], lines[1:]
     end = max(i for i, line in enumerate(body) if line.strip().lower() == ".end")
-    text = [title, f".include {netlist}"] + body[:end] + [f".include {header}", ".end"]
+    text = [title, f".include {netlist}"] + body[:end] + [f".include {header}"]
+    text += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join(text + [".end"]) + "\n"
+
+
+def bind_deck(deck, folder, header, netlist, params=None):
+    """Write deck into folder as run.sp, on the corner's header and cells."""
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / "run.sp"
-    run.write_text("\n".join(text) + "\n")
+    run.write_text(bound_text(deck, header, netlist, params))
     return run
+
+
+def run_key(text, header, netlist):
+    """Hash of all that a bound deck reads: its text, the header's and cells' lines
+    (their comments name the bench, so they are left out) and the logic's image."""
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        digest.update("\n".join(line for line in Path(path).read_text().splitlines()
+                                if not line.lstrip().startswith("*")).encode())
+    for line in text.splitlines():
+        if line.lower().startswith(".include "):
+            continue
+        digest.update(line.encode() + b"\n")
+    for image in sorted(set(re.findall(re.escape(str(ROOT)) + r"/[^\s\"']+\.vvp", text))):
+        digest.update(Path(image).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def mismatch_header(header, folder, seed):
@@ -112,10 +136,7 @@ class Corner:
     def start(self, deck, name, header=None, params=None):
         """Start a deck in its own folder; returns the folder and the process."""
         folder = self.folder / name
-        run = bind_deck(ROOT / deck, folder, header or self.header, self.netlist)
-        if params:
-            text = run.read_text().replace(".end\n", "".join(f".param {k}={v}\n" for k, v in params.items()) + ".end\n")
-            run.write_text(text)
+        run = bind_deck(ROOT / deck, folder, header or self.header, self.netlist, params)
         with open(folder / "run.log", "w") as out:
             process = subprocess.Popen(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         return folder, process
@@ -130,8 +151,36 @@ class Corner:
         return folder, text
 
     def run(self, deck, name, header=None, params=None):
-        """Run a deck in its own folder; returns the folder and the log's text."""
-        return self.finish(deck, *self.start(deck, name, header, params))
+        """Run a deck, or take the identical run of another bench; returns its folder and log.
+
+        The benches of one sign-off run share runs in shared/ at the top of the
+        run's output (the bench folders sit two levels below it, in
+        spec/BENCH/CORNER). A run is named by run_key, so only the same
+        simulation is shared. The first bench to ask runs it under a lock, and
+        the others wait for it and read its folder. The bench's own folder gets
+        a link of the given name to it.
+        """
+        header = header or self.header
+        text = bound_text(ROOT / deck, header, self.netlist, params)
+        store = self.folder.parents[2] / "shared"
+        store.mkdir(parents=True, exist_ok=True)
+        folder = store / f"{Path(deck).stem}-{run_key(text, header, self.netlist)}"
+        with open(folder.with_suffix(".lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            done = folder / "done"
+            if not done.is_file():
+                folder.mkdir(exist_ok=True)
+                (folder / "run.sp").write_text(text)
+                with open(folder / "run.log", "w") as out:
+                    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                               stdout=out, stderr=subprocess.STDOUT)
+                self.finish(deck, folder, process)
+                done.write_text(f"{self.folder}\n")
+        link = self.folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(folder)
+        return folder, (folder / "run.log").read_text()
 
 
 def printed(text, name, source):

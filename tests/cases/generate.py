@@ -90,7 +90,7 @@ def quantise(x):
 
 # The convert bench's 23 steps
 STEP_CODES = [0, 1, 5, 11, 12, 13, 17, 23, 24, 30, 31, 32, 35, 36, 41, 47, 48, 53, 59, 60, 61, 62, 63]
-CLOCKS_PER_STEP = 4
+CLOCKS_PER_STEP = 3
 CUT_STEPS = 16
 
 
@@ -103,9 +103,9 @@ def convert_steps(errors=()):
     return x, codes
 
 
-# Step 7 holds x = 23.5 and step 14 holds 41.5. Sample 8 is the first of step 2
-# and is not settled, so its error must not count.
-CONVERT_ERRORS = [(8, 5), (7 * CLOCKS_PER_STEP + 2, 2), (14 * CLOCKS_PER_STEP + 3, -1)]
+# Step 7 holds x = 23.5 and step 14 holds 41.5. The first sample of step 2 is
+# not settled, so its error must not count.
+CONVERT_ERRORS = [(2 * CLOCKS_PER_STEP, 5), (7 * CLOCKS_PER_STEP + 2, 2), (14 * CLOCKS_PER_STEP + 1, -1)]
 
 # Bit 3 of a settled sample of step 18 (x = 59.5, code 59, bit 3 high) held at
 # 0.61 V, which a threshold at half of DVDD reads as a good 1
@@ -215,7 +215,7 @@ def wake_record():
 
 # Fine zero crossings
 
-SWEEP_STEP = 0.05
+SWEEP_STEP = 0.1
 FINE_SWING = 0.2
 FINE_COMMON = 0.6
 
