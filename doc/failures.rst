@@ -886,3 +886,25 @@ e0e8c83, with less to simulate than that of 1a4ebea, took 30 min 23 s and
 164.9 core-minutes: every converter deck took the same time points as before,
 and 20 to 25% longer (the ramp 1072 to 1142 s a corner against 876 to 915 s,
 the power bench 249 s against 178 s).
+
+Clock edges without breakpoints, second try
+-------------------------------------------
+
+The ramp spends about 8 of its 58 time points a clock after each of the clock
+source's breakpoints, so a clock without breakpoints was tried again on a
+60 ns cut of the convert deck at typical (ngspice by hand on the deck that
+signoff wrote, extracted array, ``xtrtol=7``), three runs side by side.
+
+=====================================================  =============  ==========  =========
+clock source                                           points (all)   iterations  user time
+=====================================================  =============  ==========  =========
+PULSE, 50 ps edges (as kept)                           714 (827)      3316        46.9 s
+SIN, 200 MHz, starting at its minimum                  stopped        5252        37.2 s
+B source, dvdd/2 (1 + tanh(3 sin(2 pi f t)))           384 (525)      4735        60.2 s
+=====================================================  =============  ==========  =========
+
+The sine clock stopped with "timestep too small" at 17.6 ns, 0.13 ns after a
+rising edge. The smooth square wave ran through with half the time points, but
+each took 9 Newton iterations against 4, so the run took 28% longer. Without
+the breakpoints ngspice steps into the comparators' regeneration with a long
+step and then cuts it back, so the breakpoints stay.
