@@ -10,7 +10,7 @@ COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
 LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
 
-.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -93,6 +93,11 @@ ramp-mismatch: rtl extracted
 # datasheet's over-range behaviour
 overrange: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) overrange --corner typical,slow_cold,fast_hot,ff_lowv_hot -j 2 --out build/overrange
+
+# The convert bench at slow_cold with the clock high for 40% and 60% of the
+# period, for the datasheet's duty-cycle range
+duty-cycle: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) convert --corner slow_cold --at clock_high=1.95n,2.95n -j 2 --out build/duty-cycle
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 CROSSED := ff_lowv_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot

@@ -15,7 +15,9 @@
 * clock and power-down, 50 ps edges through 50 Ohm
 * A 0.3 ns PD pulse at the start clears the encoder's registers. Start-up from
 * a long power-down is the wake bench's case.
-Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p 2.45n 5n)
+* clock_high sets the duty cycle (make duty-cycle)
+.param clock_high=2.45n
+Vclk clk_src 0 PULSE(0 {dvdd} 2.5n 50p 50p {clock_high} 5n)
 Rclk clk_src clk 50
 Vpd pd_src 0 PWL(0 0 0.2n 0 0.25n {dvdd} 0.5n {dvdd} 0.55n 0)
 Rpd pd_src pd 50

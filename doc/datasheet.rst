@@ -108,6 +108,17 @@ comes 2.5 ns after the falling one at a 50% duty cycle. PD and CAL are
 asynchronous and pass two-flop synchronisers, so they have no setup time; a
 release takes effect on the second falling edge after it.
 
+The clock's duty cycle must lie between 45 and 55%. The routed logic closes
+its timing at 50% with 0.258 ns of setup slack (the logic top's flow above),
+which a falling edge 0.25 ns early or late still meets. The analog part has
+more room: the convert bench at slow_cold with the clock high for 40% and for
+60% of the period gave no code error (``make duty-cycle``, schematic with the
+array extracted, 2026-12-21). Its rising edge is the sampling instant, so its
+jitter adds noise that no bench here simulates, because the bench clock is
+clean. A jitter of sigma_j limits the SNR to -20 log10(2 pi f_in sigma_j). We
+keep that 10 dB above the 37.9 dB of an ideal 6-bit quantiser up to 0.45 fs
+(90 MHz), which sets the clock's jitter limit at 7 ps rms.
+
 Calibration
 -----------
 

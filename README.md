@@ -420,6 +420,8 @@ Design runs outside CI:
 | `make ir-drop` | the array's foot and supply buses from the drawn metal: the worst drop and current density at the four corners (also run by `make test`) |
 | `make crossed-corners` | each block's shortest bench, and convert, at the crossed corners of benches/blocks/crossed.toml |
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
+| `make overrange` | DC inputs out to 1.5 times full scale at the four corners, for the over-range codes |
+| `make duty-cycle` | the convert bench at slow_cold with the clock high for 40% and 60% of the period |
 | `make flow` | the logic top through the stock OpenROAD flow, into build/flow |
 | `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
