@@ -10,7 +10,7 @@ COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
 LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
 
-.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle timing-diagram sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -114,6 +114,13 @@ sndr-frequency: rtl extracted
 # The encoder through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
 flow:
 	bash flow/run.sh build/flow
+
+# The datasheet's power-up timing from the RTL logic top in Icarus
+timing-diagram:
+	mkdir -p build/timing
+	iverilog -g2012 -s vibfa_powerup_tb -o build/timing/powerup.vvp benches/logic/vibfa_powerup_tb.sv $(LOGIC_RTL)
+	vvp -n build/timing/powerup.vvp > build/timing/powerup.log
+	$(PYTHON) -m vibfa.plot timing build/timing/powerup.log doc/datasheet/powerup.png
 
 # The datasheet's curves from the last signoff run, and the SNDR table of
 # make sndr-frequency, since no row runs that bench

@@ -129,6 +129,17 @@ comparators carry no trim DAC or calibration mux yet. A calibration would
 therefore only delay VALID, so CAL must be held high from power-up, and every
 figure below was taken with CAL high. README gives the logic's sequences.
 
+The receiver holds PD and CAL high from power-up. CAL high clears every trim
+code to zero correction at once, with no clock. When CAL falls a calibration
+becomes pending, and it runs after the next PD release once the wake-up count
+has run. CALMODE is then high for 175 clocks (875 ns at 200 MS/s), and VALID
+rises 16 clocks after CALMODE falls. The trim codes are held through later
+power-downs, so a later burst gets VALID 13 clocks after its release, as
+without a calibration. The figure shows this sequence on the RTL logic top
+(``make timing-diagram``, Icarus).
+
+.. image:: datasheet/powerup.png
+
 Characteristics
 ---------------
 

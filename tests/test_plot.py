@@ -122,3 +122,51 @@ def test_datasheet_takes_sndr_table_from_elsewhere(tmp_path):
     png_size(tmp_path / "out" / "sndr_frequency.png")
     result = run_plot("datasheet", folder, tmp_path / "out", tmp_path / "sndr_frequency.txt")
     assert result.returncode != 0 and "sndr_frequency.txt" in result.stderr
+
+
+# Power-up timing
+
+POWERUP_LOG = """edge 0.000 pd 1
+edge 0.000 cal 1
+edge 5.000 valid 0
+edge 5.000 calmode 0
+edge 21.000 cal 0
+edge 51.000 pd 0
+edge 120.000 calmode 1
+edge 995.000 calmode 0
+edge 1075.000 valid 1
+edge 1173.500 pd 1
+edge 1173.500 valid 0
+edge 1273.500 pd 0
+edge 1340.000 valid 1
+end 1437.500
+"""
+
+
+def test_read_edges_known(tmp_path):
+    path = tmp_path / "powerup.log"
+    path.write_text(POWERUP_LOG)
+    edges, end = plot.read_edges(path)
+    assert end == 1437.5
+    assert edges["calmode"] == [(5.0, 0), (120.0, 1), (995.0, 0)]
+    assert edges["pd"][1] == (51.0, 0)
+
+
+def test_timing_plot(tmp_path):
+    path = tmp_path / "powerup.log"
+    path.write_text(POWERUP_LOG)
+    plot.plot_timing(path, tmp_path / "powerup.png")
+    assert png_size(tmp_path / "powerup.png") == (600, 450)
+
+
+@pytest.mark.parametrize("text, message", [
+    (POWERUP_LOG.replace("end 1437.500\n", ""), "no end line"),
+    (POWERUP_LOG.replace("edge 5.000 calmode 0\n", ""), "calmode has no level at power-up"),
+    (POWERUP_LOG.replace("edge 21.000 cal 0", "edge 21.000 cal x"), "cannot read"),
+    (POWERUP_LOG.replace("edge 51.000 pd 0", "edge 51.000 pdb 0"), "cannot read"),
+])
+def test_read_edges_refuses_bad_logs(tmp_path, text, message):
+    path = tmp_path / "powerup.log"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        plot.read_edges(path)

@@ -3,6 +3,7 @@
 python3 -m vibfa.plot SPECTRUM_TXT PNG            the sine bench's spectrum
 python3 -m vibfa.plot datasheet RUN_FOLDER OUT [SNDR_TABLE]
                                                   the datasheet's curves from a run folder
+python3 -m vibfa.plot timing POWERUP_LOG PNG      the power-up timing of the logic top
 """
 
 import sys
@@ -184,6 +185,73 @@ def ramp_records(spec):
     return {corner: folder / corner / "codes.txt" for corner in corners}
 
 
+# Power-up timing
+
+TIMING_SIGNALS = ("pd", "cal", "calmode", "valid")
+
+
+def read_edges(log_path):
+    """Edges printed by the power-up bench as 'edge TIME_NS NAME VALUE', and its end.
+
+    Returns {name: [(time_ns, level), ...]} for each of TIMING_SIGNALS and the
+    end time. A signal with no edge at time 0, or a log with no end line, fails.
+    """
+    edges = {name: [] for name in TIMING_SIGNALS}
+    end = None
+    for line in Path(log_path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["edge"]:
+            if len(words) != 4 or words[2] not in edges or words[3] not in ("0", "1"):
+                raise MeasureError(f"{log_path}: cannot read '{line.strip()}'")
+            edges[words[2]].append((float(words[1]), int(words[3])))
+        elif words[:1] == ["end"] and len(words) == 2:
+            end = float(words[1])
+    if end is None:
+        raise MeasureError(f"{log_path}: no end line (bench cut short?)")
+    for name, changes in edges.items():
+        if not changes or changes[0][0] > 5.0:
+            raise MeasureError(f"{log_path}: {name} has no level at power-up")
+    return edges, end
+
+
+def plot_timing(log_path, png_path, period_ns=5.0):
+    """Draw PD, CAL, CALMODE and VALID of the power-up bench, with their delays in clocks."""
+    plt = _pyplot()
+    edges, end = read_edges(log_path)
+    figure, axis = plt.subplots(figsize=TALL_SIZE)
+    for row, name in enumerate(TIMING_SIGNALS):
+        times = [time for time, _ in edges[name]] + [end]
+        levels = [level for _, level in edges[name]]
+        base = (len(TIMING_SIGNALS) - 1 - row) * 1.5
+        axis.step(times, [base + 0.8 * level for level in levels + levels[-1:]], where="post", color="black")
+        axis.text(-0.02 * end, base + 0.4, name.upper(), ha="right", va="center")
+
+    def first(name, level, after=0.0):
+        return next(time for time, value in edges[name] if value == level and time > after)
+
+    release = first("pd", 0)
+    calibrate = first("calmode", 1, release)
+    calibrated = first("calmode", 0, calibrate)
+    valid = first("valid", 1, calibrated)
+    burst = first("pd", 0, first("pd", 1, valid))
+    held = first("valid", 1, burst)
+    for start, stop, label, height in [(release, calibrate, "wake-up", 2.5),
+                                       (calibrate, calibrated, "calibration", 2.5),
+                                       (calibrated, valid, "", 0.95),
+                                       (release, valid, "PD release to VALID", 5.3),
+                                       (burst, held, "", 0.95)]:
+        clocks = (stop - start) / period_ns
+        axis.annotate("", (start, height), (stop, height), arrowprops={"arrowstyle": "<->", "lw": 0.8})
+        text = f"{label} {clocks:.0f} clocks" if label else f"{clocks:.0f}"
+        axis.text((start + stop) / 2, height + 0.1, text, ha="center", va="bottom", fontsize=8)
+    axis.set_xlim(-0.15 * end, end)
+    axis.set_ylim(-0.3, 6.0)
+    axis.set_yticks([])
+    axis.set_xlabel("time (ns), 200 MS/s clock")
+    axis.set_title("Power-up with a calibration, then a later burst (RTL logic top)")
+    _save(plt, figure, png_path)
+
+
 def datasheet(run_folder, out_folder, sndr_table=None):
     """Write the datasheet's PNGs from a run folder that holds spec/BENCH/CORNER/.
 
@@ -215,11 +283,14 @@ def main(arguments):
     if len(arguments) in (3, 4) and arguments[0] == "datasheet":
         for path in datasheet(*arguments[1:]):
             print(f"wrote {path}")
-    elif len(arguments) == 2 and arguments[0] != "datasheet":
+    elif len(arguments) == 3 and arguments[0] == "timing":
+        plot_timing(arguments[1], arguments[2])
+    elif len(arguments) == 2 and arguments[0] not in ("datasheet", "timing"):
         plot_spectrum(arguments[0], arguments[1])
     else:
         sys.exit("usage: python3 -m vibfa.plot SPECTRUM_TXT PNG\n"
-                 "       python3 -m vibfa.plot datasheet RUN_FOLDER OUT_FOLDER [SNDR_TABLE]")
+                 "       python3 -m vibfa.plot datasheet RUN_FOLDER OUT_FOLDER [SNDR_TABLE]\n"
+                 "       python3 -m vibfa.plot timing POWERUP_LOG PNG")
 
 
 if __name__ == "__main__":

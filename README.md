@@ -422,6 +422,7 @@ Design runs outside CI:
 | `make ramp-mismatch` | the converter ramp at typical over 10 fixed mismatch draws, comparators included |
 | `make overrange` | DC inputs out to 1.5 times full scale at the four corners, for the over-range codes |
 | `make duty-cycle` | the convert bench at slow_cold with the clock high for 40% and 60% of the period |
+| `make timing-diagram` | the datasheet's power-up timing, from the RTL logic top in Icarus |
 | `make flow` | the logic top through the stock OpenROAD flow, into build/flow |
 | `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
