@@ -908,3 +908,79 @@ rising edge. The smooth square wave ran through with half the time points, but
 each took 9 Newton iterations against 4, so the run took 28% longer. Without
 the breakpoints ngspice steps into the comparators' regeneration with a long
 step and then cuts it back, so the breakpoints stay.
+
+NAND latch on the StrongARM nodes
+---------------------------------
+
+To cut the converter's run time we replaced the comparator's two buffers and
+NOR latch (12 MOS) with a NAND set-reset latch read straight from xn and xp
+(8 MOS), which takes each comparator from 33 to 29 MOS and the core from 832
+to 764. Each node drove the
+bottom NMOS of its NAND, so in precharge both nodes saw the same gates
+whatever the held state. The NAND's threshold has to stay below the common
+dip of xn and xp, which reaches 0.528 V at slow_cold and 0.533 V at
+ff_lowv_hot with 1 mV in. A 2u stack against a 0.3u PMOS stayed well below
+it but drove the 40 fF output wire so weakly that the slowest edge took
+1.88 ns at slow_cold against 1.21 ns. A 3u stack against a 1.5u PMOS was
+faster than the NOR latch at every corner, with its threshold (held-low
+output up by a tenth of the supply, DC sweep of one NAND) at 0.530 and
+0.515 V. These figures come from design decks with the regeneration bench's
+circuit that are not kept.
+
+With the 3u and 1.5u latch, ``signoff sim`` of the schematic gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - NOR latch
+     - NAND latch
+   * - delay with 1 mV in, fine, typical, slow_cold, fast_hot, ff_lowv_hot (comparator_delay)
+     - 0.79, 1.21, 0.66, 0.86 ns
+     - 0.74, 1.09, 0.63, 0.83 ns
+   * - delay from the CLK pin, 1 mV in, typical (comparator_regeneration)
+     - 1.18 ns
+     - 1.03 ns
+   * - input capacitance and kickback, fine and coarse, every corner (comparator_input)
+     - 35.4 fF and 6.3 mV at typical
+     - within 0.1 fF and 0.1 mV at each corner
+   * - power of 17 and the clock buffer, typical (comparator_power)
+     - 2.11 mW
+     - 2.16 mW
+   * - AVDD and DVDD leakage of 17, fast_hot (comparator_leakage)
+     - 0.25 and 0.23 uA
+     - 0.29 and 0.25 uA
+   * - pd_current, fast_hot (pd)
+     - 0.55 uA
+     - 0.58 uA
+   * - code errors, typical and ff_lowv_hot (convert)
+     - 0 and 0
+     - 0 and 0
+
+The larger gates on xn and xp cost the extra power and leakage. A 60 ns cut
+of the convert deck at typical, run side by side with the same cut on the
+NOR latch, took 720 time points against 714 and 41.3 s against 42.6 s, with
+the load time down from 30.4 to 28.8 s. That is 5%, less than the 8% of the
+MOS that went.
+
+Two faults kept the NOR latch in place. The dip cannot stay above the NAND's
+threshold at the smallest inputs, where it reaches about 0.49 V at
+slow_cold. The held-low output then lifts and the NAND's PMOS turns on with
+its drain at the held level, so xn and xp see slightly different loads in the
+two held states and the comparator leans against its last decision. Stepping
+the input by 10 uV a sample in the design deck, the trip point was about -35
+and +15 uV after a held 0 and a held 1 at slow_cold, and -100 and -10 uV at
+ff_lowv_hot. The NOR latch switched within one step of zero in the same deck.
+A 6u stack with a 1u PMOS or a 2u stack with a 0.5u PMOS left a spread of
+110 and 70 uV at ff_lowv_hot.
+
+The wake bench at slow_cold then stopped with "timestep too small" at 38.56
+ns, about 1 ns after a clock edge, while all 17 comparators, seeing exactly
+equal inputs after power-down, flipped their latches in step. The same deck
+with the NOR latch ran through (settle_ns 70.008 ns). A 2u
+stack with a 1u PMOS stopped at 38.48 ns. A 4u stack with a 1u PMOS ran
+through with the same settle_ns, but it was slower than the NOR latch at
+ff_lowv_hot (0.95 against 0.86 ns in the design deck), and the stop depends
+on the step history, so passing one corner shows little. A cheaper latch
+must give xn and xp gates whose other terminals do not move with the held
+state, as the buffers do.
