@@ -984,3 +984,45 @@ ff_lowv_hot (0.95 against 0.86 ns in the design deck), and the stop depends
 on the step history, so passing one corner shows little. A cheaper latch
 must give xn and xp gates whose other terminals do not move with the held
 state, as the buffers do.
+
+MIM capacitors for the input neutralisation
+-------------------------------------------
+
+The two neutralising MOS capacitors of the first gain stage (XMna and XMnb)
+were replaced by the kit's cap_cmim, 1.85 um square, which gives the 5.4 fF
+that XMna presents between its gate and its tied source and drain at
+typical (an AC run of the device alone at the comparator's bias). The MOS
+capacitor tracks the drain overlap it cancels within 3% from slow_cold to
+ff_lowv_hot, while the MIM moves by 10% either way with its own corner. With
+``signoff sim`` of comparator_input on the schematic, the MIM gave the
+figures below (the MOS column at ff_lowv_hot from the same bench on
+2026-12-21, the others from 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, typical, slow_cold, fast_hot, ff_lowv_hot
+     - MOS capacitors
+     - MIM capacitors
+   * - input capacitance in evaluation, fine
+     - 35.4, 34.6, 36.7, 36.3 fF
+     - 34.1, 31.4, 36.9, 36.3 fF
+   * - input capacitance in evaluation, coarse
+     - 37.9, 36.5, 42.8, 41.8 fF
+     - 37.0, 33.7, 43.1, 42.0 fF
+   * - peak kickback, one input, fine
+     - 6.3, 3.4, 13.2, 6.3 mV
+     - 7.1, 3.9, 14.2, 6.7 mV
+   * - peak kickback, one input, coarse
+     - 6.4, 3.4, 14.4, 6.8 mV
+     - 7.2, 4.0, 15.5, 7.3 mV
+
+The input capacitance rose at fast_hot (by 0.12 fF fine and 0.26 fF coarse)
+and ff_lowv_hot (0.05 and 0.17 fF), where the MIM is at its smallest, and
+the kickback rose at every corner, also where the MIM is the larger of the
+two. We take the difference to be the gate and junction
+capacitance to AVSS that the MOS capacitors add on the input and on the
+first stage's outputs, which the MIM lacks, but did not separate it. A
+smaller MIM would lower the kickback but raise the input capacitance
+further, so the MOS capacitors stay.
+
