@@ -37,7 +37,8 @@ XMt5 s5 bias foot avss sg13_lv_nmos w=7.5u l=4u ng=10 $ as XMt1
 XRp5 avdd outp5 avss rppd w=2u l=6.6u b=0 $ as XRp1
 XRn5 avdd outn5 avss rppd w=2u l=6.6u b=0 $ as XRp1
 
-* footer and power-down
+* footer
+* The bias generator alone pulls the fold bias line to AVSS in power-down, so
+* the pd port is left unconnected here.
 XMfoot foot pdb avss avss sg13_lv_nmos w=15u l=0.13u ng=2 $ 25 uA/um like every footer, so the tails see the reference's source drop
-XMoff bias pd avss avss sg13_lv_nmos w=1u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
 .ends vibfa_coarse_delay

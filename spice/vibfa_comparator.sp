@@ -18,8 +18,9 @@ XRp2 avdd prep avss rppd w=1u l=72u b=0 $ as XRp1
 XRn2 avdd pren avss rppd w=1u l=72u b=0 $ as XRp1
 
 * power-down
+* The bias generator alone pulls the fold bias line to AVSS in power-down, so
+* the pd port is left unconnected here.
 XMpf pfoot pdb avss avss sg13_lv_nmos w=2.4u l=0.13u $ 25 uA/um, as the other blocks' footers
-XMoff bias pd avss avss sg13_lv_nmos w=1u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
 
 * tail and input pair
 XMT tail clk avss avss sg13_lv_nmos w=4u l=0.13u ng=2 $ minimum length for a fast first phase, the only device between AVDD and AVSS with CLK low

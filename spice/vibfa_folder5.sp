@@ -34,7 +34,8 @@ XMt6 s6 bias foot avss sg13_lv_nmos w=15.75u l=4u ng=21 $ as XMt0
 XRp avdd outp avss rppd w=8u l=13.2u b=0 $ 450 Ohm, about 0.23 V drop at typical, under the 0.3 V budget. 106 um^2, because a load's mismatch is an offset of the whole fold
 XRn avdd outn avss rppd w=8u l=13.2u b=0 $ as XRp
 
-* footer and power-down
+* footer
+* The bias generator alone pulls the fold bias line to AVSS in power-down, so
+* the pd port is left unconnected here.
 XMfoot foot pdb avss avss sg13_lv_nmos w=44u l=0.13u ng=4 $ 25 uA/um like every footer, so the tails see the reference's source drop
-XMoff bias pd avss avss sg13_lv_nmos w=1u l=0.13u $ pulls the local bias line to AVSS, only leakage to hold
 .ends vibfa_folder5
