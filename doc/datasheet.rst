@@ -491,7 +491,8 @@ chip:
   0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 2.4% of
   1000 draws in the CI run (model_dnl_yield), with the comparator sigma of
   2.47 mV from one 40-comparator run. The converter ramp at typical over 10 mismatch draws
-  (``make ramp-mismatch``) gave all 64 codes in 3 of them. Missing codes must
+  (``make ramp-mismatch``, 2026-12-21) gave all 64 codes in 7 of them, and
+  one draw missed 8 codes. Missing codes must
   be expected on silicon.
 - The systematic error of the fine crossings reaches 0.29 LSB in the end
   folds at ff_lowv_hot, against 0.05 LSB.

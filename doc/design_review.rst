@@ -229,7 +229,7 @@ These findings hold for it, and the fixes are in the present design.
        typical, comparator offset bench). That is 0.26 to 0.42 LSB, still
        above the 0.1 LSB budget.
      - ``comparator-offset`` in the pending list. ``make ramp-mismatch``
-       with the drawn array: all 64 codes in 3 of 10 draws (table below).
+       with the drawn array: all 64 codes in 7 of 10 draws (table below).
        ``model_mc`` (1000 draws, sigmas from seeded block runs at typical):
        DNL within 0.5 LSB in 0.3% of them, the stretch row model_dnl_yield
        missed.
@@ -353,9 +353,10 @@ Converter ramp over mismatch draws
 
 ``make ramp-mismatch`` runs the converter ramp at typical over 10 mismatch
 draws of seed 3, with the kit's mismatch models on every device, the
-comparators included, and the drawn array extracted. The run was made on the
-design before the preamp output sources of R20 and with the ramp deck at
-trtol 1. It took 133 minutes of wall time with two draws at a time.
+comparators included, and the drawn array extracted, with CAL held high (no
+trim). The run of 2026-12-21 on commit 1b6391f (ramp deck with the 10 ns
+lead-in, the latches' start state of R31) took 44 minutes of wall time with
+four draws at a time, and every draw ran to its end.
 
 .. list-table::
    :header-rows: 1
@@ -373,47 +374,49 @@ trtol 1. It took 133 minutes of wall time with two draws at a time.
      - 0
      - 1.00
    * - 2
+     - 62
+     - 0
+     - 1.31
+   * - 3
      - 64
      - 0
      - 0.77
-   * - 3
-     - 63
-     - 0
-     - 1.03
    * - 4
-     - 61
-     - 1
+     - 64
+     - 0
      - 1.02
    * - 5
-     - 60
+     - 64
      - 0
-     - 1.08
+     - 0.81
    * - 6
-     - 63
+     - 64
      - 0
-     - 1.05
+     - 0.54
    * - 7
-     - 60
+     - 56
      - 0
-     - 1.05
+     - 1.01
    * - 8
-     - 60
+     - 64
      - 0
-     - 1.02
+     - 0.53
    * - 9
      - 64
      - 0
-     - 1.02
+     - 0.54
    * - 10
      - 64
      - 0
-     - 0.77
+     - 0.78
 
-A DNL of 1 LSB or more is a code twice its width next to a missing one.
-The comparators' offset of 0.26 to 0.42 LSB sigma at the crossings (R16)
-still costs codes. The earlier run of this target, on the schematic array
-before the preamp impedance went down by 15%, gave 64 codes in 5 of the 7
-draws that finished.
+Seven of the ten draws have all 64 codes, and none steps backward. Draw 7
+misses 8 codes. A DNL of 1 LSB or more is a code twice its width next to a
+missing one. The comparators' offset of 0.26 to 0.42 LSB sigma at the
+crossings (R16) still costs codes. The run of this target on the design
+before the preamp output sources of R20 gave 64 codes in 3 of 10 draws, and
+the one before that, on the schematic array, in 5 of the 7 draws that
+finished.
 
 Crossed corners
 ---------------
