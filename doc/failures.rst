@@ -1026,3 +1026,46 @@ first stage's outputs, which the MIM lacks, but did not separate it. A
 smaller MIM would lower the kickback but raise the input capacitance
 further, so the MOS capacitors stay.
 
+
+Second cut of the calibration mux and trim DAC
+----------------------------------------------
+
+The second cut added six MOS to each comparator. Three equal 2u/0.13u PMOS
+switches form the mux, with XMna and XMnb moved behind them onto the pair's
+gates, and one inverter in the core gives the row CALMODE's complement. A
+trim pair at XMa's current density (2.75u/0.5u, two fingers a side) sits on
+the first stage's loads, with its tail a finger taken from the second stage's
+tail, so the fold bias line carries the gates it had. An R-2R ladder of 22
+equal rhigh units (about 209 kOhm each) from the trim bits, divided to a
+tenth at the pair's gates, sets its differential input. The trim's worth is
+then a ladder voltage times a ratio of matched transconductances, and the
+step moved by less than 0.2% from -20 to 85 C at ss, 1.08 V and ff, 1.32 V
+(``comparator_trim`` design bench, schematic, array extracted). Its step was
+0.219 to 0.268 mV over the four corners and its range at least +-12.46 mV,
+monotonic over 32 comparators in 8 mismatch samples at fast_hot. The
+bandwidth to the StrongARM input fell by 0.8 to 3.3%, the active power rose
+to 14.38 mW at typical, wake_up stayed at 70.0 ns at slow_cold, and convert
+gave no code error at typical and ff_lowv_hot.
+
+It missed five budgets, and is not in the converter:
+
+- With mismatch the step at the carry into bit 6 reached 0.339 mV at
+  fast_hot (7 of 32 comparators over 0.3 mV). The ladder's units have 0.25
+  step of sigma there, and a ladder several times larger would be needed.
+- The fold bias line was 1.008% short at VALID at ff_lowv_hot, against 1%
+  (0.997% without the trim in the same deck).
+- The wake bench at ff_lowv_hot stopped with "timestep too small" 1.3 ns
+  after PD fell, where every comparator regenerates from balanced inputs.
+  The dividers hang on pdb, and their 45 uA and capacitance there are the
+  suspected cause. The same run folder ran through with ngspice's default
+  trtol for XSPICE decks.
+- The coarse comparators' input capacitance rose to 55.0 fF at fast_hot
+  against 40 fF, and the fine ones' by about 7 fF.
+- A ladder settles to half a step in 55 to 116 ns after the carry into bit 6,
+  so the logic's S of 2 clocks would need to become about 24, and the
+  ladders drew 46.7 uA from DVDD in power-down at fast_hot, because they
+  hold their codes.
+
+The six MOS cost 21% of the run time of a 60 ns cut of the convert deck at
+typical (47.8 s against 39.6 s side by side, the same time points), so the
+converter's transients in CI would grow by about a fifth with it.
