@@ -737,7 +737,16 @@ CAL held high. The comparator's mux and trim DAC are not in the converter yet
        sample of 17 comparators.
      - serious
      - Not decided. The calibrated comparator enters the converter only when
-       CI can carry it: a comparator and DAC with fewer devices (the trim's
-       complements from the logic, a voltage DAC from the logic's outputs
-       into a small steering pair), and CI time found elsewhere.
-     - ``calibration`` and ``ci-time`` in the pending list.
+       CI can carry it: a comparator and DAC with fewer devices, and CI time
+       found elsewhere. A second cut with six MOS a comparator (a trim pair
+       on the first stage's loads from an R-2R ladder of rhigh, whose worth
+       tracks the first pair over temperature) cost 21% of a 60 ns convert
+       cut and missed five budgets. A comparator with fewer devices of its
+       own was tried twice and neither was kept: a NAND latch on the
+       StrongARM nodes (4 MOS less, 5% less load time, a stopped wake bench
+       and a memory of the last decision) and MIM neutralising capacitors
+       (more kickback). The comparators, folders and coarse delay gave up
+       their own copies of the bias line's power-down pull-down (21 MOS).
+     - ``calibration`` and ``ci-time`` in the pending list; doc/failures.rst
+       (Second cut of the calibration mux and trim DAC, NAND latch on the
+       StrongARM nodes, MIM neutralisation).
