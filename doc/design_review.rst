@@ -749,4 +749,4 @@ CAL held high. The comparator's mux and trim DAC are not in the converter yet
        their own copies of the bias line's power-down pull-down (21 MOS).
      - ``calibration`` and ``ci-time`` in the pending list; doc/failures.rst
        (Second cut of the calibration mux and trim DAC, NAND latch on the
-       StrongARM nodes, MIM neutralisation).
+       StrongARM nodes, MIM capacitors for the input neutralisation).
