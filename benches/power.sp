@@ -20,14 +20,15 @@ Rpd pd_src pd 50
 
 Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
 
-* mean power over 40 clocks after a 50 ns lead-in
+* mean power over 15 clocks after a 50 ns lead-in
+* Over 40 clocks the total came out 0.005% lower at typical (2026-12-21).
 .save i(Vavdd) i(Vdvdd) i(Vrefp) i(Vrefn) i(Vibias_sense) v(ibias)
-.meas tran avdd_a avg i(Vavdd) from=50n to=250n
-.meas tran dvdd_a avg i(Vdvdd) from=50n to=250n
-.meas tran vrefp_a avg i(Vrefp) from=50n to=250n
-.meas tran vrefn_a avg i(Vrefn) from=50n to=250n
-.meas tran ibias_v avg v(ibias) from=50n to=250n
-.meas tran ibias_a avg i(Vibias_sense) from=50n to=250n
+.meas tran avdd_a avg i(Vavdd) from=50n to=125n
+.meas tran dvdd_a avg i(Vdvdd) from=50n to=125n
+.meas tran vrefp_a avg i(Vrefp) from=50n to=125n
+.meas tran vrefn_a avg i(Vrefn) from=50n to=125n
+.meas tran ibias_v avg v(ibias) from=50n to=125n
+.meas tran ibias_a avg i(Vibias_sense) from=50n to=125n
 .meas tran avdd_mw param='-avdd_a*vdd*1e3'
 .meas tran dvdd_mw param='-dvdd_a*dvdd*1e3'
 .meas tran reference_mw param='-(vrefp_a*(vcm+0.2)+vrefn_a*(vcm-0.2))*1e3'
@@ -35,5 +36,5 @@ Vx x 0 SIN(32 30.21 26.5625meg 0 0 17)
 .meas tran ibias_mw param='ibias_v*ibias_a*1e3'
 .meas tran total_mw param='avdd_mw+dvdd_mw+reference_mw+ibias_mw'
 
-.tran 0.5n 250n
+.tran 0.5n 125n
 .end

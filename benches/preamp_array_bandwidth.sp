@@ -9,6 +9,9 @@
 
 .param vcm=0.8 vd=0
 
+* KLU gives the same results here in a fraction of the time
+.option klu
+
 * supply, power-down low
 Vavdd avdd 0 {vdd}
 Vpd pd 0 0

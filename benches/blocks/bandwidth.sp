@@ -6,6 +6,9 @@
 .include ../../spice/vibfa_core.sp
 .include ../fixture.inc
 
+* KLU gives the same results here in a fraction of the time
+.option klu
+
 * clock held low, converter on
 * The comparators load the fine and coarse nodes with their precharge-phase
 * input capacitance, which is what the front end drives while it tracks.

@@ -4,6 +4,9 @@
 .include ../../spice/vibfa_comparator.sp
 .param rsrc=800
 
+* KLU gives the same results here in a fraction of the time
+.option klu
+
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vibias_sup ibias_sup 0 {vdd}

@@ -6,6 +6,9 @@
 .include ../../spice/vibfa_frontend.sp
 .include ../frontend.inc
 
+* KLU gives the same results here in a fraction of the time
+.option klu
+
 * PD released at 20 ns, 50 ps edge through 50 Ohm
 Vpd pd_src 0 PWL(0 {dvdd} 20n {dvdd} 20.05n 0)
 Rpd pd_src pd 50
