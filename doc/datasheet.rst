@@ -246,7 +246,7 @@ that run equal those of the runs in README.md (Logic).
      - model
    * - model_dnl_yield (stretch)
      - at least 0.99
-     - 0.024 (a missing code in 3.8% of the draws, median worst DNL 0.84 LSB), missed
+     - 0.003 (a missing code in 11.5% of the draws, median worst DNL 1.03 LSB), missed
      - typical, 1000 draws
      - model
    * - logic_bench, logic_bench_codes
@@ -488,9 +488,9 @@ chip:
   signoff/vibfa.toml comparator_offset --samples 2 --seed 1`` on 2026-12-20,
   schematic). At the slope of fine signal 8 that is 0.21 to 0.52 LSB, and the
   worst of the 40 reaches 1.35 LSB at ff_lowv_hot, against a budget of
-  0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 2.4% of
+  0.1 LSB. With mismatch the model keeps DNL within 0.5 LSB in only 0.3% of
   1000 draws in the CI run (model_dnl_yield), with the comparator sigma of
-  2.47 mV from one 40-comparator run. The converter ramp at typical over 10 mismatch draws
+  3.16 mV from 20 fine comparators of one run. The converter ramp at typical over 10 mismatch draws
   (``make ramp-mismatch``, 2026-12-21) gave all 64 codes in 7 of them, and
   one draw missed 8 codes. Missing codes must
   be expected on silicon.

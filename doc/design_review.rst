@@ -619,9 +619,10 @@ analytic or Python estimate rather than one of our benches, the case says so.
        per-crossing sigma. A test checks every device's width and each net's
        capacitance of the reduced netlist against Magic's, on the real
        extraction.
-     - pytest (``make test``), ``model_mc``: comparator_sigma_mv 2.47 from 20 fine
-       comparators, a missing code in 3.8% of 1000 draws, median worst DNL
-       0.84 LSB, dnl_yield 0.024 (clean-clone CI run of a3d1c27, model).
+     - pytest (``make test``), ``model_mc``: comparator_sigma_mv 3.16 from 20 fine
+       comparators, a missing code in 11.5% of 1000 draws, median worst DNL
+       1.03 LSB, dnl_yield 0.003 (clean-clone CI run of 4d355a0, model). The
+       run of a3d1c27 gave 2.47 mV and 0.024, with other draws.
    * - R30
      - The noise estimate left out the comparators, whose first stage gives
        about 160 uV rms by an analytic estimate.

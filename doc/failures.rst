@@ -1069,3 +1069,49 @@ It missed five budgets, and is not in the converter:
 The six MOS cost 21% of the run time of a 60 ns cut of the convert deck at
 typical (47.8 s against 39.6 s side by side, the same time points), so the
 converter's transients in CI would grow by about a fifth with it.
+
+CI time, shorter decks and shared model runs
+--------------------------------------------
+
+The budget aimed at for room is 25 minutes and 125 core-minutes. These
+changes were made against it, each with the figures of its rows unchanged:
+
+- The convert deck holds each step 3 clocks after a 15 ns first step, where
+  it held 4 after 40 ns. The first sample after a step is still settling and
+  is not judged, so every step still gives two judged samples. 350 ns against
+  480 ns of transient.
+- The ramp starts after 10 ns at -0.5 LSB instead of 40 ns. The cut is six
+  whole clocks, so every sampling edge sees the x it saw before.
+- The crossing sweep steps by 0.1 LSB instead of 0.05 LSB. On the slow_cold
+  mismatch samples of the CI run of commit 1004272, every crossing found from
+  every other point lay within 0.0001 LSB of the full sweep's, and a run
+  takes 8.5 s against 12 s.
+- The model benches share identical block runs within one sign-off run
+  (doc/model.rst), so the sweep and the regeneration run at typical are
+  simulated once for model_fs8, model_hf, model_static and model_mc.
+- The comparators, folders and coarse delay no longer carry their own
+  pull-downs of the fold bias line, which the bias generator already pulls
+  to AVSS in power-down (21 MOS).
+
+The clean-clone .ci/run of commit 4d355a0, with these, took 22 min 42 s and
+132.9 core-minutes on eight cores, against 31 min 4 s and 161.6 for commit
+1004272, and the machine was faster that day (the ramp, six clocks shorter,
+took 888 to 926 s a corner against 1087 to 1149 s). The wall time is within
+25 minutes and the user time is not within 125 core-minutes.
+
+Three more changes followed it. KLU in the preamp array's bandwidth deck took
+its slow_cold run from 144 s to 6 s with the same gains to 1e-9, and in the
+model's bandwidth, front-end wake-up and comparator offset runs it took 10 to
+40% off with the same figures. The active power is averaged over 15 clocks
+after the 50 ns lead-in instead of 40, which moved it by 0.005% at typical.
+
+Listing the benches longest first in signoff/vibfa.toml did not change the
+order in which signoff starts them, which follows the rows, so it was taken
+back.
+
+With all of these the clean-clone .ci/run of commit 6420c11 took 22 min 8 s
+and 127.4 core-minutes, still 2.4 over the 125 aimed at. Every figure of the
+run of 4d355a0 came out the same, and the active power moved from 14.2684 to
+14.2691 mW. The converter's transients (ramp, convert, wake, sine and
+model_fs8's sine) make about 100 of those core-minutes, and a sixth of them
+is the fs/8 sine simulated a second time for model_fs8.

@@ -185,16 +185,22 @@ def shared_run_setup(tmp_path):
     return deck, corners
 
 
-def test_identical_runs_are_shared(tmp_path, monkeypatch):
-    deck, corners = shared_run_setup(tmp_path)
+def count_starts(monkeypatch, delay_s=0):
+    """Folders in which ngspice was started, each start delayed by delay_s."""
     started = []
     popen = subprocess.Popen
 
     def counted(command, **options):
         started.append(options["cwd"])
-        return popen(command, **options)
+        return popen(["bash", "-c", f"sleep {delay_s}; exec \"$@\"", "-"] + command, **options)
 
     monkeypatch.setattr(model.subprocess, "Popen", counted)
+    return started
+
+
+def test_identical_runs_are_shared(tmp_path, monkeypatch):
+    deck, corners = shared_run_setup(tmp_path)
+    started = count_starts(monkeypatch)
     first, text = corners[0].run(deck, "divider")
     second, again = corners[1].run(deck, "divider")
     assert first == second and text == again
@@ -218,14 +224,7 @@ def test_runs_on_other_headers_are_not_shared(tmp_path):
 def test_a_waiting_bench_takes_the_finished_run(tmp_path, monkeypatch):
     # the second bench asks while the first still runs, and must wait for it
     deck, corners = shared_run_setup(tmp_path)
-    started = []
-    popen = subprocess.Popen
-
-    def slow(command, **options):
-        started.append(options["cwd"])
-        return popen(["bash", "-c", "sleep 1; exec \"$@\"", "-"] + command, **options)
-
-    monkeypatch.setattr(model.subprocess, "Popen", slow)
+    started = count_starts(monkeypatch, delay_s=1)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(lambda corner: corner.run(deck, "divider"), corners))
     assert len(started) == 1

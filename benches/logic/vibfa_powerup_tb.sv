@@ -17,17 +17,7 @@ module vibfa_powerup_tb;
     wire               calmode;
     wire  [16:0][6:0]  trim;
 
-    vibfa_logic logic_top (
-        .clk     (clk),
-        .pd      (pd),
-        .cal     (cal),
-        .fine    (fine),
-        .coarse  (coarse),
-        .code    (code),
-        .valid   (valid),
-        .calmode (calmode),
-        .trim    (trim)
-    );
+    vibfa_logic logic_top (.*);
 
     // rising edges at 2.5 ns + 5 ns * k
     initial begin

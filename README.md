@@ -52,7 +52,7 @@ with its run, the main curves and the figures a receiver's designer needs.
 | crossings_nominal (own) | every crossing within 0.3 LSB, no mismatch | all 65 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | model_agreement | within 1.5 dB | +0.97 dB (model 37.95 dB, transistors 36.98 dB) | typical | model and schematic |
 | model_sndr_hf (stretch) | at least 31 dB | 22.5 dB at slow_cold, missed | all four | model |
-| model_dnl_yield (stretch) | at least 0.99 | 0.024 of 1000 draws, missed | typical | model |
+| model_dnl_yield (stretch) | at least 0.99 | 0.003 of 1000 draws, missed | typical | model |
 | model_static_dnl (own) | at most 0.5 LSB | 0.053 LSB | typical | model |
 | model_codes_mismatch (own) | at most 0.02 of the samples more than 1 LSB apart | 0 | typical | model and schematic |
 | model_codes_rms (own) | at most 0.5 LSB | 0.364 LSB | typical | model and schematic |
@@ -172,7 +172,10 @@ A run of 40 comparators takes about 230 s at typical on one core (530 s at
 slow_cold for the draws of seed 10001, whose operating points needed source
 stepping). The model takes its comparator sigma from comparator_offset_fine,
 the same deck with the 20 fine comparators alone, which it runs with mismatch
-seed 1 (`model_mc`): 2.47 mV at typical. With the coarse half gone that run
+seed 1 (`model_mc`): 3.16 mV at typical in the CI run of commit 4d355a0.
+It was 2.47 mV before the comparators gave up their power-down pull-downs,
+which changed every device's draw, so twenty draws leave the sigma uncertain
+by about 16%. With the coarse half gone that run
 takes half the time, and its draws are those of the fine half of the full run,
 whose offsets it repeats within two 16 uV search steps (both decks with
 `--samples 2 --seed 1` at typical on 2026-12-21).
@@ -430,37 +433,35 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit 5bee7f0, on a clean clone with nothing beside it and
-an empty HOME, took 30 min 36 s of wall time and 162.8 core-minutes of user
-time on eight cores, over the 30 minutes and 150 core-minutes of the budget
-(pending list, ci-time). The same decks took 147.9 core-minutes in the run of
-commit d5093ad. Every converter deck took exactly the time points it took
-there, and the work has shrunk since (the wake bench's power-down, the model's
-offset run), but each ran 20 to 25% longer: the machine was slower that day,
-and the run of commit 1a4ebea, with more to simulate, took 153.0
-core-minutes earlier on it. Inside the run of 5bee7f0, with eight benches at
-a time, each bench took the time below (one run a corner, from its run
-folder's files).
+The `.ci/run` of commit 6420c11, on a clean clone with nothing beside it and
+an empty HOME, took 22 min 8 s of wall time and 127.4 core-minutes of user
+time on eight cores. That is within the 25 minutes aimed at for room and
+2.4 core-minutes over the 125 (pending list, ci-time). The run of commit
+4d355a0 the same morning took 22 min 42 s and 132.9 core-minutes, and that
+of commit 1004272 the day before 31 min 4 s and 161.6 on a slower day for the
+machine. doc/failures.rst (CI time, shorter decks and shared model runs)
+gives what changed. Inside the run of 6420c11, with eight benches at a time,
+each bench took the time below (one run a corner, from its run folder's
+files).
 
 | bench | time |
 |---|---|
-| ramp | 1087 to 1149 s a corner |
-| model_fs8 | 740 s, most of it the transistor sine |
-| sine | 659 s |
-| convert | 401 to 426 s a corner |
-| model_mc | 297 s, with the 20-comparator offset run beside the mismatch sweeps |
-| wake | 222 to 247 s a corner |
-| logic_flow | 216 s, the encoder |
-| power | 198 s |
-| model_hf | 75 to 109 s a corner |
-| model_static | 35 s |
-| pd | 20 s |
-| crossings | 18 to 22 s a nominal run |
+| ramp | 840 to 885 s a corner |
+| model_fs8 | 599 s, most of it the transistor sine |
+| sine | 522 s |
+| convert | 217 to 235 s a corner |
+| model_mc | 216 s, with the 20-comparator offset run beside the mismatch sweeps |
+| wake | 177 to 191 s a corner |
+| logic_flow | 182 s, the encoder |
+| power | 95 s |
+| model_hf | 56 to 82 s a corner |
+| pd | 14 s |
+| crossings | 9 to 13 s a run, 40 samples and 4 nominal |
+| model_static | 2 s, on the block runs that the other model benches had made |
 | logic_bench, logic_reset | 6 s and 4 s |
 
-The spec check took 1672 s and the four planted faults 94 s. The preamp
-array's own sign-off ran beside it on two jobs. doc/failures.rst (CI time
-with the logic top) gives the changes tried for CI time and what each gave.
+The spec check took 1181 s and the four planted faults 61 s. The preamp
+array's own sign-off ran beside it on two jobs (its spec check 66 s).
 
 ## Pins
 
