@@ -1115,3 +1115,28 @@ run of 4d355a0 came out the same, and the active power moved from 14.2684 to
 14.2691 mW. The converter's transients (ramp, convert, wake, sine and
 model_fs8's sine) make about 100 of those core-minutes, and a sixth of them
 is the fs/8 sine simulated a second time for model_fs8.
+
+First cut of the comparator-row calibration bench
+-------------------------------------------------
+
+A first cut of the calibration bench was built on the first cut of the
+calibrated comparator (44 added MOS). It runs the 17 comparators on the real
+clock buffer and bias generator, each input through an rppd of its node's
+Thevenin resistance in the core (223 to 326 Ohm for the fine nodes and
+809 Ohm for the coarse inputs at fast_hot), and the logic top with a
+bench-only parallel binary search of the trip points through d_cosim, ten
+halvings of +-8 mV after VALID. A seeded random current between the pair's
+two gates stands for the comparator's noise while CALMODE is high, because
+the mux ties both gates to inp then.
+
+At fast_hot over two mismatch samples (``signoff sim ... --samples 2``,
+schematic) it took about 27 core-minutes a sample. Sample 2 gave a residual
+of 0.0507 LSB rms against 0.05 and a worst of 0.093 LSB against 0.1, at the
+smallest fine slope of 5.88 mV per LSB. Every trip point came out negative,
+by 0.20 mV on average for the fine comparators and 0.43 mV for the coarse
+ones, more than the search's truncation explains. Sample 1 stopped with
+"timestep too small" at 1138 ns, during the trip search, and only 0.57 of
+the intended noise reached the gates. One dac_bridge for all 298 outputs
+crashed ngspice while it read the deck, so the outputs go through bridges of
+at most 60. The bench is not in the design, because the comparator it needs
+is not, and at this cost two samples would take more than CI has.
