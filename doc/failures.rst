@@ -1114,7 +1114,10 @@ and 127.4 core-minutes, still 2.4 over the 125 aimed at. Every figure of the
 run of 4d355a0 came out the same, and the active power moved from 14.2684 to
 14.2691 mW. The converter's transients (ramp, convert, wake, sine and
 model_fs8's sine) make about 100 of those core-minutes, and a sixth of them
-is the fs/8 sine simulated a second time for model_fs8.
+is the fs/8 sine simulated a second time for model_fs8. The run of commit
+a6c9b25 an hour later, with the same decks and figures, took 23 min 31 s and
+138.0 core-minutes, each converter bench 5 to 15% longer than in the run of
+6420c11.
 
 First cut of the comparator-row calibration bench
 -------------------------------------------------

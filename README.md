@@ -439,7 +439,10 @@ time on eight cores. That is within the 25 minutes aimed at for room and
 2.4 core-minutes over the 125 (pending list, ci-time). The run of commit
 4d355a0 the same morning took 22 min 42 s and 132.9 core-minutes, and that
 of commit 1004272 the day before 31 min 4 s and 161.6 on a slower day for the
-machine. doc/failures.rst (CI time, shorter decks and shared model runs)
+machine. The run of commit a6c9b25 an hour later, with the same decks and
+figures, took 23 min 31 s and 138.0 core-minutes, each converter bench 5 to
+15% longer, so the machine's speed alone moves the figure by more than the
+margin. doc/failures.rst (CI time, shorter decks and shared model runs)
 gives what changed. Inside the run of 6420c11, with eight benches at a time,
 each bench took the time below (one run a corner, from its run folder's
 files).
