@@ -170,3 +170,10 @@ def test_read_edges_refuses_bad_logs(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         plot.read_edges(path)
+
+
+def test_timing_plot_without_a_later_burst_fails(tmp_path):
+    path = tmp_path / "powerup.log"
+    path.write_text(POWERUP_LOG.replace("edge 1340.000 valid 1\n", ""))
+    with pytest.raises(MeasureError, match="valid never goes to 1 after 1273.5 ns"):
+        plot.plot_timing(path, tmp_path / "powerup.png")

@@ -97,6 +97,12 @@ def bind_deck(deck, folder, header, netlist, params=None):
     return run
 
 
+def launch(folder):
+    """Start ngspice on folder/run.sp, logging to folder/run.log; returns the process."""
+    with open(folder / "run.log", "w") as out:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+
 def run_key(text, header, netlist):
     """Hash of all that a bound deck reads: its text, the header's and cells' lines
     (their comments name the bench, so they are left out) and the logic's image."""
@@ -136,10 +142,8 @@ class Corner:
     def start(self, deck, name, header=None, params=None):
         """Start a deck in its own folder; returns the folder and the process."""
         folder = self.folder / name
-        run = bind_deck(ROOT / deck, folder, header or self.header, self.netlist, params)
-        with open(folder / "run.log", "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", str(run)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        return folder, process
+        bind_deck(ROOT / deck, folder, header or self.header, self.netlist, params)
+        return folder, launch(folder)
 
     def finish(self, deck, folder, process):
         """Wait for a run; returns the folder and the log's text."""
@@ -171,10 +175,7 @@ class Corner:
             if not done.is_file():
                 folder.mkdir(exist_ok=True)
                 (folder / "run.sp").write_text(text)
-                with open(folder / "run.log", "w") as out:
-                    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                               stdout=out, stderr=subprocess.STDOUT)
-                self.finish(deck, folder, process)
+                self.finish(deck, folder, launch(folder))
                 done.write_text(f"{self.folder}\n")
         link = self.folder / name
         if link.is_symlink() or link.exists():

@@ -227,7 +227,10 @@ def plot_timing(log_path, png_path, period_ns=5.0):
         axis.text(-0.02 * end, base + 0.4, name.upper(), ha="right", va="center")
 
     def first(name, level, after=0.0):
-        return next(time for time, value in edges[name] if value == level and time > after)
+        for time, value in edges[name]:
+            if value == level and time > after:
+                return time
+        raise MeasureError(f"{log_path}: {name} never goes to {level} after {after:g} ns")
 
     release = first("pd", 0)
     calibrate = first("calmode", 1, release)
