@@ -1083,9 +1083,9 @@ changes were made against it, each with the figures of its rows unchanged:
 - The ramp starts after 10 ns at -0.5 LSB instead of 40 ns. The cut is six
   whole clocks, so every sampling edge sees the x it saw before.
 - The crossing sweep steps by 0.1 LSB instead of 0.05 LSB. On the slow_cold
-  mismatch samples of the CI run of commit 1004272, every crossing found from
-  every other point lay within 0.0001 LSB of the full sweep's, and a run
-  takes 8.5 s against 12 s.
+  mismatch samples of the CI run of commit 1004272 (schematic, array
+  extracted), every crossing found from every other point lay within
+  0.0001 LSB of the full sweep's, and a run takes 8.5 s against 12 s.
 - The model benches share identical block runs within one sign-off run
   (doc/model.rst), so the sweep and the regeneration run at typical are
   simulated once for model_fs8, model_hf, model_static and model_mc.
@@ -1104,6 +1104,10 @@ its slow_cold run from 144 s to 6 s with the same gains to 1e-9, and in the
 model's bandwidth, front-end wake-up and comparator offset runs it took 10 to
 40% off with the same figures. The active power is averaged over 15 clocks
 after the 50 ns lead-in instead of 40, which moved it by 0.005% at typical.
+
+Two looser tolerances were tried on the 60 ns cut of the convert deck at
+typical and not kept: abstol 1e-10 and vntol 1e-5 took 3268 and 3309 Newton
+iterations against 3316, with the same 714 time points.
 
 Listing the benches longest first in signoff/vibfa.toml did not change the
 order in which signoff starts them, which follows the rows, so it was taken
