@@ -433,7 +433,10 @@ Design runs outside CI:
 
 ## Run times
 
-The `.ci/run` of commit 6420c11, on a clean clone with nothing beside it and
+The last `.ci/run`, of commit 5992357 on a clean clone with nothing beside it
+and an empty HOME, took 20 min 37 s and 119.4 core-minutes, with the ramp at
+807 to 809 s a corner, convert 241 to 257 s, the sine 482 s and model_fs8
+549 s. The `.ci/run` of commit 6420c11, on a clean clone with nothing beside it and
 an empty HOME, took 22 min 8 s of wall time and 127.4 core-minutes of user
 time on eight cores. That is within the 25 minutes aimed at for room and
 2.4 core-minutes over the 125 (pending list, ci-time). The run of commit
