@@ -10,7 +10,7 @@ COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
 LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
 
-.PHONY: all rtl layout extracted ir-drop sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle timing-diagram sndr-frequency flow datasheet-plots clean
+.PHONY: all rtl layout extracted ir-drop logic-netlist sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle timing-diagram sndr-frequency flow datasheet-plots clean
 
 all: sine
 
@@ -49,7 +49,9 @@ sine: rtl extracted
 	$(PYTHON) -m vibfa.plot build/sine/spec/sine/typical/spectrum.txt build/sine_spectrum.png
 	@echo "spectrum: build/sine_spectrum.png"
 
-test: rtl extracted
+# The extraction and the logic's flow run side by side.
+test:
+	$(MAKE) -j 3 rtl extracted logic-netlist
 	$(PYTHON) -m pytest -q tests
 	$(IR_DROP)
 	@echo "--- signoff/pending"; cat signoff/pending
@@ -111,9 +113,20 @@ crossed-corners: rtl extracted
 sndr-frequency: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) model_frequency --corner typical --out build/sndr-frequency
 
-# The encoder through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
+# The logic top through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
 flow:
 	bash flow/run.sh build/flow
+
+# The routed logic top on the kit's transistor cells with its extracted net
+# capacitance, for the power bench
+ROUTED := build/flow/results/ihp-sg13g2/vibfa_logic/base
+LOGIC_NETLIST := build/logic/vibfa_logic.spice
+CELL_NETLIST := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+logic-netlist: $(LOGIC_NETLIST)
+$(LOGIC_NETLIST): $(LOGIC_RTL) flow/run.sh flow/config.mk flow/vibfa_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl vibfa/routed.py
+	bash flow/run.sh build/flow
+	$(PYTHON) -m vibfa.routed $(ROUTED)/6_final.v $(ROUTED)/6_final.spef $(CELL_NETLIST) $@ \
+	  clk pd cal fine coarse code valid calmode trim
 
 # The datasheet's power-up timing from the RTL logic top in Icarus
 timing-diagram:

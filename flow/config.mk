@@ -1,18 +1,12 @@
-# VIBFA logic on the stock flow, ihp-sg13g2
+# VIBFA logic top on the stock flow, ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-# The logic top by default; DESIGN_NAME=vibfa_encoder routes the encoder alone.
-export DESIGN_NAME ?= vibfa_logic
+export DESIGN_NAME = vibfa_logic
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export PLATFORM = ihp-sg13g2
 
-ifeq ($(DESIGN_NAME),vibfa_encoder)
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/vibfa_encoder.sv)
-export SDC_FILE = $(FLOW_DIR)/vibfa_encoder.sdc
-else
 export VERILOG_FILES = $(abspath $(addprefix $(FLOW_DIR)/../rtl/,vibfa_logic.sv vibfa_calibration.sv vibfa_encoder.sv))
 export SDC_FILE = $(FLOW_DIR)/vibfa_logic.sdc
-endif
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing at both Liberty corners
@@ -28,26 +22,19 @@ export TNS_END_PERCENT = 100
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
+# A free site either side of every cell. The cells' pins take vias only, and
+# pin access works out abutting cells together, so it runs about twice as fast.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The Liberty fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-
 
 # Tracks on the cells' grid and a 0.3 layer adjustment, because the platform's
 # tracks miss the grid and slow the router down.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-
-# No decap cells, which are not clean when placed after routing
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-# Settings of the logic top
-# The encoder alone routes in half the CPU without them.
-ifeq ($(DESIGN_NAME),vibfa_logic)
-# A free site either side of every cell. The cells' pins take vias only, and
-# pin access works out abutting cells together, so it runs about twice as fast.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Routing layers
 # Signals stay on Metal2 and Metal3, which leaves Metal4 and above to the
@@ -56,9 +43,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # saves about a quarter of its CPU.
 export MAX_ROUTING_LAYER = Metal3
 
+# No decap cells, which are not clean when placed after routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 # Detailed routing
 # Global routing has already computed the pin access points and kept them in
 # the database, so the router reuses them rather than spending a minute of CPU
 # on a second pass.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1
-endif

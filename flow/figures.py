@@ -69,24 +69,25 @@ def port_delays(report, name):
     return found
 
 
-def output_delays(work, design):
+def output_delays(work, design, out):
     """Clock-to-output of CODE and VALID from the CLK pin's falling edge, in ns.
 
     Returns the latest (slow corner) and earliest (fast corner) over CODE[5:0]
-    and over VALID, from OpenSTA on the routed design and its extraction.
+    and over VALID, from OpenSTA on the routed design and its extraction. Its
+    reports go to out.
     """
     results = work / "results" / design
-    environment = dict(os.environ, RESULTS_DIR=str(results), OUTPUT_DIR=str(work),
+    environment = dict(os.environ, RESULTS_DIR=str(results), OUTPUT_DIR=str(out),
                        PLATFORM_DIR=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"))
     script = Path(__file__).resolve().parent / "output_timing.tcl"
     run = subprocess.run(["openroad", "-no_init", "-exit", str(script)], env=environment,
                          capture_output=True, text=True)
-    (work / "output_timing.log").write_text(run.stdout + run.stderr)
+    (out / "output_timing.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        fail(f"the output timing run failed, see {work / 'output_timing.log'}")
+        fail(f"the output timing run failed, see {out / 'output_timing.log'}")
     delays = {}
     for name, extreme in (("outputs_slow_max", max), ("outputs_fast_min", min)):
-        found = port_delays(load(work / f"{name}.json"), name)
+        found = port_delays(load(out / f"{name}.json"), name)
         delays[name] = (extreme(found[f"code[{bit}]"] for bit in range(6)), found["valid"])
     return delays
 
@@ -110,7 +111,9 @@ def main():
     die_area = metric(finish, "finish__design__die__area", final)
     power = corner_power(work / "reports" / design / "6_finish.rpt")
 
-    delays = output_delays(work, design)
+    # A sign-off bench reads a routed design and writes only to its run folder.
+    out = Path(os.environ.get("SIGNOFF_DIR") or work)
+    delays = output_delays(work, design, out)
 
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

@@ -1,10 +1,9 @@
 #!/usr/bin/env bash
-# Logic through the stock OpenROAD flow, routed, with its timing and routing figures
+# The logic top through the stock OpenROAD flow, routed, with its timing and routing figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
-design=${FLOW_DESIGN:-vibfa_logic}
+work=${1:-$root/build/flow}
 
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
@@ -16,12 +15,12 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
-# The flow's own output goes to its log, so that signoff judges only the figures.
+# The flow's own output goes to its log, and only the figures are printed.
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-     DESIGN_NAME="$design" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+     NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "run.sh: the flow failed, see $work/flow.log" >&2
   exit 1
 fi
 
-python3 "$root/flow/figures.py" "$work" "$design"
+python3 "$root/flow/figures.py" "$work" vibfa_logic
