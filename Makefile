@@ -8,7 +8,7 @@ CONFIG := signoff/vibfa.toml
 RUN_CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/vibfa_encoder_cosim.vvp
 LOGIC_COSIM := build/rtl/vibfa_logic_cosim.vvp
-LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_encoder.sv
+LOGIC_RTL := rtl/vibfa_logic.sv rtl/vibfa_calibration.sv rtl/vibfa_clock_gate.sv rtl/vibfa_encoder.sv
 
 .PHONY: all rtl layout extracted ir-drop logic-netlist sine test crossings-corners crossing-sigma crossed-corners ramp-mismatch overrange duty-cycle timing-diagram sndr-frequency flow datasheet-plots clean
 

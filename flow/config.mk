@@ -5,7 +5,7 @@ export DESIGN_NAME = vibfa_logic
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(addprefix $(FLOW_DIR)/../rtl/,vibfa_logic.sv vibfa_calibration.sv vibfa_encoder.sv))
+export VERILOG_FILES = $(abspath $(addprefix $(FLOW_DIR)/../rtl/,vibfa_logic.sv vibfa_calibration.sv vibfa_clock_gate.sv vibfa_encoder.sv))
 export SDC_FILE = $(FLOW_DIR)/vibfa_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -27,9 +27,17 @@ export PLACE_DENSITY = 0.6
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# The Liberty fanout limit of 8 holds on the clock tree too.
+# Clock tree
+# The Liberty fanout limit of 8 holds on the clock tree too. CTS would balance
+# the registers on CLK against those behind the calibration's clock gate with
+# a chain of delay buffers ahead of the encoder, which toggle at every clock
+# and put CODE 0.35 ns later. The paths between the two branches (the engine's
+# reset and enable, its progress flags and the comparator words into the
+# search) are timed as any other, and hold repair serves them.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
 
 # Tracks on the cells' grid and a 0.3 layer adjustment, because the platform's
 # tracks miss the grid and slow the router down.

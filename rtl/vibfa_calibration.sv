@@ -74,11 +74,42 @@ module vibfa_calibration #(
     logic                               pending;
     logic                               start, counting, decide;
 
-    assign start = phase == Waking && count == CountWidth'(WAKE_CYCLES - 1) && pending;
+    assign start = phase == Waking && count == CountWidth'(WAKE_CYCLES - 1);
     assign counting = phase == Searching && count >= CountWidth'(SETTLE_CYCLES);
     assign decide = phase == Searching && count == CountWidth'(BitCycles - 1);
 
+    // Progress flags
+    // They pick zero correction for the trims, whose path to the pins is half a clock,
+    // so they stay on CLK rather than behind the engine's clock gate. They change only
+    // on edges that the engine sees as well.
+    always_ff @(negedge clk or posedge cal) begin
+        if (cal)                      pending <= 1'b1;
+        else if (decide && trial[0])  pending <= 1'b0;
+    end
+
     always_ff @(negedge clk or posedge reset) begin
+        if (reset)                    active <= 1'b0;
+        else if (start)               active <= 1'b1;
+        else if (phase == Ending && count == CountWidth'(END_CYCLES - 1))
+                                      active <= 1'b0;
+    end
+
+    // Engine clock
+    // The search and the codes are nearly all of the logic's registers, and at 200 MHz
+    // their clock tree alone outdrew the encoder. They can change only while a calibration
+    // is pending or running and the engine is out of reset, so their clock is stopped
+    // otherwise: with CAL high, during PD and once a calibration has ended. The enable
+    // comes from falling-edge registers on CLK.
+    logic engine_clk;
+
+    vibfa_clock_gate engine_gate (
+        .clk    (clk),
+        .enable (run_sync[1] & (pending | active)),
+        .gated  (engine_clk)
+    );
+
+    // The engine is clocked in Waking only while a calibration is pending.
+    always_ff @(negedge engine_clk or posedge reset) begin
         if (reset) begin
             phase   <= Waking;
             count   <= '0;
@@ -86,17 +117,14 @@ module vibfa_calibration #(
             word    <= '0;
             votes   <= '0;
             calmode <= 1'b0;
-            active  <= 1'b0;
         end else begin
             count <= count + 1'b1;
             case (phase)
                 Waking:
-                    if (count == CountWidth'(WAKE_CYCLES - 1)) begin
+                    if (start) begin
                         count <= '0;
-                        if (pending) phase <= Searching;
-                        else         phase <= Idle;
-                        calmode <= pending;
-                        active <= pending;
+                        phase <= Searching;
+                        calmode <= 1'b1;
                         trial <= Zero;
                         votes <= '0;
                     end
@@ -116,10 +144,8 @@ module vibfa_calibration #(
                     end
                 end
                 Ending:
-                    if (count == CountWidth'(END_CYCLES - 1)) begin
+                    if (count == CountWidth'(END_CYCLES - 1))
                         phase <= Idle;
-                        active <= 1'b0;
-                    end
                 default:
                     count <= count;
             endcase
@@ -134,20 +160,17 @@ module vibfa_calibration #(
             keep[j] = ({1'b0, votes[j]} + (VoteWidth + 1)'(word[j])) >= (VoteWidth + 1)'(Majority);
     end
 
-    // Trim codes and the pending flag
+    // Trim codes
     logic [CHANNELS-1:0][TRIM_BITS-1:0] code;
 
-    always_ff @(negedge clk or posedge cal) begin
-        if (cal) begin
-            code    <= {CHANNELS{Zero}};
-            pending <= 1'b1;
-        end else if (start) begin
+    always_ff @(negedge engine_clk or posedge cal) begin
+        if (cal)
             code <= {CHANNELS{Zero}};
-        end else if (decide) begin
+        else if (start)
+            code <= {CHANNELS{Zero}};
+        else if (decide)
             for (int j = 0; j < CHANNELS; j++)
                 code[j] <= (keep[j] ? code[j] : code[j] & ~trial) | (trial >> 1);
-            if (trial[0]) pending <= 1'b0;
-        end
     end
 
     // A calibration cut short by PD leaves zero correction. pending falls at the last

@@ -1,5 +1,6 @@
 """The logic top and its calibration under Icarus, Verilator and Yosys."""
 
+import os
 import re
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 from tools import run as run_tool, tool
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("vibfa_logic.sv", "vibfa_calibration.sv", "vibfa_encoder.sv")]
+RTL = [ROOT / "rtl" / name for name in ("vibfa_logic.sv", "vibfa_calibration.sv", "vibfa_clock_gate.sv", "vibfa_encoder.sv")]
 COSIM = ROOT / "benches" / "cosim" / "vibfa_logic_cosim.sv"
 INCLUDE = ROOT / "benches" / "logic.inc"
 
@@ -54,9 +55,16 @@ def test_verilator_lint(tmp_path):
     assert "%Warning" not in text and "%Error" not in text, text
 
 
+# The one latch is the kit's clock gate, which read_slang places under SYNTHESIS.
 def test_synthesis_has_no_latch(tmp_path):
-    script = f"read_slang {' '.join(str(path) for path in RTL)} --top vibfa_logic; synth -top vibfa_logic; check -assert; stat"
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    cells = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    script = (f"read_liberty -lib {cells}; read_slang {' '.join(str(path) for path in RTL)} --top vibfa_logic; "
+              "synth -top vibfa_logic; check -assert; stat")
     result, text = run([tool("yosys"), "-p", script], tmp_path)
     assert result.returncode == 0, text
     stat = text[text.rindex("Printing statistics"):]
     assert "$_DLATCH" not in stat, stat
+    assert re.search(r"^\s+1\s+sg13g2_lgcp_1$", stat, re.MULTILINE), stat

@@ -15,7 +15,7 @@ from vibfa.measure import MeasureError
 from vibfa.model import CHANNELS, FINE, MAX_CROSSINGS, icarus, ideal_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-LOGIC_SOURCES = ["rtl/vibfa_logic.sv", "rtl/vibfa_calibration.sv", "rtl/vibfa_encoder.sv"]
+LOGIC_SOURCES = ["rtl/vibfa_logic.sv", "rtl/vibfa_calibration.sv", "rtl/vibfa_clock_gate.sv", "rtl/vibfa_encoder.sv"]
 BENCH_SOURCES = ["benches/logic/vibfa_logic_tb.sv", "model/vibfa_model.sv"] + LOGIC_SOURCES
 RESET_SOURCES = ["benches/logic/vibfa_reset_tb.sv"] + LOGIC_SOURCES
 
