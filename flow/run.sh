@@ -15,6 +15,10 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
+# The flow's steps must run in order, so a job server handed down by make -j
+# stays out of its make.
+unset MAKEFLAGS MFLAGS
+
 # The flow's own output goes to its log, and only the figures are printed.
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
