@@ -6,7 +6,7 @@
 .option klu
 
 * DVDD, CAL and PD rise together in the first 0.1 ns
-* The operating point then finds the 270 flip-flops unpowered. Powered, it
+* The operating point then finds the 274 flip-flops unpowered. Powered, it
 * searched for the state of each latch by gmin stepping for about 3 minutes.
 * The supply node must not be named dvdd: on an instance line of about 100
 * nodes or more, ngspice takes a node named as a parameter for the parameter.

@@ -1,4 +1,4 @@
-* VIBFA power: active power with the fs/8 sine
+* VIBFA power: active power of the analog part with the fs/8 sine
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -6,8 +6,8 @@
 .include ../spice/vibfa_core.sp
 .include fixture.inc
 
-* The encoder is left out: it runs in Icarus and draws nothing from the supplies,
-* and this bench reads no code.
+* The logic top draws its power in logic_power.sp, which vibfa.power adds, and
+* this deck reads no code.
 
 * KLU is faster on this circuit, and stays out of any .noise deck, which it breaks
 .option klu

@@ -88,7 +88,7 @@ within 1% of its final value. The codes themselves settle within 1 LSB 25 to
 CODE and VALID come from standard cells of the routed logic. Their delay from
 the falling CLK edge at the pin, with 10 fF on each output, is given by
 OpenSTA on the routed logic top with its extraction (the logic top's flow in
-the CI run of commit 1a4ebea, which ``make flow`` repeats):
+the CI run of commit 5bc7f58, which ``make flow`` repeats):
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +97,11 @@ the CI run of commit 1a4ebea, which ``make flow`` repeats):
      - earliest (fast Liberty corner)
      - latest (slow Liberty corner)
    * - CODE[5:0]
-     - 0.444 ns
-     - 1.157 ns
+     - 0.327 ns
+     - 0.831 ns
    * - VALID
-     - 0.474 ns
-     - 1.242 ns
+     - 0.354 ns
+     - 0.923 ns
 
 A receiver therefore registers CODE and VALID on the rising CLK edge, which
 comes 2.5 ns after the falling one at a 50% duty cycle. PD and CAL are
@@ -109,7 +109,7 @@ asynchronous and pass two-flop synchronisers, so they have no setup time; a
 release takes effect on the second falling edge after it.
 
 The clock's duty cycle must lie between 45 and 55%. The routed logic closes
-its timing at 50% with 0.258 ns of setup slack (the logic top's flow above),
+its timing at 50% with 0.355 ns of setup slack (the logic top's flow above),
 which a falling edge 0.25 ns early or late still meets. The analog part has
 more room: the convert bench at slow_cold with the clock high for 40% and for
 60% of the period gave no code error (``make duty-cycle``, schematic with the
@@ -154,11 +154,10 @@ slow_cold (ss, 1.08 V, -20 C, high resistance and capacitance), fast_hot (ff,
 
 The rows are those of the specification and the project's own rows (own).
 Every figure of a row comes from the ``signoff run signoff/vibfa.toml`` inside
-the ``.ci/run`` on a clean clone of commit a3d1c27 on 2026-12-20, which
+the ``.ci/run`` on a clean clone of commit 5bc7f58 on 2026-12-21, which
 ended SIGNOFF OPEN with every failure on the pending list, and the preamp
 array's bandwidth from the ``signoff run signoff/vibfa_preamp_array.toml``
-of the same ``.ci/run``, which ended SIGNOFF PASS. The logic rows of
-that run equal those of the runs in README.md (Logic).
+of the same ``.ci/run``, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +200,7 @@ that run equal those of the runs in README.md (Logic).
      - schematic
    * - zero_crossings
      - yield at least 0.9
-     - 1.0 (40 of 40, worst errors 0.13 to 0.26 LSB)
+     - 1.0 (40 of 40, worst errors 0.14 to 0.28 LSB)
      - slow_cold, 40 mismatch samples
      - schematic
    * - crossing_systematic (own)
@@ -226,9 +225,9 @@ that run equal those of the runs in README.md (Logic).
      - schematic
    * - active_power
      - at most 16 mW
-     - 14.27 mW
+     - 15.14 mW, of which the logic 0.87 mW
      - typical
-     - schematic
+     - schematic, logic routed and extracted
    * - model_agreement
      - within 1.5 dB
      - +0.97 dB (model 37.95 dB, transistors 36.98 dB)
@@ -261,7 +260,7 @@ that run equal those of the runs in README.md (Logic).
      - RTL
    * - logic_setup_slack, logic_hold_slack
      - at least 0 ns
-     - 0.562 ns, 0.119 ns
+     - 0.355 ns, 0.058 ns
      - slow and fast Liberty, 5% derate
      - routed logic
    * - logic_route_drc
@@ -283,9 +282,9 @@ Curves
 
 The curves are drawn by ``python3 -m vibfa.plot datasheet`` (``make
 datasheet-plots``) from the records of the sine, ramp and wake benches in
-the ``signoff run`` of that ``.ci/run``, and from the table of one ``make
-sndr-frequency`` run on commit ed750db, whose circuits are those of
-a3d1c27.
+the ``signoff run`` of the ``.ci/run`` of commit a3d1c27, and from the table
+of one ``make sndr-frequency`` run on commit ed750db, whose circuits are those
+of a3d1c27.
 
 .. figure:: datasheet/spectrum.png
 
@@ -321,20 +320,27 @@ a3d1c27.
 Power
 -----
 
-At typical, converting the fs/8 sine at 200 MS/s (``power`` bench,
-schematic), VIBFA takes 14.27 mW: 13.84 mW from AVDD, 0.21 mW from DVDD
-(the clock tree and the comparators' latches), 0.17 mW from the references
-and 0.05 mW from IBIAS. The logic runs in Icarus in the transistor benches,
-so its own power is not in these figures. The stock flow estimates the logic
-top at 7.57 mW at the fast Liberty corner (the logic top's flow in the CI run
-of commit 1a4ebea, with no activity file, an estimate only), against 0.81 mW
-for the encoder alone. About half is
-in the registers and half in the clock tree, and 244 of the 274 registers are
-the calibration's, which the clock reaches at every cycle although they change
-only during a calibration. This is the pending item ``logic-power``.
+At typical, converting at 200 MS/s with CAL held high, the whole macro takes
+15.14 mW (``power`` bench). The analog part converts the fs/8 sine and takes
+14.27 mW: 13.84 mW from AVDD, 0.22 mW from its DVDD (the clock buffer and the
+comparators' latches), 0.17 mW from the references and 0.05 mW from IBIAS
+(schematic, array extracted). The logic takes 0.87 mW from DVDD.
 
-In power-down with CLK held low at fast_hot (``pd`` bench), AVDD draws
-0.553 uA and DVDD 0.35 uA. The bias generator then cuts its reference, so the
+The logic's share is taken on transistors in a deck of its own at the same
+corner. It holds the routed logic top (``make logic-netlist``): the stock
+flow's netlist with each standard cell as the kit's transistor subcircuit and
+each net loaded by its extracted capacitance to ground. CAL is high, PD is
+released, CLK runs at 200 MHz with 50 ps edges, every output carries 10 fF,
+and each comparator bit is drawn anew at every clock with a fixed seed. The
+power is DVDD's mean over two clock periods after the encoder has left reset.
+The two decks share only DVDD, so their powers add. While CAL is high, and
+whenever no calibration is pending or running, the calibration's clock gate
+keeps its search and trim registers still, so the logic's power is that of
+the encoder, its clock tree and the leakage.
+
+In power-down with CLK held low at fast_hot (``pd`` bench), the analog part's
+AVDD draws 0.553 uA and its DVDD 0.35 uA. The logic's leakage is not in
+these figures. The bias generator then cuts its reference, so the
 IBIAS pin rises to the supply of the current source (1.316 V, 1.85 uA, of
 which 1.32 uA flows in the testbench's own 1 MOhm).
 
@@ -480,8 +486,8 @@ Known limitations
 -----------------
 
 Every binding row of the specification is met on the schematic with the
-drawn array extracted, but three own budgets are not, and they matter on a
-chip:
+drawn array and the routed logic extracted, but three own budgets are not,
+and they matter on a chip:
 
 - The comparators' offset is 2.70 mV sigma at typical and 2.59 to 3.11 mV at
   the other corners (40 fine comparators a corner, ``signoff sim

@@ -149,8 +149,8 @@ Cases of the second review
        earliest and the latest arrival after CLK at the macro pin, from
        comparator runs at each corner.
      - ``tests/test_encoder.py`` checks that outputs change only after falling
-       edges. The stock flow (bench ``logic_flow``) times the routed encoder
-       with 0.40 to 1.55 ns after CLK's rising edge at the input pins, from
+       edges. The stock flow (bench ``logic_flow``) times the routed logic
+       top with 0.40 to 1.55 ns after CLK's rising edge at the input pins, from
        the clock buffer and comparator delay benches at each corner.
    * - C2
      - A cut reference drives an ideal IBIAS source's pin to about 100 V, and
@@ -240,8 +240,8 @@ These findings hold for it, and the fixes are in the present design.
      - serious
      - Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit.
        The code benches set it back to 7 (``set xtrtol=7``), the transient
-       benches use KLU, the code edges are 200 ps, and the power bench runs
-       without the encoder, which it never read. The crossing sweeps run the
+       benches use KLU, the code edges are 200 ps, and the power bench's
+       analog deck runs without the encoder in d_cosim, which it never read. The crossing sweeps run the
        front end alone, because the comparators draw no DC current. The
        encoder's output delay is 0.5 ns, the largest time step, so d_cosim
        never cuts a step back behind Icarus and the ramp runs at trtol 7 as
@@ -645,6 +645,12 @@ analytic or Python estimate rather than one of our benches, the case says so.
        at 1.006 ns before and runs through now, as do all six samples of
        seeds 18 to 23. Whole mismatch ramps are left to the calibrated
        converter target (``converter-draws`` in the pending list).
+   * - R32
+     - The power bench left out the logic top, which drew 4.43 mW, so the
+       macro took 18.70 mW.
+     - serious
+     - The idle calibration's clock is gated.
+     - ``power``, logic routed on transistors: 15.14 mW (CI run of 5bc7f58).
 
 Calibration plan
 ----------------

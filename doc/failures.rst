@@ -1147,3 +1147,70 @@ the intended noise reached the gates. One dac_bridge for all 298 outputs
 crashed ngspice while it read the deck, so the outputs go through bridges of
 at most 60. The bench is not in the design, because the comparator it needs
 is not, and at this cost two samples would take more than CI has.
+
+Logic left out of the active power
+----------------------------------
+
+The power bench left the logic top out, because in the converter decks it
+runs in Icarus and draws nothing from the supplies, so active_power held the
+analog part alone (14.27 mW). With the routed logic top on transistors beside
+it, the whole macro drew 18.70 mW at typical against 16 mW, 4.43 mW of it in
+the logic (``signoff sim signoff/vibfa.toml power --corner typical``, analog
+part schematic with the array extracted, logic routed and extracted). With
+CAL held high the calibration's 244 registers never change, but each was
+clocked at every cycle through its own clock inverter and the tree that fed
+them. Their clock now passes a latch-based clock gate of the kit, which runs
+only while a calibration is pending or running, and the same run gives
+0.87 mW for the logic and 15.14 mW in all.
+
+Core and logic in one power deck
+--------------------------------
+
+The first bench for the whole macro put the routed logic top (17,348 MOS)
+beside the core in the power deck. Its operating point took about three
+minutes of gmin stepping, because every latch of the flip-flops starts
+undecided, and the run stopped at the bench's 15-minute limit, against about
+30 s for the core alone (about 830 MOS). The logic now runs in a deck
+of its own at the same corner, for two clock periods after the encoder has
+left reset, with its supply, CAL and PD rising together in the first 0.1 ns,
+so that the operating point finds the flip-flops unpowered. It takes about
+3.5 minutes at typical, and the two decks' powers are added. Two ways to
+shorten it were tried on that deck at typical and not kept: reltol 1e-2
+stopped with "timestep too small" at 13.2 ns, and a largest time step of
+1.25 ns saved 2% of its 220 s, because the edges set the time points.
+
+A node taken for a parameter
+----------------------------
+
+The first logic deck gave a logic power of exactly 0 and a clock tree that
+never moved. Its supply node was named dvdd, like the deck's parameter, and on
+an instance line of about 100 nodes or more ngspice replaces a node named as a
+parameter by the parameter, so the logic's supply pin sat on a node of its own.
+A kit inverter inside a subcircuit of 99 nodes kept its supply, and inside one
+of 102 lost it. The node
+is now named supply, and a test checks that no node of the logic's instance
+shares a parameter's name. The power command also fails when the logic draws
+no power or its codes stay 0.
+
+Latency balancing behind the clock gate
+---------------------------------------
+
+With the calibration's registers behind the clock gate, the flow's CTS
+balanced the registers on CLK against the deeper gated tree with five delay
+buffers ahead of the encoder. They toggle at every clock and put CODE 0.35 ns
+later (1.505 ns from the falling edge at the slow corner), which left
+-0.005 ns of setup slack on CODE. With ``-no_insertion_delay`` CODE came at
+0.852 ns, but the trims' half-cycle path to the pins kept only 0.050 ns,
+because the flag that selects zero correction sat behind the gate's
+latency. ``SETUP_SLACK_MARGIN = 0.3`` gained 0.022 ns for 228 s of user
+time against 181 s and was not kept. The two progress flags that select the trims moved to CLK, and the
+routed logic top closes with 0.355 ns of setup slack.
+
+Job server in the flow
+----------------------
+
+``make test`` builds the extraction and the logic's flow side by side with
+``make -j 3``. The job server passed down to the flow's own make, which then
+ran its steps at once and stopped in the floorplan for want of a file that
+an earlier step writes. flow/run.sh now clears MAKEFLAGS before it calls the
+flow.

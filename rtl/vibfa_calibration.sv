@@ -95,11 +95,10 @@ module vibfa_calibration #(
     end
 
     // Engine clock
-    // The search and the codes are nearly all of the logic's registers, and at 200 MHz
-    // their clock tree alone outdrew the encoder. They can change only while a calibration
-    // is pending or running and the engine is out of reset, so their clock is stopped
-    // otherwise: with CAL high, during PD and once a calibration has ended. The enable
-    // comes from falling-edge registers on CLK.
+    // The search and the codes can change only while a calibration is pending or running
+    // and the engine is out of reset, so their clock is stopped otherwise: with CAL high,
+    // during PD and once a calibration has ended. The enable comes from falling-edge
+    // registers on CLK.
     logic engine_clk;
 
     vibfa_clock_gate engine_gate (

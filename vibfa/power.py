@@ -34,7 +34,7 @@ def words_text(seed=WORD_SEED):
     resistance is about that of the SR latch's NOR output.
     """
     rng = np.random.default_rng(seed)
-    lines = ["* Comparator words of benches/logic_power.sp, seed 1",
+    lines = [f"* Comparator words of benches/logic_power.sp, seed {seed}",
              "* Written by python3 -m vibfa.power words"]
     for node in WORD_NODES:
         bits = rng.integers(0, 2, len(WORD_CHANGES_NS) + 1)

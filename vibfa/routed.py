@@ -1,4 +1,4 @@
-"""The routed logic top as a transistor subcircuit for the converter's benches.
+"""The routed logic top as a transistor subcircuit for the power bench.
 
 The stock flow leaves a gate-level netlist and its extraction. We write each
 cell as an instance of the kit's transistor subcircuit and put each net's

@@ -30,7 +30,9 @@ devices, junction areas and estimated wire loads, with the preamp array
 simulated from its drawn layout: Magic's extraction, reduced by
 `python3 -m vibfa.netlist` and matched to the schematic by LVS before the
 benches run (doc/preamp_array_layout.rst). signoff's tables label such mixed
-runs "schematic". The model rows come from the real-number model
+runs "schematic". The logic top's share of the active power comes from its
+routed netlist on the kit's transistor cells with the flow's extracted net
+capacitance (below). The model rows come from the real-number model
 (doc/model.rst), whose parameters come from block runs at the same corner in
 the same command. Transient SNDR contains no device noise, because ngspice's
 devices are silent in transient analysis. doc/datasheet.rst gives every row
@@ -43,10 +45,10 @@ with its run, the main curves and the figures a receiver's designer needs.
 | sndr_fs8 | at least 34 dB | 36.98 dB (SFDR 44.3 dB, ENOB 5.85) | typical | schematic, array extracted |
 | ramp_all_codes | 64 codes | 64 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | ramp_monotonic | 0 steps | 0 at each corner (largest DNL 0.28 LSB) | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
-| zero_crossings | yield at least 0.9 | 1.0 (40 of 40, worst errors 0.13 to 0.26 LSB) | slow_cold | schematic, array extracted |
+| zero_crossings | yield at least 0.9 | 1.0 (40 of 40, worst errors 0.14 to 0.28 LSB) | slow_cold | schematic, array extracted |
 | wake_up | at most 150 ns | 70.0 ns at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | pd_current | at most 5 uA | 0.55 uA | fast_hot | schematic, array extracted |
-| active_power | at most 16 mW | 14.3 mW | typical | schematic, array extracted |
+| active_power | at most 16 mW | 15.14 mW, of which the logic 0.87 mW | typical | schematic, array extracted, logic routed and extracted |
 | convert_ff_lowv_hot (own) | 0 code errors | 0 of 23 steps | ff_lowv_hot | schematic, array extracted |
 | crossing_systematic (own) | at most 0.05 LSB | 0.091, 0.094, 0.179, 0.288 LSB, missed | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
 | crossings_nominal (own) | every crossing within 0.3 LSB, no mismatch | all 65 at each corner | typical, slow_cold, fast_hot, ff_lowv_hot | schematic, array extracted |
@@ -57,12 +59,12 @@ with its run, the main curves and the figures a receiver's designer needs.
 | model_codes_mismatch (own) | at most 0.02 of the samples more than 1 LSB apart | 0 | typical | model and schematic |
 | model_codes_rms (own) | at most 0.5 LSB | 0.364 LSB | typical | model and schematic |
 | logic_bench, logic_bench_codes, logic_reset | 0 failures, at least 64 codes, 0 unknown outputs | 0, 64, 0 | | model and RTL logic top on ideal front ends, RTL |
-| logic_setup_slack | at least 0 ns | 0.562 ns | slow and fast Liberty | routed encoder |
-| logic_hold_slack | at least 0 ns | 0.119 ns | slow and fast Liberty | routed encoder |
-| logic_route_drc | 0 violations | 0 | | routed encoder |
+| logic_setup_slack | at least 0 ns | 0.355 ns | slow and fast Liberty | routed logic top |
+| logic_hold_slack | at least 0 ns | 0.058 ns | slow and fast Liberty | routed logic top |
+| logic_route_drc | 0 violations | 0 | | routed logic top |
 
 Every figure comes from the `signoff run signoff/vibfa.toml -j 8` inside the
-`.ci/run` on a clean clone of commit 5bee7f0 on 2026-12-21, which ended
+`.ci/run` on a clean clone of commit 5bc7f58 on 2026-12-21, which ended
 SIGNOFF OPEN with only crossing_systematic failed, as the pending list has
 it. The logic top's routed figures are under Logic below. The corners
 are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, high resistance
@@ -76,9 +78,21 @@ released. The codes themselves are within 1 LSB of their settled value 25 to
 when VALID rises (0.23 to 0.75% at the three locked corners, 0.997% at
 ff_lowv_hot). In power-down the IBIAS pin
 rises to 1.316 V at fast_hot and takes 1.85 uA, 1.32 uA of it in the
-testbench's own 1 MOhm. DVDD draws 0.35 uA in power-down at fast_hot. Active
-power splits into 13.84 mW from AVDD, 0.21 mW from DVDD, 0.17 mW from the
-references and 0.05 mW from IBIAS.
+testbench's own 1 MOhm. The analog part's DVDD draws 0.35 uA in power-down
+at fast_hot, and that figure leaves out the logic's leakage.
+
+Active power is the whole macro's, with every supply. The power bench
+(`python3 -m vibfa.power`) runs two decks at the same corner and adds their
+powers. The analog part converts the fs/8 sine (benches/power.sp) and takes
+14.27 mW: 13.84 mW from AVDD, 0.22 mW from its DVDD (the clock buffer and the
+comparators' latches), 0.17 mW from the references and 0.05 mW from IBIAS.
+The logic top (benches/logic_power.sp) is its routed netlist from `make
+logic-netlist`, each cell the kit's transistor subcircuit and each net loaded
+by its extracted capacitance to ground. It runs with CAL high, PD released, CLK
+at 200 MHz with 50 ps edges, 10 fF on every output and comparator words drawn
+anew at each clock with a fixed seed (benches/comparator_words.inc), and its
+DVDD power over two clock periods after the encoder has left reset is
+0.87 mW. The two decks share only DVDD, so their powers add to 15.14 mW.
 
 The drawn preamp array is signed off by `signoff run
 signoff/vibfa_preamp_array.toml`, which ended SIGNOFF PASS in the same
@@ -119,8 +133,8 @@ The design choices that the figures above rest on:
 | preamp reference switch | 100u NMOS | a narrower one starved every tail at slow_cold |
 
 At slow_cold the 40 mismatch samples of zero_crossings in the CI run above,
-with the drawn array extracted, give a crossing sigma of 0.062 LSB median and
-0.082 LSB at the worst crossing (x = 16), from `python3 -m vibfa.measure
+with the drawn array extracted, give a crossing sigma of 0.067 LSB median and
+0.083 LSB at the worst crossing (x = 16), from `python3 -m vibfa.measure
 crossing-sigma` on that run's sample folders, the step that `make
 crossing-sigma` runs after its own sweep. The systematic errors are in the end
 folds, where the folds have no neighbours beyond the range (0.09 to 0.18 LSB
@@ -250,6 +264,17 @@ The search takes 7 x (2 + 23) = 175 clocks with CALMODE high, and VALID
 rises W + 14 = 16 clocks after CALMODE falls, 191 clocks (955 ns at 200 MS/s)
 after CALMODE rose.
 
+The search and the trim codes (237 of the routed logic's 274 registers) take
+their clock through a latch-based clock gate (rtl/vibfa_clock_gate.sv, the
+kit's sg13g2_lgcp_1 in synthesis). It passes CLK only while a calibration is
+pending or running and neither CAL nor PD holds the search in reset, so with
+CAL high, in power-down and after a calibration these registers and their part
+of the clock tree stand still. The gate takes its enable while CLK is low, so
+the gated clock carries only whole high phases. The synchronisers, the encoder
+hold and the two progress flags (pending and active) stay on CLK, the flags
+because they select zero correction for the trims, whose path to the pins is
+half a clock.
+
 | situation | behaviour |
 |---|---|
 | CAL held high | the converter wakes and converts as before, with every trim at 64, and never calibrates |
@@ -336,44 +361,44 @@ keeps a trial bit on a majority of 0s, and gives 507 failures.
 
 ### Stock flow
 
-The logic is placed and routed as a block of its own by the kit's stock
+The logic top is placed and routed as a block of its own by the kit's stock
 OpenROAD-flow-scripts, run where they are installed (`$FLOW_HOME`, platform
 ihp-sg13g2). `flow/run.sh` drives them with flow/config.mk, writes everything
 under a work folder of its own, and prints the routed design's figures,
 OpenSTA's clock-to-output of CODE and VALID among them. Yosys reads the
-SystemVerilog through read_slang. `make flow` routes the logic top
-(rtl/vibfa_logic.sv with the calibration and the encoder, constraints in
-flow/vibfa_logic.sdc) into build/flow. The CI bench logic_flow routes the
-encoder alone (flow/vibfa_encoder.sdc), because the logic top's flow takes
-about 3 core-minutes more than CI can spare (pending list, logic-flow).
+SystemVerilog through read_slang. `make logic-netlist`, which `make test`
+runs beside the array's extraction, routes the logic top (rtl/vibfa_logic.sv
+with the calibration, its clock gate and the encoder, constraints in
+flow/vibfa_logic.sdc) into build/flow and writes its transistor netlist for
+the power bench. The CI bench logic_flow reads that routed design's figures
+(`python3 flow/figures.py build/flow vibfa_logic`). `make flow` routes it
+alone.
 
 The flow times the design at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners at once, with a 5% derate early and late, and repairs
 both. Each slack below is the worst over both corners after the flow's own
 extraction of the routed layout (OpenRCX), recovery and removal included, and
-the routing figure is the detailed router's violation count. For the logic
-top, signals are routed on Metal2 and Metal3 only, every cell has a free site
-either side, and the detailed router reuses the pin access of the global
-route. The encoder alone routes in half the CPU without these settings.
+the routing figure is the detailed router's violation count. Signals are
+routed on Metal2 and Metal3 only, every cell has a free site either side, and
+the detailed router reuses the pin access of the global route. CTS builds the
+tree behind the clock gate without delay buffers that would balance it against
+the encoder's registers (design failures, "Latency balancing behind the clock
+gate").
 
-| figure | limit | encoder (CI) | logic top (`make flow`) |
-|---|---|---|---|
-| setup slack | at least 0 ns | 0.562 ns | 0.258 ns |
-| hold slack | at least 0 ns | 0.119 ns | 0.120 ns |
-| routing violations | 0 | 0 | 0 |
-| standard cells | | 3629 um^2, 30 registers | 30511 um^2, 274 registers |
-| die | | 129.9 x 129.9 um | 301.4 x 301.4 um |
-| power | | 810 uW | 7570 uW |
-| CPU time | | about 150 s | about 320 s |
+| figure | limit | logic top |
+|---|---|---|
+| setup slack | at least 0 ns | 0.355 ns |
+| hold slack | at least 0 ns | 0.058 ns |
+| routing violations | 0 | 0 |
+| standard cells | | 30174 um^2, 274 registers, one clock gate |
+| die | | 299.1 x 299.1 um |
+| flow's power estimate | | 5320 uW |
+| CPU time | | 199 s in the flow's steps |
 
-The encoder's figures come from the CI run of commit 5bee7f0, the logic top's
-from the CI run of commit 1a4ebea, whose logic_flow still routed the top, both
-on the routed layout with extracted wiring. The
-power is the flow's estimate at the fast corner with its default switching
-activity. About 95% of it is the clock edges at the registers and in the
-clock tree, so it hardly depends on that activity. The calibration's 244
-registers are clocked at every clock, also while it is idle, and no clock
-gating has been tried (pending list, logic-power).
+The figures come from the CI run of commit 5bc7f58, on the routed layout with
+extracted wiring. The power estimate is the flow's at the fast corner with
+its default switching activity, which knows nothing of the gate's enable, so
+the logic's power is taken from the transistors (Results above).
 
 The comparators decide on CLK's rising edge, and their SR latches hold the
 word until the next one. The encoder registers the word on the falling edge,
@@ -405,7 +430,7 @@ only have to arrive before the next rising edge.
 On a fresh machine of this project's kind:
 
     make          # fs/8 sine at typical: prints SNDR, writes build/sine_spectrum.png
-    make test     # the array layout and its reduced extraction, pytest, the array buses' IR drop, then signoff run on every configuration in signoff/
+    make test     # the array layout and its reduced extraction beside the logic top's flow and transistor netlist, pytest, the array buses' IR drop, then signoff run on every configuration in signoff/
 
 `signoff` is a tool the project needs; it is installed on the machine and is
 not part of this repository. The last line of `signoff run` gives the verdict,
@@ -426,48 +451,47 @@ Design runs outside CI:
 | `make overrange` | DC inputs out to 1.5 times full scale at the four corners, for the over-range codes |
 | `make duty-cycle` | the convert bench at slow_cold with the clock high for 40% and 60% of the period |
 | `make timing-diagram` | the datasheet's power-up timing, from the RTL logic top in Icarus |
-| `make flow` | the logic top through the stock OpenROAD flow, into build/flow |
+| `make flow` | the logic top through the stock OpenROAD flow, into build/flow (`make logic-netlist`, which `make test` runs, adds its transistor netlist) |
 | `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
 | `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator and clock buffer benches) |
 
 ## Run times
 
-The last `.ci/run`, of commit 5992357 on a clean clone with nothing beside it
-and an empty HOME, took 20 min 37 s and 119.4 core-minutes, with the ramp at
-807 to 809 s a corner, convert 241 to 257 s, the sine 482 s and model_fs8
-549 s. The `.ci/run` of commit 6420c11, on a clean clone with nothing beside it and
-an empty HOME, took 22 min 8 s of wall time and 127.4 core-minutes of user
-time on eight cores. That is within the 25 minutes aimed at for room and
-2.4 core-minutes over the 125 (pending list, ci-time). The run of commit
-4d355a0 the same morning took 22 min 42 s and 132.9 core-minutes, and that
-of commit 1004272 the day before 31 min 4 s and 161.6 on a slower day for the
-machine. The run of commit a6c9b25 an hour later, with the same decks and
-figures, took 23 min 31 s and 138.0 core-minutes, each converter bench 5 to
-15% longer, so the machine's speed alone moves the figure by more than the
-margin. doc/failures.rst (CI time, shorter decks and shared model runs)
-gives what changed. Inside the run of 6420c11, with eight benches at a time,
-each bench took the time below (one run a corner, from its run folder's
-files).
+The last `.ci/run`, of commit 5bc7f58 on a clean clone with nothing beside it
+and an empty HOME, took 11 min 49 s of wall time and 58.9 core-minutes of user
+time on eight cores. The machine ran the same decks about twice as fast as in
+earlier runs: the ramp took 337 to 367 s a corner, where the run of commit
+5992357 (20 min 37 s and 119.4 core-minutes) took 807 to 809 s, and the runs
+of 6420c11 and a6c9b25, with the same decks as each other, took 127.4 and
+138.0 core-minutes. The machine's own speed therefore moves the totals by more
+than any change of the decks. The logic top's transistor run is new in this
+run (the power bench took 262 s, 36 s of it the analog deck), and so is its
+flow in the build, while logic_flow no longer routes the encoder (182 s in the
+run of 6420c11). Building the array's extraction beside the logic's flow took
+2 min 15 s of wall time and 3.5 core-minutes of user time on 2026-12-21 (`make
+-j 3 rtl extracted logic-netlist` on a clean clone of commit 5bc7f58).
+doc/failures.rst (CI time, shorter decks and shared model runs) gives what
+changed before. Inside the run of 5bc7f58, with eight benches at a time, each
+bench took the time below (one run a corner, from its run folder's files).
 
 | bench | time |
 |---|---|
-| ramp | 840 to 885 s a corner |
-| model_fs8 | 599 s, most of it the transistor sine |
-| sine | 522 s |
-| convert | 217 to 235 s a corner |
-| model_mc | 216 s, with the 20-comparator offset run beside the mismatch sweeps |
-| wake | 177 to 191 s a corner |
-| logic_flow | 182 s, the encoder |
-| power | 95 s |
-| model_hf | 56 to 82 s a corner |
-| pd | 14 s |
-| crossings | 9 to 13 s a run, 40 samples and 4 nominal |
-| model_static | 2 s, on the block runs that the other model benches had made |
-| logic_bench, logic_reset | 6 s and 4 s |
+| ramp | 337 to 367 s a corner |
+| power | 262 s: 36 s the analog deck and 225 s the logic top on transistors |
+| model_fs8 | 232 s, most of it the transistor sine |
+| sine | 228 s |
+| convert | 96 to 100 s a corner |
+| wake | 70 to 91 s a corner |
+| model_mc | 73 s, with the 20-comparator offset run beside the mismatch sweeps |
+| model_hf | 20 to 31 s a corner |
+| pd | 6 s |
+| crossings | 3 to 5 s a run, 40 samples and 4 nominal |
+| logic_bench, logic_reset, logic_flow | 2 s, 1 s and 1 s |
+| model_static | under 1 s, on the block runs that the other model benches had made |
 
-The spec check took 1181 s and the four planted faults 61 s. The preamp
-array's own sign-off ran beside it on two jobs (its spec check 66 s).
+The spec check took 510 s and the four planted faults 26 s. The preamp
+array's own sign-off ran beside it on two jobs (its spec check 29 s).
 
 ## Pins
 
@@ -478,11 +502,11 @@ The pins, the operating conditions and the timing are in doc/datasheet.rst.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits; vibfa_frontend wires the signal path up to the comparators, vibfa_core adds the comparators and the clock buffer |
-| rtl/ | the encoder, the offset calibration and the logic top that holds both, in SystemVerilog |
+| rtl/ | the encoder, the offset calibration with its clock gate, and the logic top that holds both, in SystemVerilog |
 | model/ | the real-number model of the converter and its testbench (doc/model.rst) |
-| flow/ | the encoder's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
+| flow/ | the logic top's stock-flow script, its flow settings and constraints, and the script that reads the routed design's figures |
 | benches/ | ngspice decks of the specification's benches and their post scripts; logic/ holds the encoder's Icarus testbenches; blocks/ holds the design benches (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator, clock buffer), which no row uses and `signoff sim` runs at any corner, and crossed.toml, the crossed corners |
-| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the IR drop of the array's buses from its GDS, the reduction of the array's extracted netlist, the model's and the logic benches' runners |
+| vibfa/ | the measurement package (codes, spectra, histograms, crossings, wake-up), the IR drop of the array's buses from its GDS, the reduction of the array's extracted netlist, the routed logic's transistor netlist, the model's, the power bench's and the logic benches' runners |
 | tests/ | pytest tests; cases/ holds the inputs we write (most of them by tests/cases/generate.py), faults/ the planted faults |
 | layout/ | the KLayout script that draws the preamp array (`make layout`; `make extracted` adds the reduced netlist that the converter simulates) |
 | signoff/ | vibfa.toml, the preamp array's own configuration, the locked limits and the pending list |
