@@ -19,7 +19,7 @@ def case(name):
 
 def written(verilog=None, spef=None, order=("clk", "d", "q")):
     return routed.write_subcircuit(verilog if verilog is not None else case("tiny.v"),
-                                   spef if spef is not None else case("tiny.spef"),
+                                   spef if spef is not None else case("tiny_spef.txt"),
                                    case("cells.spice"), list(order), "CELLS")
 
 
@@ -65,7 +65,7 @@ def test_open_input_fails():
 
 
 def test_net_without_capacitance_fails():
-    spef = case("tiny.spef").replace("*D_NET *1 0.002\n*CONN\n*I *7:Y O *D sg13g2_inv_1\n*END\n", "")
+    spef = case("tiny_spef.txt").replace("*D_NET *1 0.002\n*CONN\n*I *7:Y O *D sg13g2_inv_1\n*END\n", "")
     with pytest.raises(RoutedError, match="no extracted capacitance"):
         written(spef=spef)
 
@@ -93,12 +93,12 @@ def test_garbled_verilog_fails():
 
 def test_missing_unit_fails():
     with pytest.raises(RoutedError, match="unit"):
-        written(spef=case("tiny.spef").replace("*C_UNIT 1 PF\n", ""))
+        written(spef=case("tiny_spef.txt").replace("*C_UNIT 1 PF\n", ""))
 
 
 def test_garbled_capacitance_fails():
     with pytest.raises(RoutedError, match="capacitance"):
-        written(spef=case("tiny.spef").replace("*D_NET *4 0.0015", "*D_NET *4 1.5f"))
+        written(spef=case("tiny_spef.txt").replace("*D_NET *4 0.0015", "*D_NET *4 1.5f"))
 
 
 def test_colliding_names_fail():
