@@ -113,12 +113,10 @@ crossed-corners: rtl extracted
 sndr-frequency: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) model_frequency --corner typical --out build/sndr-frequency
 
-# The logic top through the stock OpenROAD flow in $(FLOW_HOME), routed in build/flow
-flow:
-	bash flow/run.sh build/flow
-
-# The routed logic top on the kit's transistor cells with its extracted net
+# The logic top through the stock OpenROAD flow in $(FLOW_HOME), routed in
+# build/flow, and on the kit's transistor cells with its extracted net
 # capacitance, for the power bench
+flow: logic-netlist
 ROUTED := build/flow/results/ihp-sg13g2/vibfa_logic/base
 LOGIC_NETLIST := build/logic/vibfa_logic.spice
 CELL_NETLIST := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

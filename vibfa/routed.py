@@ -16,6 +16,8 @@ import re
 import sys
 from pathlib import Path
 
+from vibfa.netlist import NetlistError, join_lines
+
 UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
 
 # The kit's output pin names. CTS leaves dummy clock loads with these open.
@@ -38,12 +40,10 @@ def spice_name(name):
 def cell_ports(text):
     """Port order of every subcircuit in the kit's cell netlist."""
     ports = {}
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    try:
+        lines = join_lines(text)
+    except NetlistError as error:
+        raise RoutedError(f"the cell netlist: {error}") from None
     for line in lines:
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":

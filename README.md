@@ -371,8 +371,8 @@ runs beside the array's extraction, routes the logic top (rtl/vibfa_logic.sv
 with the calibration, its clock gate and the encoder, constraints in
 flow/vibfa_logic.sdc) into build/flow and writes its transistor netlist for
 the power bench. The CI bench logic_flow reads that routed design's figures
-(`python3 flow/figures.py build/flow vibfa_logic`). `make flow` routes it
-alone.
+(`python3 flow/figures.py build/flow vibfa_logic`). `make flow` is another
+name for `make logic-netlist`.
 
 The flow times the design at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners at once, with a 5% derate early and late, and repairs
@@ -451,7 +451,7 @@ Design runs outside CI:
 | `make overrange` | DC inputs out to 1.5 times full scale at the four corners, for the over-range codes |
 | `make duty-cycle` | the convert bench at slow_cold with the clock high for 40% and 60% of the period |
 | `make timing-diagram` | the datasheet's power-up timing, from the RTL logic top in Icarus |
-| `make flow` | the logic top through the stock OpenROAD flow, into build/flow (`make logic-netlist`, which `make test` runs, adds its transistor netlist) |
+| `make flow` | the logic top through the stock OpenROAD flow, into build/flow, and its transistor netlist (also `make logic-netlist`, which `make test` runs) |
 | `make sndr-frequency` | the model's SNDR at 14 input frequencies and the transistor sine at 7, 17 and 59 of 128 bins, typical |
 | `make datasheet-plots` | the datasheet's curves in doc/datasheet from build/signoff/vibfa and the table of `make sndr-frequency` |
 | `signoff sim signoff/vibfa.toml BENCH --corner NAME` | a design bench of benches/blocks (bandwidth, noise, skew, crossing delay, front-end wake-up, comparator and clock buffer benches) |
